@@ -1,0 +1,32 @@
+BATRIM supply current after power-up
+.include ../ip/batrim_amp.spice
+.include ../ip/batrim.spice
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vin in 0 0.45
+rin in inp 1k
+
+* nominal trim code 01101, ibias tied to vdd as in use
+xdut vdd 0 inp out vdd 0 vdd vdd 0 vdd batrim
+cload out 0 3p
+
+.control
+set num_threads=1
+save vdd#branch inp out
+tran 5n 6u 0 5n
+
+meas tran idd_avg avg vdd#branch from=5u to=6u
+meas tran out_settled avg v(out) from=5.5u to=6u
+meas tran inp_settled avg v(inp) from=5.5u to=6u
+let tracking_mv = (out_settled - inp_settled) * 1e3
+echo "tracking_mv = $&tracking_mv"
+
+* a part whose bias never started draws almost nothing, so it must not pass as frugal
+if abs(tracking_mv) > 15
+  echo "out does not follow inp: the buffer is not working"
+else
+  let idd_ua = -idd_avg * 1e6
+  echo "idd_ua = $&idd_ua"
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+BATRIM input offset of the follower, one mismatch sample a run
+.include ../ip/batrim_amp.spice
+.include ../ip/batrim.spice
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vin in 0 0.45
+rin in inp 1k
+vibias ibias 0 0.9
+
+* nominal trim code 01101
+xdut vdd 0 inp out vdd 0 vdd vdd 0 ibias batrim
+cload out 0 3p
+
+.control
+set num_threads=1
+save inp out vibias#branch
+tran 5n 6u 0 5n
+
+meas tran iref_avg avg vibias#branch from=5u to=6u
+meas tran out_settled avg v(out) from=5.5u to=6u
+meas tran inp_settled avg v(inp) from=5.5u to=6u
+let iref_ua = iref_avg * 1e6
+echo "iref_ua = $&iref_ua"
+
+if iref_ua < 5
+  echo "reference current below 5 uA: the bias is in its zero-current state"
+else
+  let offset_mv = (out_settled - inp_settled) * 1e3
+  echo "offset_mv = $&offset_mv"
+end
+.endc
+.end

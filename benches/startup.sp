@@ -1,0 +1,53 @@
+BATRIM reference start-up from a supply ramp
+.include ../ip/batrim_amp.spice
+.include ../ip/batrim.spice
+
+.param tramp=100u
+
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vin in 0 0.45
+rin in inp 1k
+vibias ibias 0 0.9
+
+* nominal trim code 01101
+xdut vdd 0 inp out vdd 0 vdd vdd 0 ibias batrim
+cload out 0 3p
+
+.tran {min(tramp/200, 50n)} {2*tramp + 40u} 0 {min(tramp/200, 50n)}
+
+.control
+set num_threads=1
+save vdd vibias#branch
+run
+
+let stop = time[length(time) - 1]
+let tail = stop - 5u
+let ibias_ua = vibias#branch * 1e6
+meas tran final avg ibias_ua from=$&tail to=$&stop
+let vdd_90 = 0.9 * v(vdd)[length(time) - 1]
+meas tran t_supply when v(vdd)=$&vdd_90 rise=1
+
+* last time the current lies outside 5 % of its final value
+let outside = abs(ibias_ua - final) gt 0.05 * final
+let t_outside = 0
+let index = length(time) - 1
+while index > 0
+  if outside[index] > 0
+    let t_outside = time[index]
+    break
+  end
+  let index = index - 1
+end
+
+echo "ibias_final_ua = $&final"
+if final < 5
+  echo "final current below 5 uA: the reference did not start"
+else
+  let startup_us = (t_outside - t_supply) * 1e6
+  if startup_us < 0
+    let startup_us = 0
+  end
+  echo "startup_us = $&startup_us"
+end
+.endc
+.end

@@ -1,0 +1,66 @@
+BATRIM full-scale steps into 3 pF
+.include ../ip/batrim_amp.spice
+.include ../ip/batrim.spice
+
+.param trise=5u tfall=8u tend=11u
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vin in 0 pwl(0 0.15 {trise} 0.15 {trise+1n} 0.75 {tfall} 0.75 {tfall+1n} 0.15)
+rin in inp 1k
+vibias ibias 0 0.9
+
+* nominal trim code 01101
+xdut vdd 0 inp out vdd 0 vdd vdd 0 ibias batrim
+cload out 0 3p
+
+.control
+set num_threads=1
+save inp out vibias#branch xdut.xamp.x
+tran 0.2n 11u 0 0.2n
+
+meas tran iref_avg avg vibias#branch from=4u to=5u
+let iref_ua = iref_avg * 1e6
+echo "iref_ua = $&iref_ua"
+
+* settled levels and their tracking of the input at both ends of the range
+meas tran low_end find v(out) at=4.99u
+meas tran low_in find v(inp) at=4.99u
+meas tran high_end find v(out) at=7.99u
+meas tran high_in find v(inp) at=7.99u
+meas tran low_final find v(out) at=10.99u
+
+* slope between 20 % and 80 % of each step
+meas tran t20r when v(out)=0.27 rise=1 from=5u
+meas tran t80r when v(out)=0.63 rise=1 from=5u
+meas tran t80f when v(out)=0.63 fall=1 from=8u
+meas tran t20f when v(out)=0.27 fall=1 from=8u
+
+* settling: last time out lies outside 0.3 mV of its value 2 us after the edge
+meas tran rise_final find v(out) at=7u
+meas tran fall_final find v(out) at=10u
+let rise_error = abs(v(out) - rise_final)
+let fall_error = abs(v(out) - fall_final)
+meas tran rise_settled when rise_error=0.3m cross=last from=5u to=7u
+meas tran fall_settled when fall_error=0.3m cross=last from=8u to=10u
+
+meas tran x_min_rise min xdut.xamp.x from=5u to=6u
+
+if iref_ua < 5
+  echo "reference current below 5 uA: the bias is in its zero-current state"
+else
+  let sr_rise_vus = 0.36 / (t80r - t20r) / 1e6
+  let sr_fall_vus = 0.36 / (t20f - t80f) / 1e6
+  let settle_rise_ns = (rise_settled - 5u) * 1e9
+  let settle_fall_ns = (fall_settled - 8u) * 1e9
+  let track_low_mv = (low_end - low_in) * 1e3
+  let track_high_mv = (high_end - high_in) * 1e3
+  echo "sr_rise_vus = $&sr_rise_vus"
+  echo "sr_fall_vus = $&sr_fall_vus"
+  echo "settle_rise_ns = $&settle_rise_ns"
+  echo "settle_fall_ns = $&settle_fall_ns"
+  echo "track_low_mv = $&track_low_mv"
+  echo "track_high_mv = $&track_high_mv"
+  echo "x_min_rise_v = $&x_min_rise"
+end
+.endc
+.end
