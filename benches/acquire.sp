@@ -10,8 +10,8 @@ vin in 0 pwl(0 0.45 4u 0.45 4.001u 0.15 5u 0.15 5.001u 0.75 6u 0.75 6.001u 0.15
 rin in inp 1k
 vibias ibias 0 0.9
 
-* nominal trim code 01101
-xdut vdd 0 inp out vdd 0 vdd vdd 0 ibias batrim
+.include trim_pins.spi
+xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias batrim
 cload out 0 3p
 
 .control

@@ -6,8 +6,9 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vin in 0 0.45
 rin in inp 1k
 
-* nominal trim code 01101, ibias tied to vdd as in use
-xdut vdd 0 inp out vdd 0 vdd vdd 0 vdd batrim
+* ibias tied to vdd as in use
+.include trim_pins.spi
+xdut vdd 0 inp out t0 t1 t2 t3 t4 vdd batrim
 cload out 0 3p
 
 .control

@@ -6,8 +6,8 @@ vin in 0 0.45
 rin in inp 1k
 vibias ibias 0 0.9
 
-* nominal trim code 01101
-xdut vdd 0 inp inn out vdd 0 vdd vdd 0 ibias batrim_amp
+.include trim_pins.spi
+xdut vdd 0 inp inn out t0 t1 t2 t3 t4 ibias batrim_amp
 cload out 0 3p
 
 * probe: series source from out to inn, current injected at inn
@@ -37,7 +37,7 @@ meas ac ugf when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_deg at=ugf
 meas ac dc_gain_db find loop_db at=1k
 
-if iref_ua < 5
+if op1.iref_ua < 5
   echo "reference current below 5 uA: the operating point is the zero-current state"
 else
   let ugf_mhz = ugf / 1e6

@@ -9,8 +9,8 @@ vin in 0 pwl(0 0.15 {trise} 0.15 {trise+1n} 0.75 {tfall} 0.75 {tfall+1n} 0.15)
 rin in inp 1k
 vibias ibias 0 0.9
 
-* nominal trim code 01101
-xdut vdd 0 inp out vdd 0 vdd vdd 0 ibias batrim
+.include trim_pins.spi
+xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias batrim
 cload out 0 3p
 
 .control

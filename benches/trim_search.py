@@ -32,7 +32,6 @@ def deck(header, netlist, temp, vdd):
         "BATRIM trim search",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'ip' / 'batrim_bias.spice'}",
         "vsupply vdd 0 dc {vdd}",
         *(f"vt{bit} t{bit} 0 dc 0" for bit in range(5)),
         f"vibias ibias 0 dc {IBIAS_VOLTS}",
@@ -83,23 +82,26 @@ def error_percent(tester, final, target=trim.TARGET):
     return result, current, abs(current - target) / target * 100
 
 
-def main():
-    directory = Path(os.environ["SIGNOFF_DIR"])
-    deck_path = directory / "trim.sp"
-    deck_path.write_text(
-        deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-             float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-    )
+def search(directory, header, netlist, temp, vdd):
+    """Run the search deck in directory; the picked code, the tester readings and the final currents."""
+    deck_path = Path(directory) / "trim.sp"
+    deck_path.write_text(deck(header, netlist, temp, vdd))
     run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True)
-    (directory / "trim.log").write_text(run.stdout + run.stderr)
+    (Path(directory) / "trim.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "rror" in run.stdout + run.stderr:
-        print(f"ngspice failed, see {directory / 'trim.log'}", file=sys.stderr)
-        return 1
+        raise RuntimeError(f"ngspice failed, see {Path(directory) / 'trim.log'}")
+    tester, final = parse(run.stdout)
+    result, current, error = error_percent(tester, final)
+    return result, tester, current, error
 
+
+def main():
     try:
-        tester, final = parse(run.stdout)
-        result, current, error = error_percent(tester, final)
-    except (ValueError, trim.TrimError) as problem:
+        result, tester, current, error = search(
+            os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]),
+        )
+    except (RuntimeError, ValueError, trim.TrimError) as problem:
         print(f"trim search failed: {problem}", file=sys.stderr)
         return 1
 

@@ -72,6 +72,6 @@ def test_deck_reads_at_tester_conditions_then_run_conditions():
     assert "option temp=27" in tester_part and "alter vsupply dc = 1.8" in tester_part
     assert "alter vsupply dc = 1.7" in final_part
     assert tester_part.index(".include header.spice") < tester_part.index(".include cells.spice")
-    assert tester_part.index(".include cells.spice") < tester_part.index("batrim_bias.spice")
+    assert tester_part.index(".include cells.spice") < tester_part.index("xref ")
     # code 8 sets t3 alone, code 24 sets t3 and t4
     assert "alter vt3 dc = 1.8" in tester_part and "alter vt4 dc = 1.8" in tester_part

@@ -5,6 +5,7 @@ batrim_ref and batrim_bias operating points
 .param b2={floor(code/4) - 2*floor(code/8)}
 .param b3={floor(code/8) - 2*floor(code/16)}
 .param b4={floor(code/16)}
+.csparam trimcode={code}
 
 * supply, then 1.8, 1.7 and 1.9 v
 vsup vdd 0 pwl(0 0 2u {vdd} 20u {vdd} 20.1u 1.8 30u 1.8 30.1u 1.7 40u 1.7 40.1u 1.9 50u 1.9 50.1u {vdd})
@@ -21,8 +22,8 @@ bt2 t2 0 v=v(vdd)*v(code2)
 bt3 t3 0 v=v(vdd)*v(code3)
 bt4 t4 0 v=v(vdd)*v(code4)
 
-* tester pin at 0.9 v, then 0.3 and 1.2 v
-vtest ibias 0 pwl(0 0.9 50u 0.9 50.1u 0.3 60u 0.3 60.1u 1.2 70u 1.2 70.1u 0.9)
+* tester pin at 0.9 v, then 0.3 and 1.2 v, and tied to vdd at the end
+vtest ibias 0 pwl(0 0.9 50u 0.9 50.1u 0.3 60u 0.3 60.1u 1.2 70u 1.2 70.1u 0.9 110u 0.9 110.1u {vdd})
 
 xref vdd 0 t0 t1 t2 t3 t4 iref ibias batrim_ref
 vref iref irefin 0
@@ -35,14 +36,14 @@ xload22 drain22 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 ad=63.8 as=63.
 xcasc22 load22 vbpc drain22 vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
 vload22 load22 0 0.45
 
-.save i(vtest) i(vref) i(vload4) i(vload22) v(vdd) v(vbp) v(vbpc) v(xbias.drain)
+.save i(vtest) i(vref) i(vload4) i(vload22) v(vdd) v(vbp) v(vbpc) v(drain22)
 .save @m.xref.xn1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xref.xpull1.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xref.xkick.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
 set num_threads=1
-tran 20n 110u
+tran 20n 120u
 let core = @m.xref.xn1.msky130_fd_pr__nfet_01v8[id]
 let start = abs(@m.xref.xpull1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xref.xkick.msky130_fd_pr__nfet_01v8_lvt[id])
 meas tran core_a find core at=19.9u
@@ -54,7 +55,7 @@ meas tran load22_a find i(vload22) at=19.9u
 meas tran vbp_v find v(vbp) at=19.9u
 meas tran vbpc_v find v(vbpc) at=19.9u
 meas tran vdd_v find v(vdd) at=19.9u
-meas tran drop_v find v(xbias.drain) at=19.9u
+meas tran drop_v find v(drain22) at=19.9u
 meas tran core17 find core at=39.9u
 meas tran core19 find core at=49.9u
 meas tran core18 find core at=29.9u
@@ -67,6 +68,7 @@ meas tran i8 find i(vtest) at=79.9u
 meas tran i24 find i(vtest) at=89.9u
 meas tran i0 find i(vtest) at=99.9u
 meas tran i31 find i(vtest) at=109.9u
+meas tran itied find i(vtest) at=119.9u
 meas tran iref8 find i(vref) at=79.9u
 meas tran iref24 find i(vref) at=89.9u
 let i_core_ua = core_a*1e6
@@ -79,12 +81,17 @@ let ibias_code0_ua = i0*1e6
 let ibias_code31_ua = i31*1e6
 let iref_code8_ua = iref8*1e6
 let iref_code24_ua = iref24*1e6
+let law_code8_pct = (i8/(ibias_a*28/(20 + trimcode)) - 1)*100
+let law_code24_pct = (i24/(ibias_a*44/(20 + trimcode)) - 1)*100
+let law_code0_pct = (i0/(ibias_a*20/(20 + trimcode)) - 1)*100
+let law_code31_pct = (i31/(ibias_a*51/(20 + trimcode)) - 1)*100
 let supply_low_pct = (i17 - i18)/i18*100
 let supply_high_pct = (i19 - i18)/i18*100
 let core_low_pct = (core17 - core18)/core18*100
 let core_high_pct = (core19 - core18)/core18*100
 let ibias_at_0v3_ua = i03*1e6
 let ibias_at_1v2_ua = i12*1e6
+let ibias_tied_ua = itied*1e6
 let load4_ua = load4_a*1e6
 let load22_ua = load22_a*1e6
 let unit_drop_v = vdd_v - drop_v
@@ -98,10 +105,15 @@ echo "ibias_code0_ua = $&ibias_code0_ua"
 echo "ibias_code31_ua = $&ibias_code31_ua"
 echo "iref_code8_ua = $&iref_code8_ua"
 echo "iref_code24_ua = $&iref_code24_ua"
+echo "law_code0_pct = $&law_code0_pct"
+echo "law_code8_pct = $&law_code8_pct"
+echo "law_code24_pct = $&law_code24_pct"
+echo "law_code31_pct = $&law_code31_pct"
 echo "supply_low_pct = $&supply_low_pct"
 echo "supply_high_pct = $&supply_high_pct"
 echo "ibias_at_0v3_ua = $&ibias_at_0v3_ua"
 echo "ibias_at_1v2_ua = $&ibias_at_1v2_ua"
+echo "ibias_tied_ua = $&ibias_tied_ua"
 echo "load4_ua = $&load4_ua"
 echo "load22_ua = $&load22_ua"
 echo "vbp_v = $&vbp_v"

@@ -1,19 +1,19 @@
 batrim_stage1 small-signal and limit bench
 
-.param cm=0.45 xw=160
+.param cm=0.45 xw=160 iunit=10u
 
 vdd vdd 0 {vdd}
 
 * bench bias, stands in for batrim_bias
 xpb na vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpc vbp vbpc na vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ia vbp 0 10u
+ia vbp 0 {iunit}
 xpd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-ib vbpc 0 10u
+ib vbpc 0 {iunit}
 .nodeset v(na)={vdd-0.2} v(vbp)={vdd-0.7} v(vbpc)={vdd-0.85}
 
 * x level, the gate of stage 2's common-source device at 220 uA
-ics vdd level 220u
+ics vdd level {22*iunit}
 xcs level level 0 0 sky130_fd_pr__nfet_01v8_lvt w={xw} l=0.15 ad={0.29*xw} as={0.29*xw} pd={2*(xw+0.29)} ps={2*(xw+0.29)}
 
 * differential drive
@@ -53,17 +53,18 @@ let gm1_ph = 180/pi*cph(gm1)
 let zout = v(xopen)/1u
 let zout_mag = mag(zout)
 let c_x = imag(1/zout)/(2*pi*frequency)
-meas ac gm1_lf find gm1_mag at=1k
-meas ac ph32_deg find gm1_ph at=32e6
+meas ac gm1_low find gm1_mag at=1k
+meas ac ph32 find gm1_ph at=32e6
 meas ac gm32 find gm1_mag at=32e6
-meas ac rout_lf find zout_mag at=1k
+meas ac rout_low find zout_mag at=1k
 meas ac c_x10 find c_x at=10e6
-let gm1_us = gm1_lf*1e6
+let gm1_us = gm1_low*1e6
 let gm32_us = gm32*1e6
-let rout_kohm = rout_lf/1e3
+let ph32_deg = ph32
+let rout_kohm = rout_low/1e3
 let c1_ff = (c_x10 - 100e-15)*1e15
-let a1_db = 20*log10(gm1_lf*rout_lf)
-let sys_offset_mv = -op1.ix0/gm1_lf*1e3
+let a1_db = 20*log10(gm1_low*rout_low)
+let sys_offset_mv = -op1.ix0/gm1_low*1e3
 echo "gm1_us = $&gm1_us"
 echo "gm32_us = $&gm32_us"
 echo "ph32_deg = $&ph32_deg"

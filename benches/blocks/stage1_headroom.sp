@@ -1,19 +1,19 @@
 batrim_stage1 headroom bench at both ends of the input range
 
-.param xw=160
+.param xw=160 iunit=10u
 
 vdd vdd 0 {vdd}
 
 * bench bias, stands in for batrim_bias
 xpb na vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpc vbp vbpc na vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ia vbp 0 10u
+ia vbp 0 {iunit}
 xpd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-ib vbpc 0 10u
+ib vbpc 0 {iunit}
 .nodeset v(na)={vdd-0.2} v(vbp)={vdd-0.7} v(vbpc)={vdd-0.85}
 
 * x level, the gate of stage 2's common-source device at 220 uA
-ics vdd level 220u
+ics vdd level {22*iunit}
 xcs level level 0 0 sky130_fd_pr__nfet_01v8_lvt w={xw} l=0.15 ad={0.29*xw} as={0.29*xw} pd={2*(xw+0.29)} ps={2*(xw+0.29)}
 
 * differential drive

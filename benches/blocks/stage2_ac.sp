@@ -8,7 +8,7 @@ xpc vbp vbpc na vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.5
 ia vbp 0 10u
 xpd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 ib vbpc 0 10u
-.nodeset v(vbp)=1.1 v(vbpc)=1.0
+.nodeset v(vbp)={vdd-0.75} v(vbpc)={vdd-0.9}
 
 * dc servo, holds out_servo at 0.45 V
 vref ref 0 0.45
@@ -83,12 +83,17 @@ echo "c1_ff = $&c1_ff"
 echo "cout_ff = $&cout_ff"
 
 * split the miller branch into rz, the mim cap and the gate-drain cap
+* The real part of the branch admittance is read at 0.1 and 1 GHz, because above that
+* the device's own roll-off spoils the subtraction of gm2.
 let gc = y21re + gm2
-meas ac gcfar find gc at=10g
-meas ac gcmid find gc at=100meg
-let rz = 1/gcfar
-let gnorm = gcmid*rz
-let cmim = sqrt(gnorm/(1 - gnorm))/(2*pi*1e8*rz)
+meas ac gchigh find gc at=1g
+meas ac gclow find gc at=100meg
+let whigh = 2*pi*1e9
+let wlow = 2*pi*1e8
+let ratio = gchigh/gclow
+let tau = sqrt((whigh^2 - ratio*wlow^2)/(whigh^2*wlow^2*(ratio - 1)))
+let rz = whigh^2*tau^2/((1 + whigh^2*tau^2)*gchigh)
+let cmim = tau/rz
 let cgd = cctot/(2*pi*1e6) - cmim
 let rz_ohm = rz
 let cmim_ff = cmim*1e15
