@@ -23,7 +23,7 @@ readings = [[24, 19.3333], [8, 12.3030]]
 code = 3
 
 [[case]]
-name = "normal readings of the plan's review"
+name = "readings of 7.6 and 12.4 uA"
 readings = [[8, 7.6], [24, 12.4]]
 code = 16
 
