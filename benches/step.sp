@@ -15,7 +15,7 @@ cload out 0 3p
 
 .control
 set num_threads=1
-save inp out vibias#branch xdut.xamp.x
+save inp out vibias#branch xdut.xamp.x xdut.xamp.xstage1.source_p xdut.xamp.xstage1.tail vdd
 tran 0.2n 11u 0 0.2n
 
 meas tran iref_avg avg vibias#branch from=4u to=5u
@@ -45,6 +45,12 @@ meas tran fall_settled when fall_error=0.3m cross=last from=8u to=10u
 
 meas tran x_min_rise min xdut.xamp.x from=5u to=6u
 
+* headroom of the pair at the bottom of the range and of the tail at the top
+meas tran source_low find v(xdut.xamp.xstage1.source_p) at=4.99u
+meas tran x_low find v(xdut.xamp.x) at=4.99u
+meas tran tail_high find v(xdut.xamp.xstage1.tail) at=7.99u
+meas tran vdd_high find v(vdd) at=7.99u
+
 if iref_ua < 5
   echo "reference current below 5 uA: the bias is in its zero-current state"
 else
@@ -61,6 +67,10 @@ else
   echo "track_low_mv = $&track_low_mv"
   echo "track_high_mv = $&track_high_mv"
   echo "x_min_rise_v = $&x_min_rise"
+  let pair_vsd_low_v = source_low - x_low
+  let tail_vsd_high_v = vdd_high - tail_high
+  echo "pair_vsd_low_v = $&pair_vsd_low_v"
+  echo "tail_vsd_high_v = $&tail_vsd_high_v"
 end
 .endc
 .end
