@@ -1,11 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/batrim.toml
-BENCHES := loop step acquire startup offset idle trim
+BENCHES := loop step acquire startup offset idle trim trimmed
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 
-.PHONY: all typical tables test pytest signoff clean
+.PHONY: all typical tables blocks netlist test pytest signoff clean
 
 all: typical
 
@@ -20,6 +20,16 @@ typical:
 
 tables:
 	$(PYTHON) -m batrim.gmid --out build/tables
+
+# each block's own bench at the typical corner
+BLOCK_BENCHES := ref_dc ref_startup stage1_ac stage1_headroom stage1_offset stage2_ac stage2_slew
+blocks:
+	@set -e; for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/blocks/blocks.toml $$bench --corner tt; \
+	done
+
+netlist:
+	$(PYTHON) ip/batrim_ref.py
 
 test: pytest signoff
 

@@ -15,7 +15,14 @@ def amperes(readings):
     return [(code, value * 1e-6 if isinstance(value, (int, float)) else value) for code, value in readings]
 
 
-@pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
+def listed(case):
+    """A case that the procedure is known to miss stays in, marked with its reason."""
+    if "miss" in case:
+        return pytest.param(case, id=case["name"], marks=pytest.mark.xfail(reason=case["miss"], strict=False))
+    return pytest.param(case, id=case["name"])
+
+
+@pytest.mark.parametrize("case", [listed(case) for case in CASES])
 def test_case(case):
     readings = amperes(case["readings"])
     target = case.get("target", 10.0) * 1e-6

@@ -1,5 +1,6 @@
 # ibias readings in uA at codes 8 and 24, and the code or error they must give.
 # The target is 10 uA unless a case gives its own.
+# A case with miss = "reason" is a known miss of the procedure, reported but not failing.
 # The readings of a core current Ic follow Ic (20 + code) / 33.
 
 [[case]]

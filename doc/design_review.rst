@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan of BATRIM was reviewed before any circuit existed, by hand calculation on the PDK's model
+files, and a second reading of the plan and the specification followed. Every finding that held was
+fixed in the plan or the circuit, and no limit of the specification was eased. The table keeps each
+finding with its failing case, its severity, the fix and the run or test that now covers it.
+
+Figures below are schematic figures from the sign-off run of 2026-12-25
+(``signoff run signoff/batrim.toml``, verdict SIGNOFF OPEN with only the model, the drawn core, the
+datasheet, the crossings and two faults that wait for them open), unless a line names another run.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - With inn tied to out inside the buffer, a probe at out sits in series with the 3 pF load and
+       measures the ratio of load to output impedance, not the loop gain.
+     - Serious
+     - batrim_amp brings inn out, batrim ties it as a follower, and the loop bench closes batrim_amp
+       through a Tian probe between out and inn.
+     - loop at tt: 34.0 MHz, 71.9 deg. Fault ``cc_halved`` (Miller capacitor at half its area)
+       raised the unity-gain frequency to 56.2 MHz (1.65 times, the gate-drain capacitance of the
+       common-source device stays) and failed phase_margin at every corner, 44.8 deg at worst
+       (``signoff sim`` of loop on a patched copy, all five corners).
+   * - D2
+     - The untrimmed reference at sf_cold runs at about 0.62 of typical while Cc is 1.12 times
+       typical, so a 30 V/us design slews at 17 to 19 V/us.
+     - Serious
+     - 2 I1/Cc of 50 V/us at typical, budgeted against the 20 % to 80 % slope. Every row holds at
+       the nominal code.
+     - step at sf_cold: 33.9 V/us rising, 36.9 V/us falling, reference 7.52 uA.
+   * - D3
+     - sf and fs shift the pfet_01v8_lvt threshold by 0.149 V and 0.155 V, more than ss and ff, so
+       ss_cold was not the least-headroom corner at either end of the input range.
+     - Serious
+     - Corners are tt, ss_hot, sf_cold, ff_cold and fs_hot.
+     - step prints the tail's source-drain voltage at inp = 0.75 V and the pair's at 0.15 V: 0.157 V
+       for the tail at sf_cold, 0.150 V for the pair at fs_hot.
+   * - D4
+     - With a 100 us ramp the start-up time from the 90 % point is negative, and with the start-up
+       device cut the final current is zero, so the trace reads as settled.
+     - Serious
+     - startup_us is the last time ibias lies outside 5 % of its final value, less the 90 % time,
+       and 0 where that is earlier. The measure prints no figure below 5 uA.
+     - startup at both ramps and every corner, 1.32 us at worst (ss_hot, 100 ns). Fault
+       ``startup_cut`` (kick device gated off) left the core at 0.24 nA at sf_cold, so the row had
+       no figure there and failed. At the other corners the core started from leakage alone within
+       8.9 us.
+   * - D5
+     - A code-8 reading of -7.6 uA, a zero or a halved reading mis-trims a part with no error.
+     - Serious
+     - The procedure rejects a reading outside 0.5 to 1.6 times its code's nominal current and a
+       ratio of the two readings more than 5 % from the trim law's.
+     - tests/test_trim.py with the cases "wrong sign", "zero reading", "halved reading below range"
+       and "halved reading of a fast core, caught by the ratio". Fault ``trim_slope_reversed`` fails
+       these tests.
+   * - D6
+     - At ss_hot 1/(Rs Cc) falls to 0.77 and Gm1 loses 7 %, so 28 MHz at typical became about
+       20 MHz.
+     - Serious
+     - About 32 MHz at typical, at least 22 MHz at ss_hot.
+     - loop at ss_hot: 26.2 MHz.
+   * - D7
+     - With low passives 1/(Rs Cc) rises 1.33 times while p2 follows only gm2, so the phase margin
+       at the fast corners fell to 55 to 59 deg.
+     - Serious
+     - gm2 of at least 2.4 mS (220 uA in a wide nfet_01v8_lvt), p2 above 2.2 w_u at ff_cold and
+       fs_hot.
+     - loop at ff_cold 68.6 deg, at fs_hot 68.4 deg.
+   * - D8
+     - A two-pole model with a scalar Gm1 drops the mirror doublet's 8 deg at w_u and settles about
+       23 % faster than the transistors.
+     - Serious
+     - The model folds the phase of stage 1 at w_u into its second pole and prints both phase
+       margins.
+     - Not built yet. The model and its row model_settle are on the pending list.
+   * - D9
+     - At cap low stage 2 slews at 44.6 V/us against 50 V/us for stage 1, so x falls toward ground
+       on a rising step.
+     - Moderate
+     - I2/(CL + Cout + Cc) above 2 I1/Cc at every corner, with I2 of 220 uA.
+     - Project row x_floor, the lowest x during the rising step: 0.422 V at ff_cold.
+   * - D10
+     - The pair's headroom rule was the strong-inversion one, so with x at a standard nfet's Vgs the
+       pair sits at its triode edge at inp = 0.15 V.
+     - Moderate
+     - The mirror and the common-source device are nfet_01v8_lvt. The pair's n-wells go to vdd, so
+       body effect raises Vsg at the bottom of the range.
+     - step at fs_hot: pair source-drain voltage 0.150 V, settled out 6.0 mV below inp (project row
+       track_low).
+   * - D11
+     - At the fast corners an LSB is 3 to 4 % of 10 uA, so quantization takes 2 % and little is left
+       for supply.
+     - Moderate
+     - Quantization at most 2 % of 10 uA, and the core and both copies are cascoded.
+     - trim at ff_cold and fs_hot: 1.08 % and 0.08 % at 27 C. Trim cases "answer at code 12.4 takes
+       12" and "answer at code 12.6 takes 13". ibias moves 0.27 % between 1.7 and 1.9 V at tt
+       (ref_dc of ``make blocks``, 10.020 and 10.047 uA).
+   * - D12
+     - A whole sign-off run is about 250 ngspice runs, which fills the CI time.
+     - Moderate
+     - Corners are closed one bench and one corner at a time, and the whole CI runs once at the end
+       of each item.
+     - The wall time of the CI run stands in the README's results.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Step and acquire compare out only with its own later value, so an output that stops 30 mV
+       short of an end of the input range passes every row.
+     - Serious
+     - The step bench also compares settled out with inp at 0.15 V and 0.75 V.
+     - Project rows track_low and track_high, within the 15 mV offset limit at every corner: -6.0 mV
+       at fs_hot is the worst.
+   * - R2
+     - Benches hold the nominal code, but parts ship trimmed. At fs_hot the trim lowers gm2 more
+       than the degenerated Gm1, and at sf_cold it raises the current and takes headroom.
+     - Serious
+     - The trimmed bench trims the part at 27 C and 1.8 V, then runs loop, step and acquire at the
+       corner with that code.
+     - Project rows trimmed_ugf to trimmed_acquire at every corner: phase margin 65.8 deg at fs_hot
+       (code 5), slew 41.0 V/us at sf_cold (code 21).
+   * - R3
+     - The trim range of 0.68 to 1.39 cannot reach a core 30 % low and leaves no room for mismatch.
+     - Serious
+     - The trim law is now Icore (20 + code)/33, a span of 0.606 to 1.545 in steps of 1/33, with
+       code 13 giving exactly the core current. Benches hold code 13.
+     - Project row ibias_trim_mismatch, ten mismatch samples at sf_cold and fs_hot: 1.80 % at worst
+       (fs_hot).
+       Trim case "core 30 % low" picks code 27.
