@@ -50,7 +50,8 @@ nominal trim code 13, unless the row says otherwise. No layout is drawn yet.
 The last three rows are the project's own. At the code
 that the trim procedure picks at each corner, the same buffer gives at least 28.3 MHz, 65.8 deg,
 41.0 V/us and 33.7 ns (rows trimmed_*). The spec check of that run took 264 s and the planted
-faults 206 s. The wall time of the whole CI run is given in the next section.
+faults 206 s. The whole CI run of 2026-12-25 (.ci/run in a clean clone with an empty HOME) took
+7 min 44 s of wall time on 8 cores, of which `make test` took 463 s, and ended in SIGNOFF OPEN.
 
 ## Using it
 
