@@ -28,16 +28,8 @@ let vdd_90 = 0.9 * v(vdd)[length(time) - 1]
 meas tran t_supply when v(vdd)=$&vdd_90 rise=1
 
 * last time the current lies outside 5 % of its final value
-let outside = abs(ibias_ua - final) gt 0.05 * final
-let t_outside = 0
-let index = length(time) - 1
-while index > 0
-  if outside[index] > 0
-    let t_outside = time[index]
-    break
-  end
-  let index = index - 1
-end
+let band = abs(ibias_ua - final) - 0.05 * final
+meas tran t_outside when band=0 cross=last
 
 echo "ibias_final_ua = $&final"
 if final < 5

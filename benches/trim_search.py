@@ -82,15 +82,26 @@ def error_percent(tester, final, target=trim.TARGET):
     return result, current, abs(current - target) / target * 100
 
 
+# ngspice reports a failed analysis or measure in these forms
+FAILURE = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
+
+
+def run_ngspice(directory, name, text):
+    """Write the deck, run it in batch mode and keep its log; any reported failure raises."""
+    path = Path(directory) / name
+    path.write_text(text)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    log = path.with_suffix(".log")
+    log.write_text(output)
+    if run.returncode != 0 or FAILURE.search(output):
+        raise RuntimeError(f"ngspice failed, see {log}")
+    return run.stdout
+
+
 def search(directory, header, netlist, temp, vdd):
     """Run the search deck in directory; the picked code, the tester readings and the final currents."""
-    deck_path = Path(directory) / "trim.sp"
-    deck_path.write_text(deck(header, netlist, temp, vdd))
-    run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=directory, capture_output=True, text=True)
-    (Path(directory) / "trim.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "rror" in run.stdout + run.stderr:
-        raise RuntimeError(f"ngspice failed, see {Path(directory) / 'trim.log'}")
-    tester, final = parse(run.stdout)
+    tester, final = parse(run_ngspice(directory, "trim.sp", deck(header, netlist, temp, vdd)))
     result, current, error = error_percent(tester, final)
     return result, tester, current, error
 

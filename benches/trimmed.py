@@ -8,7 +8,6 @@ runs the three decks at the run's corner with that code.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -69,13 +68,8 @@ def figures(bench, text):
 
 
 def run_bench(directory, bench, header, netlist, code):
-    path = Path(directory) / f"{bench}_trimmed.sp"
-    path.write_text(compose(bench, header, netlist, code))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
-    (Path(directory) / f"{bench}_trimmed.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "Error" in run.stdout + run.stderr:
-        raise RuntimeError(f"ngspice failed on {bench}, see {path.with_suffix('.log')}")
-    return figures(bench, run.stdout)
+    text = compose(bench, header, netlist, code)
+    return figures(bench, trim_search.run_ngspice(directory, f"{bench}_trimmed.sp", text))
 
 
 def main():

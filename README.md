@@ -53,6 +53,15 @@ that the trim procedure picks at each corner, the same buffer gives at least 28.
 faults 206 s. The whole CI run of 2026-12-25 (.ci/run in a clean clone with an empty HOME) took
 7 min 44 s of wall time on 8 cores, of which `make test` took 463 s, and ended in SIGNOFF OPEN.
 
+The waveforms of the step bench (tt, sf_cold and fs_hot), the acquire bench (tt) and the startup
+bench (tt and sf_cold) of that run were also plotted and read. On the rising step stage 1 comes
+out of slewing late, so out overshoots by 24 mV at tt and 52 mV at fs_hot and then settles without
+ringing. The falling step at fs_hot keeps a slow tail of 0.06 mV at 50 ns, which is gone by 150 ns.
+On the 100 ns supply ramp ibias overshoots to 37 uA at 0.5 us before it settles. While vdd is below
+about 0.55 V, the 0.9 V that the bench holds on ibias forward-biases the drain junctions of the
+ibias copy into the vdd n-well, so up to 0.85 mA flows for 30 ns. The tester must therefore not drive
+ibias while the supply is off.
+
 ## Using it
 
 | Pin | Direction | Range | Use |
