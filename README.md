@@ -49,9 +49,10 @@ nominal trim code 13, unless the row says otherwise. No layout is drawn yet.
 
 The last three rows are the project's own. At the code
 that the trim procedure picks at each corner, the same buffer gives at least 28.3 MHz, 65.8 deg,
-41.0 V/us and 33.7 ns (rows trimmed_*). The spec check of that run took 264 s and the planted
-faults 206 s. The whole CI run of 2026-12-25 (.ci/run in a clean clone with an empty HOME) took
-7 min 44 s of wall time on 8 cores, of which `make test` took 463 s, and ended in SIGNOFF OPEN.
+41.0 V/us and 33.7 ns (rows trimmed_*). The last CI run of 2026-12-25 (.ci/run in a clean clone
+with an empty HOME and the locked limits beside it) took 7 min 24 s of wall time on 8 cores. Of
+that, `make test` took 442 s, the spec check 248 s and the planted faults 193 s, and the run ended
+in SIGNOFF OPEN with the same figures.
 
 The waveforms of the step bench (tt, sf_cold and fs_hot), the acquire bench (tt) and the startup
 bench (tt and sf_cold) of that run were also plotted and read. On the rising step stage 1 comes
