@@ -3,7 +3,8 @@
 One ngspice run holds one mismatch sample. It reads ibias at codes 8 and 24 at
 27 C and 1.8 V, as the tester does, and then ibias at every code at the run's
 supply and temperature. batrim.trim picks the code from the two readings, and
-the bench prints the error of ibias at that code.
+the bench prints the error of ibias at that code. The trimmed bench needs only
+the code, so its deck stops after the tester readings.
 """
 
 import os
@@ -27,7 +28,7 @@ def bit_commands(code, supply):
     return [f"alter vt{bit} dc = {supply if (code >> bit) & 1 else 0}" for bit in range(5)]
 
 
-def deck(header, netlist, temp, vdd):
+def deck(header, netlist, temp, vdd, final_codes=range(trim.CODES)):
     lines = [
         "BATRIM trim search",
         f".include {header}",
@@ -46,14 +47,14 @@ def deck(header, netlist, temp, vdd):
         lines += bit_commands(code, READ_VDD)
         lines += ["op", "let reading = i(vibias)", f'echo "reading tester code {code} = $&reading"']
     lines += [f"option temp={temp}", f"alter vsupply dc = {vdd}"]
-    for code in range(trim.CODES):
+    for code in final_codes:
         lines += bit_commands(code, vdd)
         lines += ["op", "let reading = i(vibias)", f'echo "reading final code {code} = $&reading"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse(text):
+def parse(text, final_codes=range(trim.CODES)):
     """Readings from the ngspice log: tester readings by code, final currents by code."""
     tester, final = {}, {}
     for line in text.splitlines():
@@ -70,7 +71,7 @@ def parse(text):
             raise ValueError(f"code {code} read twice in the {match['kind']} readings")
         table[code] = value
     missing = [code for code in trim.READ_CODES if code not in tester]
-    missing += [code for code in range(trim.CODES) if code not in final]
+    missing += [code for code in final_codes if code not in final]
     if missing:
         raise ValueError(f"readings missing at codes {sorted(set(missing))}")
     return tester, final
@@ -104,6 +105,13 @@ def search(directory, header, netlist, temp, vdd):
     tester, final = parse(run_ngspice(directory, "trim.sp", deck(header, netlist, temp, vdd)))
     result, current, error = error_percent(tester, final)
     return result, tester, current, error
+
+
+def pick(directory, header, netlist):
+    """Run the tester readings alone in directory; the code the procedure picks."""
+    text = run_ngspice(directory, "trim.sp", deck(header, netlist, READ_TEMP, READ_VDD, final_codes=()))
+    tester, _ = parse(text, final_codes=())
+    return trim.pick_code(sorted(tester.items()))
 
 
 def main():

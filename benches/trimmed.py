@@ -1,11 +1,12 @@
-"""Trimmed-part bench: loop, step and acquire at the code the trim procedure picks.
+"""Trimmed-part bench: loop, step, acquire and linearity at the code the trim procedure picks.
 
 Benches hold the nominal code, which does not bound a shipped part: trimming moves
 the bias current, and with it gm2, the mirror pole and the headroom, while Rs and
 Cc stay where the corner put them. This bench trims the part at 27 C and 1.8 V and
-runs the three decks at the run's corner with that code.
+runs loop, step, acquire and linearity at the run's corner with that code.
 """
 
+import math
 import os
 import re
 import sys
@@ -21,10 +22,27 @@ FIGURES = {
     "loop": ("ugf_mhz", "pm_deg"),
     "step": ("sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns", "track_low_mv", "track_high_mv"),
     "acquire": ("err_mv",),
+    "linearity": ("inl_mv",),
 }
 LEVELS = ("batrim_amp.spice", "batrim.spice")
 FIGURE_LINE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
 CODE_LINE = re.compile(r"^\.param code=\d+\s*$")
+INCLUDE_LINE = re.compile(r"^\.include (trim_\w+\.spi)\s*$")
+
+
+def expand(name, code, found):
+    """An include of the trim pins, typed out with the given code in place of the nominal one."""
+    lines = []
+    for line in (BENCHES / name).read_text().splitlines():
+        include = INCLUDE_LINE.match(line.strip())
+        if include:
+            lines += expand(include[1], code, found)
+        elif CODE_LINE.match(line):
+            lines.append(f".param code={code}")
+            found.append(name)
+        else:
+            lines.append(line)
+    return lines
 
 
 def compose(bench, header, netlist, code):
@@ -32,20 +50,16 @@ def compose(bench, header, netlist, code):
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
     out = [f"{lines[0]}, trim code {code}", f".include {header}", f".include {netlist}"]
     out += [f".include {ROOT / 'ip' / level}" for level in LEVELS]
-    replaced = False
+    found = []
     for line in lines[1:]:
         if line.startswith(".include ../ip/"):
             continue
         if line.strip() == ".include trim_pins.spi":
-            for pin_line in (BENCHES / "trim_pins.spi").read_text().splitlines():
-                if CODE_LINE.match(pin_line):
-                    pin_line = f".param code={code}"
-                    replaced = True
-                out.append(pin_line)
+            out += expand("trim_pins.spi", code, found)
             continue
         out.append(line)
-    if not replaced:
-        raise ValueError(f"{bench}.sp does not set its trim code through trim_pins.spi")
+    if len(found) != 1:
+        raise ValueError(f"{bench}.sp does not set its trim code once through trim_pins.spi")
     return "\n".join(out) + "\n"
 
 
@@ -58,9 +72,12 @@ def figures(bench, text):
             if match["name"] in found:
                 raise ValueError(f"{bench}: {match['name']} printed twice")
             try:
-                found[match["name"]] = float(match["value"])
+                value = float(match["value"])
             except ValueError:
-                raise ValueError(f"{bench}: unreadable {line.strip()!r}") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise ValueError(f"{bench}: unreadable {line.strip()!r}")
+            found[match["name"]] = value
     missing = [name for name in FIGURES[bench] if name not in found]
     if missing:
         raise ValueError(f"{bench}: no figure {', '.join(missing)}")
@@ -76,9 +93,7 @@ def main():
     directory = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        result, _, _, _ = trim_search.search(
-            directory, header, netlist, trim_search.READ_TEMP, float(os.environ["SIGNOFF_VDD"])
-        )
+        result = trim_search.pick(directory, header, netlist)
         print(f"trim_code = {result.code}")
         for bench in FIGURES:
             for name, value in run_bench(directory, bench, header, netlist, result.code).items():

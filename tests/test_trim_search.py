@@ -89,3 +89,16 @@ def test_ngspice_failures_are_recognised(text):
 
 def test_figures_that_mention_an_error_are_not_failures():
     assert not trim_search.FAILURE.search("sample 0 error 0.0001 mV\nerr_mv = 0.0001\n")
+
+
+def test_tester_only_deck_reads_no_final_code():
+    text = trim_search.deck("header.spice", "cells.spice", 27, 1.8, final_codes=())
+    assert "reading tester code 8" in text and "reading tester code 24" in text
+    assert "reading final" not in text
+    tester, final = trim_search.parse(log(10e-6).split("reading final")[0], final_codes=())
+    assert final == {} and sorted(tester) == [8, 24]
+
+
+def test_tester_only_parse_still_needs_both_readings():
+    with pytest.raises(ValueError, match="missing"):
+        trim_search.parse("reading tester code 8 = 7.6e-6\n", final_codes=())

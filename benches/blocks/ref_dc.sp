@@ -1,10 +1,5 @@
 batrim_ref and batrim_bias operating points
-.param code=13
-.param b0={code - 2*floor(code/2)}
-.param b1={floor(code/2) - 2*floor(code/4)}
-.param b2={floor(code/4) - 2*floor(code/8)}
-.param b3={floor(code/8) - 2*floor(code/16)}
-.param b4={floor(code/16)}
+.include ../trim_code.spi
 .csparam trimcode={code}
 
 * supply, then 1.8, 1.7 and 1.9 v

@@ -1,10 +1,5 @@
 batrim_ref start-up from a supply ramp
-.param code=13
-.param b0={code - 2*floor(code/2)}
-.param b1={floor(code/2) - 2*floor(code/4)}
-.param b2={floor(code/4) - 2*floor(code/8)}
-.param b3={floor(code/8) - 2*floor(code/16)}
-.param b4={floor(code/16)}
+.include ../trim_code.spi
 
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 bt0 t0 0 v=v(vdd)*{b0}
