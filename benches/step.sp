@@ -43,7 +43,11 @@ let fall_error = abs(v(out) - fall_final)
 meas tran rise_settled when rise_error=0.3m cross=last from=5u to=7u
 meas tran fall_settled when fall_error=0.3m cross=last from=8u to=10u
 
+* stage 2 headroom on the rising step, and the overshoot of each edge
 meas tran x_min_rise min xdut.xamp.x from=5u to=6u
+meas tran x_settled_high find xdut.xamp.x at=7.99u
+meas tran out_max_rise max v(out) from=5u to=7u
+meas tran out_min_fall min v(out) from=8u to=10u
 
 * headroom of the pair at the bottom of the range and of the tail at the top
 meas tran source_low find v(xdut.xamp.xstage1.source_p) at=4.99u
@@ -67,6 +71,12 @@ else
   echo "track_low_mv = $&track_low_mv"
   echo "track_high_mv = $&track_high_mv"
   echo "x_min_rise_v = $&x_min_rise"
+  let x_dip_mv = (x_settled_high - x_min_rise) * 1e3
+  let overshoot_rise_mv = (out_max_rise - rise_final) * 1e3
+  let overshoot_fall_mv = (fall_final - out_min_fall) * 1e3
+  echo "x_dip_mv = $&x_dip_mv"
+  echo "overshoot_rise_mv = $&overshoot_rise_mv"
+  echo "overshoot_fall_mv = $&overshoot_fall_mv"
   let pair_vsd_low_v = source_low - x_low
   let tail_vsd_high_v = vdd_high - tail_high
   echo "pair_vsd_low_v = $&pair_vsd_low_v"
