@@ -1,17 +1,22 @@
 .subckt batrim_stage1 vdd vss inp inn vbp x
 
-* 4 units, 40 uA tail
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 2.6 units, 26 ua tail
+* less than half the output stage's slew current, so x dips less than 50 mv on a rising step
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
-* 2.5 kohm each, gm rs near 0.8
-xrp tail source_p vdd sky130_fd_pr__res_high_po w=2 l=14.2
-xrn tail source_n vdd sky130_fd_pr__res_high_po w=2 l=14.2
+* 0.85 kohm a side, gm rs near 0.15, the most that holds gm1 above 120 us at ss_hot
+* Each side is two strips of 1.7 kohm in parallel, as drawn, because the model adds its head
+* resistance once an instance and one strip would misstate the drawn pair.
+xrp1 tail source_p vdd sky130_fd_pr__res_high_po w=1.41 l=6.2
+xrp2 tail source_p vdd sky130_fd_pr__res_high_po w=1.41 l=6.2
+xrn1 tail source_n vdd sky130_fd_pr__res_high_po w=1.41 l=6.2
+xrn2 tail source_n vdd sky130_fd_pr__res_high_po w=1.41 l=6.2
 
 * The pair's n-wells go to vdd, not to the sources. Body effect then raises vsg most at the
 * bottom of the input range, which keeps the pair saturated against x at fs_hot.
-* 60 um2 for offset, l=1 for vsg at 0.15 v
-xpp x inp source_p vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xpn diode inn source_n vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* 60 um2 for offset, l=1.67 for vsg, so the pair stays saturated at inp = 0.15 v at fs_hot
+xpp x inp source_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.67 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xpn diode inn source_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.67 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * mirror, diode on the inn side
 * vgs near x, l=1.75 trades offset against the doublet near 95 mhz
