@@ -15,6 +15,8 @@ cload out 0 3p
 set num_threads=1
 save inp out vibias#branch
 
+* In HSPICE compatibility ngspice solves every point of a .dc sweep from scratch, with gmin
+* stepping, so this sweep of 121 points takes about a minute.
 dc vin 0.15 0.75 5m
 
 * the sweep runs from the operating point, which can be the reference's zero-current state

@@ -1,9 +1,10 @@
 .subckt batrim_stage2 vdd vss x out vbp vbpc
 
 * common-source device
-* 32 fingers of 8.375 um. In the drawn core this puts x at the mirror's diode voltage at
-* fs_hot, which keeps the follower straight where the pair is closest to triode.
-xn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=268 l=0.35 nf=32 ad=38.86 as=41.29 pd=277.28 ps=294.61
+* 32 fingers of 8.5 um. In the drawn core this puts x within a few mv of the mirror's diode
+* voltage at fs with low and high passives, which keeps the follower straight where the pair is
+* closest to triode.
+xn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=272 l=0.35 nf=32 ad=39.44 as=41.905 pd=281.28 ps=298.86
 
 * cascoded current-source load
 * 25 units, 250 ua load, nearly ten times the tail for the rising step
