@@ -1,11 +1,12 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/batrim.toml
-BENCHES := loop step acquire startup offset idle trim trimmed
+BENCHES := loop step acquire linearity startup offset idle trim trimmed
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 
-.PHONY: all typical tables blocks netlist test pytest signoff clean
+.PHONY: all typical tables blocks crossings netlist gds pictures test pytest signoff clean
 
 all: typical
 
@@ -28,10 +29,32 @@ blocks:
 	  signoff sim benches/blocks/blocks.toml $$bench --corner tt; \
 	done
 
+# each block's shortest bench once at the crossing corners, outside CI, then doc/crossings.md
+# A bench that misses a row must not stop the others, because the page keeps misses too, so
+# the target fails only after the page is written.
+CROSSINGS := ss_cold,ff_hot,fs_hot_high,sf_cold_low,ss_hot_low,ff_cold_high
+crossings:
+	@date=$$(date -u +%F); commit=$$(git rev-parse --short HEAD); \
+	dirty=$$(test -z "$$(git status --porcelain)" || echo --dirty); failed=; \
+	for bench in loop step linearity trim; do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || failed="$$failed $$bench"; \
+	done; \
+	signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=100n || failed="$$failed startup"; \
+	$(PYTHON) doc/crossings.py --date $$date --commit $$commit $$dirty || failed="$$failed page"; \
+	test -z "$$failed" || { echo "crossings: not met or not run:$$failed"; exit 1; }
+
 netlist:
 	$(PYTHON) ip/batrim_ref.py
 
-test: pytest signoff
+# the drawn core, into build/gds
+gds:
+	$(PYTHON) layout/core.py
+
+# needs KLayout's Python module
+pictures: gds
+	$(PYTHON_EXE) doc/layout_png.py
+
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
