@@ -1,6 +1,7 @@
 # Design failures
 
-Each failure met while the schematic was designed, with its cause and its fix. Open ones come last.
+Each failure met while the circuit was designed and drawn, with its cause and its fix. Open ones
+come last.
 
 ## pfet_01v8 left no headroom
 
@@ -33,15 +34,69 @@ The first trim law spanned 0.68 to 1.39 times the core current. A core 30 % low 
 such a part trimmed to -2.7 % before supply and mismatch. The law is now I = Icore (20 + code)/33,
 a span of 0.606 to 1.545 in steps of 1/33, with code 13 at exactly the core current.
 
+## Offset sigma above its budget
+
+The offset sigma was 3.1 mV against a budget of 2.5 mV, because degeneration multiplies the
+mirror's share by (1 + gm Rs), which was about 1.8. The resized stage 1 has gm Rs near 0.15, and
+the sigma is now 2.3 mV at fs_hot (30 samples, mean magnitude plus three sigma 7.3 mV, sign-off run
+of 2026-12-25 with the drawn core).
+
+## Stage 2 cut off on the rising step
+
+On the rising step x fell 77 to 119 mV below its settled value, because I2/(CL + Cout + Cc) was no
+larger than the stage 1 slew current 2 I1/Cc at cap low, so the common-source device carried a few
+percent of I2 while out slewed. The tail is now 26 uA and the output stage 250 uA. The dip is
+41 mV at worst (fs_hot) in the sign-off run of 2026-12-25 with the drawn core, the rising slew rate
+at sf_cold is 21.1 V/us, and the supply current is 320 uA at typical, 5 uA above the plan's budget
+and within the 350 uA of the specification.
+
+## Degeneration strips drawn in series
+
+Each degeneration resistor was first drawn as two strips in series, while the schematic had one
+device of the total length. The kit's model adds the head resistance once an instance, so the drawn
+resistor was a third higher, and the extracted Gm1 at ss_hot fell to 119.4 uS, under its 120 uS
+row. Each side is now two strips in parallel in the schematic and in the layout, and the extracted
+Gm1 is 125.0 uS at ss_hot.
+
+## Balance of x moved by extraction and by passives
+
+The common-source width that balanced x against the diode node on the schematic bent the extracted
+follower 0.45 mV at fs_hot. The drawn fingers are separate devices of 9 um, 5 um and 6.5 um, which
+fall in other model bins than the schematic's wide devices, so x moved. A width of 268 um chosen on
+the extracted core then bent it 0.30 mV at the crossing corner fs with high passives, where the
+bias current is 9.1 uA instead of 14.8 uA. The common-source device runs at about 0.33 uA a square
+and L = 0.35 um, the mirror at about 1.1 uA a square and L = 1.75 um, so their gate voltages follow
+the bias current differently and x moved 6 mV against the diode node. The width is now 272 um in 32
+fingers, which keeps both fs corners within the limit on the extracted core. A common-source device
+and mirror at the same current density and length would make x follow the diode node over bias
+current, and is the mend to try if the row with mismatch is taken up again.
+
 ## Open: trimmed current over temperature
 
 The stretch row for the trimmed current at 0 C and 70 C is missed, 13.6 % at ff_cold and 70 C in
-the sign-off run of 2026-12-25. A constant-gm reference follows 1/(un R^2). The electron mobility
-falls with temperature and the resistor's own coefficient takes back only part of it, so the
-trimmed current grows by about 0.3 % per kelvin. No fix is in the circuit yet. The row is a stretch goal and gates nothing.
+the sign-off run of 2026-12-25 with the drawn core. A constant-gm reference follows 1/(un R^2).
+The electron mobility falls with temperature and the resistor's own coefficient takes back only
+part of it, so the trimmed current grows by about 0.3 % per kelvin. No fix is in the circuit yet.
+The row is a stretch goal and gates nothing.
 
-## Open: offset sigma above its budget
+## Open: follower bent at the bottom of the input range
 
-The offset sigma is 3.1 mV against a budget of 2.5 mV, because degeneration multiplies the
-mirror's share by (1 + gm Rs). The row itself is met (10.2 mV for mean magnitude plus three sigma
-at fs_hot, against 15 mV).
+The linearity bench found a bend of 3.16 mV at fs_hot on the first schematic, against 0.3 mV. At
+inp = 0.15 V the pair kept 0.150 V of source-drain voltage against a saturation voltage of 0.176 V,
+and x sat 16 mV below the mirror's diode node. With both halves in triode, that difference in drain
+voltage became a current error worth several mV at the input. Three changes were tried in design
+sweeps, which ran the sign-off decks in ngspice on copies of the cells without the HSPICE
+compatibility mode of the sign-off runs (their bends read up to 0.06 mV lower):
+
+1. A longer pair at the same area (30/2), with Rs lowered to hold Gm1. Vsg rose by 0.13 V and the
+   bend was met at every corner and in ten mismatch samples, but Gm1 at ss_hot fell to 114 uS with
+   the 26 uA tail that the rising step needs, below the 120 uS of the stage 1 row.
+2. A lower x and diode node, from a mirror and a common-source device four to sixteen times wider
+   for their length. The diode node fell by up to 0.10 V and x by 0.06 V, so x rose 46 mV above the
+   diode node, and the bend stayed at 2.3 mV at fs_hot.
+3. A 36/1.67 pair with two 1.7 kohm strips a side, and the common-source width chosen so that x
+   meets the diode node at fs_hot in the drawn core. This is the circuit now. The sign-off run of
+   2026-12-25 with the drawn core gives 0.107 mV at worst over the corners (sf_cold) and 0.205 mV
+   at the trimmed code (fs_hot). With mismatch at fs_hot two of ten samples bend more than 0.3 mV,
+   0.348 mV at worst, because mismatch between the mirror halves moves the diode node against x
+   while the pair is still near its triode edge. That row stays open.
