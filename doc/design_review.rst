@@ -6,9 +6,11 @@ files, and a second reading of the plan and the specification followed. Every fi
 fixed in the plan or the circuit, and no limit of the specification was eased. The table keeps each
 finding with its failing case, its severity, the fix and the run or test that now covers it.
 
-Figures below are schematic figures from the sign-off run of 2026-12-25
-(``signoff run signoff/batrim.toml``, verdict SIGNOFF OPEN with only the model, the drawn core, the
-datasheet, the crossings and two faults that wait for them open), unless a line names another run.
+Figures in the plan review and the second review are schematic figures from the sign-off run of
+the first landing on 2026-12-25 (``signoff run signoff/batrim.toml``, verdict SIGNOFF OPEN), unless
+a line names another run. Figures in the review of the first landing come from the last CI run, of
+2026-12-25 at commit cdc1e15, with stage 1 and stage 2 drawn and extracted (``make test``), unless a
+line names another run.
 
 Plan review
 -----------
@@ -148,3 +150,83 @@ Second review
      - Project row ibias_trim_mismatch, ten mismatch samples at sf_cold and fs_hot: 1.80 % at worst
        (fs_hot).
        Trim case "core 30 % low" picks code 27.
+
+Review of the first landing
+---------------------------
+
+The first landing's schematic was read device by device, its step waveforms were plotted at fs_hot,
+its follower was swept in DC at the five corners, and the plan for the layout and the model was read
+again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At fs_hot the pair keeps 0.150 V of source-drain voltage at inp = 0.15 V, so the follower
+       bends 3.16 mV from the line through its end values, against the 0.3 mV that the converter
+       can spare. The tracking rows allow 15 mV and can't see it.
+     - Serious
+     - The linearity bench and its rows. The pair is 36/1.67 at the same area, Rs is 0.85 kohm a
+       side, and the common-source width puts x at the diode node at fs_hot in the drawn core.
+     - Row linearity, extracted: 0.175 mV at worst (fs_hot). Row trimmed_linearity: 0.150 mV
+       (fs_hot). Row linearity_mismatch at fs_hot: 0.445 mV (sample 5), two of ten samples over
+       0.3 mV, so the row stands in the pending list after three recorded attempts (Design
+       failures).
+   * - L2
+     - I2/(CL + Cout + Cc) equals 2 I1/Cc at cap low, so the common-source device nearly cuts off on
+       the rising step and x dips 0.10 to 0.13 V at ff_cold and fs_hot.
+     - Serious
+     - Tail 26 uA and output stage 250 uA, and the row x_dip at 50 mV beside x_floor. The step bench
+       prints both overshoots.
+     - Row x_dip, extracted: 40.9 mV at worst (fs_hot). Slew rate 21.0 V/us rising at sf_cold,
+       supply current 320 uA at typical.
+   * - L3
+     - A memoryless tanh stage with a smooth I2 limit can't follow a cut-off recovery, so the model
+       misses the settling time by more than 15 % at fs_hot.
+     - Serious
+     - L2 first, so the overshoot is small-signal; both overshoots printed; stage 1's limit taken for
+       each sign and stage 2's curve from their own sweeps.
+     - Step bench, extracted: the rising overshoot is 5.9 mV at worst (fs_hot), from 52 mV, and the
+       falling one 14.0 mV (ff_cold). The model is not built yet and stands in the pending list.
+   * - L4
+     - A shared-diffusion ABBA row shorts the degeneration, dummies that share diffusion have a
+       terminal on a signal net, and a res_high_po drawn outside the n-well gets a body that the
+       schematic does not have.
+     - Serious
+     - A diffusion break with a matched dummy at every A, B and tail boundary, every dummy on one
+       supply net, the degeneration strips inside the vdd n-well.
+     - ``signoff run signoff/core.toml``: DRC clean in Magic and KLayout, LVS match for both cells,
+       and fault ``lvs_pair_swap`` (one pair finger on the wrong input) fails LVS.
+   * - L5
+     - A bend from the line through the sweep's own end values reads 0 mV for a dead or stuck
+       output, or for any straight line of wrong gain.
+     - Serious
+     - The linearity deck prints the reference current and gives no figure below 5 uA, and none
+       unless the end-to-end slope is within 1 % of 1.
+     - Linearity bench at every corner: reference 7.5 to 14.8 uA, end-to-end slope within 0.05 % of
+       1 (0.09 % in the mismatch samples).
+   * - L6
+     - The crossings are not run, and ss at 0 C, ff or fs at 70 C and 1.7 V and fs at 70 C with high
+       passives are the likely failures.
+     - Moderate
+     - ``make crossings`` runs loop, step, linearity, the trim search and start-up once at six
+       crossing corners, outside CI.
+     - Crossings page (every figure and miss of the crossing run).
+   * - L7
+     - The drawn core, the extracted rows and the model bench add to the CI time.
+     - Moderate
+     - The trimmed bench reads only the tester codes, the start-up run takes a tenth of its points,
+       faults aim at short benches, and each landing records its CI wall time.
+     - CI wall time in the README's results.
+   * - L8
+     - The code-to-bits arithmetic is written three times.
+     - Minor
+     - One include, benches/trim_code.spi, for the pins and the block benches.
+     - ``make blocks`` and every bench that sets a code.
+

@@ -36,19 +36,19 @@ a span of 0.606 to 1.545 in steps of 1/33, with code 13 at exactly the core curr
 
 ## Offset sigma above its budget
 
-The offset sigma was 3.1 mV against a budget of 2.5 mV, because degeneration multiplies the
-mirror's share by (1 + gm Rs), which was about 1.8. The resized stage 1 has gm Rs near 0.15, and
-the sigma is now 2.3 mV at fs_hot (30 samples, mean magnitude plus three sigma 7.3 mV, sign-off run
-of 2026-12-25 with the drawn core).
+The offset sigma was 3.1 mV against a budget of 2.5 mV, because degeneration multiplies the mirror's
+share by (1 + gm Rs), which was about 1.8. The resized stage 1 has gm Rs near 0.15, and the sigma is
+now 2.3 mV at fs_hot (30 samples, mean magnitude plus three sigma 7.3 mV, the CI run of 2026-12-25
+at commit cdc1e15, with the drawn core).
 
 ## Stage 2 cut off on the rising step
 
 On the rising step x fell 77 to 119 mV below its settled value, because I2/(CL + Cout + Cc) was no
 larger than the stage 1 slew current 2 I1/Cc at cap low, so the common-source device carried a few
-percent of I2 while out slewed. The tail is now 26 uA and the output stage 250 uA. The dip is
-41 mV at worst (fs_hot) in the sign-off run of 2026-12-25 with the drawn core, the rising slew rate
-at sf_cold is 21.1 V/us, and the supply current is 320 uA at typical, 5 uA above the plan's budget
-and within the 350 uA of the specification.
+percent of I2 while out slewed. The tail is now 26 uA and the output stage 250 uA. The dip is 41 mV
+at worst (fs_hot) in the CI run of 2026-12-25 at commit cdc1e15 with the drawn core, the rising slew
+rate at sf_cold is 21.0 V/us, and the supply current is 320 uA at typical, 5 uA above the plan's
+budget and within the 350 uA of the specification.
 
 ## Degeneration strips drawn in series
 
@@ -73,11 +73,11 @@ current, and is the mend to try if the row with mismatch is taken up again.
 
 ## Open: trimmed current over temperature
 
-The stretch row for the trimmed current at 0 C and 70 C is missed, 13.6 % at ff_cold and 70 C in
-the sign-off run of 2026-12-25 with the drawn core. A constant-gm reference follows 1/(un R^2).
-The electron mobility falls with temperature and the resistor's own coefficient takes back only
-part of it, so the trimmed current grows by about 0.3 % per kelvin. No fix is in the circuit yet.
-The row is a stretch goal and gates nothing.
+The stretch row for the trimmed current at 0 C and 70 C is missed, 13.6 % at ff_cold and 70 C in the
+CI run of 2026-12-25 at commit cdc1e15, with the drawn core. A constant-gm reference follows 1/(un
+R^2). The electron mobility falls with temperature and the resistor's own coefficient takes back
+only part of it, so the trimmed current grows by about 0.3 % per kelvin. No fix is in the circuit
+yet. The row is a stretch goal and gates nothing.
 
 ## Open: follower bent at the bottom of the input range
 
@@ -95,8 +95,8 @@ compatibility mode of the sign-off runs (their bends read up to 0.06 mV lower):
    for their length. The diode node fell by up to 0.10 V and x by 0.06 V, so x rose 46 mV above the
    diode node, and the bend stayed at 2.3 mV at fs_hot.
 3. A 36/1.67 pair with two 1.7 kohm strips a side, and the common-source width chosen so that x
-   meets the diode node at fs_hot in the drawn core. This is the circuit now. The sign-off run of
-   2026-12-25 with the drawn core gives 0.107 mV at worst over the corners (sf_cold) and 0.205 mV
-   at the trimmed code (fs_hot). With mismatch at fs_hot two of ten samples bend more than 0.3 mV,
-   0.348 mV at worst, because mismatch between the mirror halves moves the diode node against x
-   while the pair is still near its triode edge. That row stays open.
+   meets the diode node at fs_hot in the drawn core. This is the circuit now. The CI run of
+   2026-12-25 at commit cdc1e15, with the drawn core, gives 0.175 mV at worst over the corners
+   (fs_hot) and 0.150 mV at the trimmed code (fs_hot). With mismatch at fs_hot two of ten samples
+   bend more than 0.3 mV, 0.445 mV at worst (sample 5), because mismatch between the mirror halves
+   moves the diode node against x while the pair is still near its triode edge. That row stays open.
