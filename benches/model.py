@@ -1,0 +1,533 @@
+"""Model bench: the Verilog-A model of the amplifier against the transistors.
+
+The block decks run the buffer's own stages, biased by the reference and the bias
+and loaded by each other, at the run's corner. Their figures become the parameters
+of model/batrim_amp.va, which openvaf compiles into the run folder. The model and
+the transistors then run the same step deck, and the bench prints the larger of
+the two edges' settling-time errors, both overshoots, every parameter and the
+model's own loop figures beside the transistors'.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+
+import trim_search  # noqa: E402
+import trimmed  # noqa: E402
+
+MODEL_SOURCE = ROOT / "model" / "batrim_amp.va"
+NOMINAL_CODE = trim_search.trim.CORE_UNITS - trim_search.trim.FIXED_UNITS
+LOAD = 3e-12
+IREF_LEAST_UA = 5
+
+# where the small-signal figures are read
+LOW_HZ = 1e3
+MID_HZ = 20e6
+
+# the step: both edges, each with 1.9 us to settle
+RISE_AT = 4e-6
+FALL_AT = 6e-6
+
+FIGURE_LINE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
+WIRE_LINE = re.compile(r"^cwire_(?P<name>\w+) (?P<node>\w+) vss (?P<value>\S+)\s*$")
+
+OP_FIGURES = ("iref_a_ua", "iref_b_ua", "vx0", "vo0", "vinp0", "imax_rise", "imax_fall")
+STEP_FIGURES = ("settle_rise_ns", "settle_fall_ns", "overshoot_rise_mv", "overshoot_fall_mv")
+LOOP_FIGURES = ("ugf_mhz", "pm_deg")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_figures(text, names):
+    """Figures printed as 'name = value'; each must appear exactly once and be finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match or match["name"] not in names:
+            continue
+        if match["name"] in found:
+            raise BenchError(f"{match['name']} printed twice")
+        try:
+            value = float(match["value"])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"unreadable {line.strip()!r}")
+        found[match["name"]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no figure {', '.join(missing)}")
+    return found
+
+
+def read_complex(path):
+    """A wrdata file of one complex vector: frequency, real part, imaginary part."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 or len(data) < 2:
+        raise BenchError(f"{path}: expected three columns of an AC vector")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def at(freq, values, hz):
+    """A complex vector read at hz, interpolated on a log frequency axis."""
+    if not freq[0] <= hz <= freq[-1]:
+        raise BenchError(f"{hz:g} Hz lies outside the AC run")
+    x = np.log(freq)
+    return np.interp(math.log(hz), x, values.real) + 1j * np.interp(math.log(hz), x, values.imag)
+
+
+def small_signal(freq, gm1, yxx, yox, yoo, yxo):
+    """Stage parameters from the AC runs of the loaded stages.
+
+    yxx and yox are the currents into x and out of out per volt on x, with out
+    held; yoo and yxo are the currents into out and out of x per volt on out,
+    with x held. The Miller branch is read from the x side, because the out side
+    also carries the small phase of gm2.
+    """
+    w = 2 * math.pi * MID_HZ
+    z_branch = 1 / at(freq, yxo, MID_HZ)
+    node_x = yxx - yxo
+    node_out = yoo - yxo
+    return {
+        "gm1": at(freq, gm1, LOW_HZ).real,
+        "gm2": -at(freq, yox, LOW_HZ).real,
+        "rz": z_branch.real,
+        "cc": -1 / (w * z_branch.imag),
+        "r1": 1 / at(freq, node_x, LOW_HZ).real,
+        "c1": at(freq, node_x, MID_HZ).imag / w,
+        "r2": 1 / at(freq, node_out, LOW_HZ).real,
+        "c2": at(freq, node_out, MID_HZ).imag / w,
+    }
+
+
+def stage1_phase_deg(freq, gm1, hz):
+    """Phase of stage 1's transconductance at hz, against its low-frequency value."""
+    return math.degrees(np.angle(at(freq, gm1, hz) / at(freq, gm1, LOW_HZ)))
+
+
+def open_loop(p, load, freq):
+    """vout/vd of the model's small-signal circuit at each frequency."""
+    gain = []
+    for hz in freq:
+        s = 2j * math.pi * hz
+        # nodes x, mid, out; currents leaving each node
+        matrix = np.array([
+            [1 / p["r1"] + s * p["c1"] + 1 / p["rz"], -1 / p["rz"], 0],
+            [-1 / p["rz"], 1 / p["rz"] + s * p["cc"], -s * p["cc"]],
+            [p["gm2"], -s * p["cc"], 1 / p["r2"] + s * (p["c2"] + load + p["cc"])],
+        ])
+        gain.append(np.linalg.solve(matrix, [-p["gm1"], 0, 0])[2])
+    return np.array(gain)
+
+
+def loop_margin(p, load):
+    """Unity-gain frequency and phase margin of the model's follower loop."""
+    freq = np.logspace(5, 9.5, 901)
+    gain = open_loop(p, load, freq)
+    below = np.nonzero(np.abs(gain) < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise BenchError("the model's loop gain does not cross unity between 100 kHz and 3 GHz")
+    k = below[0]
+    fraction = math.log(abs(gain[k - 1])) / (math.log(abs(gain[k - 1])) - math.log(abs(gain[k])))
+    ugf = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    return ugf, 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+
+
+def folded_c1(p, load, lag_deg):
+    """C1 that lowers the second pole until the loop loses the phase stage 1 loses at w_u."""
+    _, margin = loop_margin(p, load)
+    target = margin - max(lag_deg, 0)
+    low, high = p["c1"], p["c1"]
+    while loop_margin({**p, "c1": high}, load)[1] > target:
+        high *= 2
+        if high > 1e3 * p["c1"]:
+            raise BenchError(f"no C1 takes {lag_deg:.1f} deg from the model's phase margin")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if loop_margin({**p, "c1": middle}, load)[1] > target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def softplus(u):
+    return np.logaddexp(0, u)
+
+
+def fit_stage2(vx, current, vx0, i_op, gm2, slopes=np.linspace(0.02, 0.3, 281)):
+    """Common-source current against vx as is2 ln(1 + exp((vx - vt2)/slope2))^2.
+
+    The curve passes through the operating point (vx0, i_op) with slope gm2, and
+    the slope parameter is the one that fits the sweep best in relative terms.
+    """
+    useful = (current > 0.01 * i_op) & (current < 4 * i_op)
+    if useful.sum() < 5:
+        raise BenchError("stage 2 sweep holds too few points between 1 % and 4 times I2")
+    ratio = gm2 / i_op
+    best = None
+    for slope in slopes:
+        # gm/I = 2 sigmoid(u) / (slope softplus(u)), which falls as u rises
+        low, high = -40.0, 40.0
+        if not 2 / (slope * softplus(high)) * (1 / (1 + math.exp(-high))) < ratio < 2 / slope:
+            continue
+        for _ in range(200):
+            u = (low + high) / 2
+            if 2 / (1 + math.exp(-u)) / (slope * softplus(u)) > ratio:
+                low = u
+            else:
+                high = u
+        vt = vx0 - slope * u
+        scale = i_op / softplus(u) ** 2
+        model = scale * softplus((vx[useful] - vt) / slope) ** 2
+        error = float(np.sqrt(np.mean((model / current[useful] - 1) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, scale, vt, slope)
+    if best is None:
+        raise BenchError(f"no curve of this form has gm/I = {ratio:.3g} /V")
+    error, scale, vt, slope = best
+    return {"is2": scale, "vt2": vt, "slope2": slope, "fit_err_pct": error * 100}
+
+
+def settle_error_pct(model, transistor):
+    """Larger of the edges' |t_model - t_transistor| / t_transistor, in percent."""
+    return max(abs(model[edge] - transistor[edge]) / transistor[edge] * 100 for edge in ("settle_rise_ns", "settle_fall_ns"))
+
+
+def wire_loads():
+    """The estimated wire loads of the amplifier's level, node by node."""
+    loads = {}
+    for line in (ROOT / "ip" / "batrim_amp.spice").read_text().splitlines():
+        match = WIRE_LINE.match(line.strip())
+        if match:
+            loads[match["node"]] = match["value"]
+    if not loads:
+        raise BenchError("no estimated wire loads found in batrim_amp")
+    return loads
+
+
+def trim_lines(code):
+    found = []
+    lines = trimmed.expand("trim_pins.spi", code, found)
+    if len(found) != 1:
+        raise BenchError("the trim pins do not set their code exactly once")
+    return lines
+
+
+def stage_copy(tag, stage1_inputs, stage2_input, loads=None):
+    lines = [
+        f"xref{tag} vdd 0 t0 t1 t2 t3 t4 iref{tag} ibias{tag} batrim_ref",
+        f"vibias{tag} ibias{tag} 0 0.9",
+        f"xbias{tag} vdd 0 iref{tag} vbp{tag} vbpc{tag} batrim_bias",
+        f"xs1{tag} vdd 0 {stage1_inputs} vbp{tag} x{tag} batrim_stage1",
+        f"xs2{tag} vdd 0 {stage2_input} out{tag} vbp{tag} vbpc{tag} batrim_stage2",
+    ]
+    for node, value in (loads or {}).items():
+        lines.append(f"cwire_{node}{tag} {node}{tag} 0 {value}")
+    return lines
+
+
+def params_deck(header, netlist, code=NOMINAL_CODE):
+    lines = [
+        "BATRIM amplifier stages for the model",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd vdd 0 {vdd}",
+        *trim_lines(code),
+        "",
+        "* copy a: the follower closed for DC only, inn, x and out reached through large capacitors",
+        *stage_copy("a", "inpa inna", "xa", wire_loads()),
+        "vina ina 0 0.45",
+        "rina ina inpa 1k",
+        "lloopa outa inna 1e3",
+        "cloopa inna il 1m",
+        "vloopa il 0 dc 0 ac 0",
+        "vsensex xa xs 0",
+        "vdrivex xs xc dc 0 ac 0",
+        "choldx xc 0 1m",
+        "vsenseo outa os 0",
+        "vdriveo os oc dc 0 ac 0",
+        "choldo oc 0 1m",
+        "",
+        "* copy b: stage 1 into a held x, stage 2 from a swept x into a held out",
+        *stage_copy("b", "inpb innb", "xsweep"),
+        "vinpb inpb 0 0.75",
+        "vinnb innb 0 0.15",
+        "vholdx xb 0 0.5",
+        "vsweep xsweep 0 pwl(0 0 10u 1.2)",
+        "vholdo outb 0 0.45",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let iref_a_ua = i(vibiasa) * 1e6",
+        "let iref_b_ua = i(vibiasb) * 1e6",
+        "let vx0 = v(xa)",
+        "let vo0 = v(outa)",
+        "let vinp0 = v(inpa)",
+        'echo "iref_a_ua = $&iref_a_ua"',
+        'echo "iref_b_ua = $&iref_b_ua"',
+        'echo "vx0 = $&vx0"',
+        'echo "vo0 = $&vo0"',
+        'echo "vinp0 = $&vinp0"',
+        "",
+        "* stage 1's limits with the inputs of each edge, x held at its level",
+        "alter vholdx dc = $&vx0",
+        "alter vholdo dc = $&vo0",
+        "op",
+        "let imax_rise = -i(vholdx)",
+        'echo "imax_rise = $&imax_rise"',
+        "alter vinpb dc = 0.15",
+        "alter vinnb dc = 0.75",
+        "op",
+        "let imax_fall = i(vholdx)",
+        'echo "imax_fall = $&imax_fall"',
+        "",
+        "* stage 1 into a held x, driven at inn as the loop drives it",
+        "alter vloopa ac = 1",
+        f"ac dec 40 {LOW_HZ / 10:g} {MID_HZ * 10:g}",
+        "let gm1 = i(vsensex) / v(inna)",
+        "wrdata stage1_gm.txt gm1",
+        "",
+        "* x driven, out held",
+        "alter vloopa ac = 0",
+        "alter vdrivex ac = 1",
+        f"ac dec 40 {LOW_HZ / 10:g} {MID_HZ * 10:g}",
+        "let yxx = -i(vsensex) / v(xa)",
+        "let yox = i(vsenseo) / v(xa)",
+        "wrdata node_xx.txt yxx",
+        "wrdata node_ox.txt yox",
+        "",
+        "* out driven, x held",
+        "alter vdrivex ac = 0",
+        "alter vdriveo ac = 1",
+        f"ac dec 40 {LOW_HZ / 10:g} {MID_HZ * 10:g}",
+        "let yoo = -i(vsenseo) / v(outa)",
+        "let yxo = i(vsensex) / v(outa)",
+        "wrdata node_oo.txt yoo",
+        "wrdata node_xo.txt yxo",
+        "",
+        "* stage 2's current against x with out held, swept slowly enough to be static",
+        "tran 10n 10u",
+        "let ics = -i(vholdo)",
+        "wrdata stage2_sweep.txt v(xsweep) ics",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def step_deck(title, dut, checks=()):
+    """One step deck for both the model and the transistors: 1 kohm, 1 ns edges, 3 pF."""
+    rise, fall = RISE_AT, FALL_AT
+    lines = [
+        title,
+        *dut,
+        f"vin in 0 pwl(0 0.15 {rise:g} 0.15 {rise + 1e-9:g} 0.75 {fall:g} 0.75 {fall + 1e-9:g} 0.15)",
+        "rin in inp 1k",
+        f"cload out 0 {LOAD:g}",
+        ".control",
+        "set num_threads=1",
+        "save inp out" + (" vibias#branch" if checks else ""),
+        f"tran 0.2n {fall + 2e-6:g} 0 0.2n",
+        f"meas tran rise_final find v(out) at={rise + 1.9e-6:g}",
+        f"meas tran fall_final find v(out) at={fall + 1.9e-6:g}",
+        "let rise_error = abs(v(out) - rise_final)",
+        "let fall_error = abs(v(out) - fall_final)",
+        f"meas tran rise_settled when rise_error=0.3m cross=last from={rise:g} to={rise + 1.9e-6:g}",
+        f"meas tran fall_settled when fall_error=0.3m cross=last from={fall:g} to={fall + 1.9e-6:g}",
+        f"meas tran out_max_rise max v(out) from={rise:g} to={rise + 1.9e-6:g}",
+        f"meas tran out_min_fall min v(out) from={fall:g} to={fall + 1.9e-6:g}",
+        f"let settle_rise_ns = (rise_settled - {rise:g}) * 1e9",
+        f"let settle_fall_ns = (fall_settled - {fall:g}) * 1e9",
+        "let overshoot_rise_mv = (out_max_rise - rise_final) * 1e3",
+        "let overshoot_fall_mv = (fall_final - out_min_fall) * 1e3",
+        'echo "settle_rise_ns = $&settle_rise_ns"',
+        'echo "settle_fall_ns = $&settle_fall_ns"',
+        'echo "overshoot_rise_mv = $&overshoot_rise_mv"',
+        'echo "overshoot_fall_mv = $&overshoot_fall_mv"',
+        *checks,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# the transistors' own reference, read before the first edge
+REFERENCE_CHECK = (
+    f"meas tran iref_avg avg vibias#branch from={RISE_AT - 1e-6:g} to={RISE_AT:g}",
+    "let iref_ua = iref_avg * 1e6",
+    'echo "iref_ua = $&iref_ua"',
+)
+
+
+def transistor_dut(header, netlist, code=NOMINAL_CODE):
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        *(f".include {ROOT / 'ip' / level}" for level in trimmed.LEVELS),
+        "vdd vdd 0 pwl(0 0 1u {vdd})",
+        "vibias ibias 0 0.9",
+        *trim_lines(code),
+        "xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias batrim",
+    ]
+
+
+def model_card(values):
+    return ".model batrim_model batrim_amp " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
+
+
+def model_dut(osdi, values, nodes="inp out out"):
+    return [
+        ".control",
+        f"pre_osdi {osdi}",
+        ".endc",
+        model_card(values),
+        f"nmodel {nodes} batrim_model",
+    ]
+
+
+def model_loop_deck(osdi, values):
+    """The model's loop broken at inn: DC closed through an inductor, AC driven through a capacitor."""
+    lines = [
+        "BATRIM model loop gain",
+        *model_dut(osdi, values, "inp inn out"),
+        "vin inp 0 0.45",
+        f"cload out 0 {LOAD:g}",
+        "lloop out inn 1e3",
+        "vdrive drive 0 dc 0 ac 1",
+        "cdrive drive inn 1u",
+        ".control",
+        "set num_threads=1",
+        "ac dec 40 1k 2g",
+        "let loop = -v(out) / v(inn)",
+        "let loop_db = db(loop)",
+        "let loop_deg = 180 / pi * cph(loop)",
+        "meas ac ugf when loop_db=0 fall=1",
+        "meas ac phase_at_ugf find loop_deg at=ugf",
+        "let ugf_mhz = ugf / 1e6",
+        "let pm_deg = 180 + phase_at_ugf",
+        'echo "ugf_mhz = $&ugf_mhz"',
+        'echo "pm_deg = $&pm_deg"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def compile_model(directory):
+    osdi = Path(directory) / "batrim_amp.osdi"
+    run = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+    (Path(directory) / "openvaf.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not osdi.exists():
+        raise BenchError(f"openvaf failed on {MODEL_SOURCE.name}, see openvaf.log")
+    return osdi
+
+
+def measure(directory, header, netlist):
+    """Every model parameter from the block decks at this corner."""
+    text = trim_search.run_ngspice(directory, "params.sp", params_deck(header, netlist))
+    return derive(directory, read_figures(text, OP_FIGURES))
+
+
+def derive(directory, op):
+    """The model's parameters from the printed operating figures and the written AC and sweep data."""
+    directory = Path(directory)
+    if min(op["iref_a_ua"], op["iref_b_ua"]) < IREF_LEAST_UA:
+        raise BenchError("reference current below 5 uA: the bias is in its zero-current state")
+
+    freq, gm1 = read_complex(directory / "stage1_gm.txt")
+    vectors = [read_complex(directory / f"node_{name}.txt") for name in ("xx", "ox", "oo", "xo")]
+    if not all(np.array_equal(freq, other) for other, _ in vectors):
+        raise BenchError("the AC runs do not share one frequency axis")
+    p = small_signal(freq, gm1, *(values for _, values in vectors))
+    for name, value in p.items():
+        if not value > 0:
+            raise BenchError(f"{name} = {value:g} from the AC runs is not positive")
+
+    sweep = np.loadtxt(directory / "stage2_sweep.txt", ndmin=2)
+    if sweep.shape[1] != 4:
+        raise BenchError("stage2_sweep.txt: expected time and value columns of vx and the current")
+    vx, ics = sweep[:, 1], sweep[:, 3]
+    i2 = -ics[0]
+    i_op = float(np.interp(op["vx0"], vx, ics)) + i2
+    curve = fit_stage2(vx, ics + i2, op["vx0"], i_op, p["gm2"])
+
+    lag = -stage1_phase_deg(freq, gm1, loop_margin(p, LOAD)[0])
+    values = {
+        "gm1": p["gm1"],
+        "imax_rise": op["imax_rise"],
+        "imax_fall": op["imax_fall"],
+        "vos": op["vo0"] - op["vinp0"],
+        "r1": p["r1"],
+        "c1": folded_c1(p, LOAD, lag),
+        "vx0": op["vx0"],
+        "is2": curve["is2"],
+        "vt2": curve["vt2"],
+        "slope2": curve["slope2"],
+        "i2": i2,
+        "r2": p["r2"],
+        "c2": p["c2"],
+        "vo0": op["vo0"],
+        "cc": p["cc"],
+        "rz": p["rz"],
+    }
+    if not (values["imax_rise"] > 0 and values["imax_fall"] > 0 and values["i2"] > 0):
+        raise BenchError("a stage limit from the DC runs is not positive")
+    extra = {"c1_measured": p["c1"], "gm2": p["gm2"], "stage1_lag_deg": lag, "stage2_fit_err_pct": curve["fit_err_pct"]}
+    return values, extra
+
+
+def run_edges(directory, name, text, names=STEP_FIGURES):
+    return read_figures(trim_search.run_ngspice(directory, name, text), names)
+
+
+def transistor_edges(directory, header, netlist):
+    deck = step_deck("BATRIM step, transistors", transistor_dut(header, netlist), REFERENCE_CHECK)
+    edges = run_edges(directory, "step_transistors.sp", deck, STEP_FIGURES + ("iref_ua",))
+    if edges.pop("iref_ua") < IREF_LEAST_UA:
+        raise BenchError("reference current below 5 uA in the step run: the bias is in its zero-current state")
+    return edges
+
+
+def main():
+    directory = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        values, extra = measure(directory, header, netlist)
+        osdi = compile_model(directory)
+        transistor = transistor_edges(directory, header, netlist)
+        model = run_edges(directory, "step_model.sp", step_deck("BATRIM step, model", model_dut(osdi, values)))
+        loop = read_figures(trim_search.run_ngspice(directory, "loop_model.sp", model_loop_deck(osdi, values)), LOOP_FIGURES)
+        loop_transistor = trimmed.run_bench(directory, "loop", header, netlist, NOMINAL_CODE)
+    except (BenchError, RuntimeError, ValueError, OSError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        return 1
+
+    print(f"settle_err_pct = {settle_error_pct(model, transistor):.4g}")
+    for name in STEP_FIGURES:
+        print(f"{name}_model = {model[name]:.6g}")
+        print(f"{name}_transistors = {transistor[name]:.6g}")
+    print(f"ugf_mhz = {loop['ugf_mhz']:.6g}")
+    print(f"pm_deg = {loop['pm_deg']:.6g}")
+    print(f"ugf_mhz_transistors = {loop_transistor['ugf_mhz']:.6g}")
+    print(f"pm_deg_transistors = {loop_transistor['pm_deg']:.6g}")
+    for name, value in {**values, **extra}.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

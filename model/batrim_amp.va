@@ -1,0 +1,48 @@
+// BATRIM amplifier, two-stage Miller behavioural model
+`include "disciplines.vams"
+
+module batrim_amp(inp, inn, out);
+    inout inp, inn, out;
+    electrical inp, inn, out;
+    electrical x, mid;
+
+    // stage 1
+    parameter real gm1 = 125u from (0:inf);
+    parameter real imax_rise = 26u from (0:inf);
+    parameter real imax_fall = 26u from (0:inf);
+    parameter real vos = 0;
+    parameter real r1 = 1M from (0:inf);
+    parameter real c1 = 0.5p from (0:inf);
+    parameter real vx0 = 0.5;
+
+    // stage 2
+    parameter real is2 = 1m from (0:inf);
+    parameter real vt2 = 0.4;
+    parameter real slope2 = 0.1 from (0:inf);
+    parameter real i2 = 250u from (0:inf);
+    parameter real r2 = 30k from (0:inf);
+    parameter real c2 = 0.1p from [0:inf);
+    parameter real vo0 = 0.45;
+
+    // compensation
+    parameter real cc = 0.8p from (0:inf);
+    parameter real rz = 1k from [0:inf);
+
+    real vd, imax, i1, ics;
+
+    analog begin
+        // stage 1: tanh-limited transconductance, its limit taken for each sign
+        vd = V(inp, inn) + vos;
+        imax = (vd > 0) ? imax_rise : imax_fall;
+        i1 = imax * tanh(gm1 * vd / imax);
+        I(x) <+ i1 + (V(x) - vx0) / r1 + c1 * ddt(V(x));
+
+        // stage 2: common-source current against vx, load limited to i2
+        ics = is2 * pow(ln(1 + exp((V(x) - vt2) / slope2)), 2);
+        I(out) <+ ics - i2 + (V(out) - vo0) / r2 + c2 * ddt(V(out));
+
+        // miller branch
+        I(x, mid) <+ V(x, mid) / rz;
+        I(mid, out) <+ cc * ddt(V(mid, out));
+    end
+endmodule

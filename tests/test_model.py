@@ -1,0 +1,161 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model  # noqa: E402
+
+STAGES = {
+    "gm1": 145e-6,
+    "gm2": 5.2e-3,
+    "rz": 920.0,
+    "cc": 0.76e-12,
+    "r1": 307e3,
+    "c1": 0.62e-12,
+    "r2": 9.6e3,
+    "c2": 0.34e-12,
+}
+
+
+def admittances(p, freq, doublet_hz=None):
+    s = 2j * np.pi * freq
+    branch = 1 / (p["rz"] + 1 / (s * p["cc"]))
+    gm1 = np.full(freq.shape, p["gm1"], dtype=complex)
+    if doublet_hz:
+        # half the current through a mirror pole
+        gm1 = p["gm1"] / 2 * (1 + 1 / (1 + s / (2 * np.pi * doublet_hz)))
+    yxx = 1 / p["r1"] + s * p["c1"] + branch
+    yox = -p["gm2"] + branch
+    yoo = 1 / p["r2"] + s * p["c2"] + branch
+    return gm1, yxx, yox, yoo, branch
+
+
+FREQ = np.logspace(2, 8.3, 253)
+
+
+def test_small_signal_recovers_every_stage_parameter():
+    found = model.small_signal(FREQ, *admittances(STAGES, FREQ))
+    for name, value in STAGES.items():
+        assert found[name] == pytest.approx(value, rel=2e-3), name
+
+
+def test_small_signal_sees_a_doubled_miller_capacitor():
+    doubled = {**STAGES, "cc": 2 * STAGES["cc"]}
+    found = model.small_signal(FREQ, *admittances(doubled, FREQ))
+    assert found["cc"] == pytest.approx(doubled["cc"], rel=2e-3)
+
+
+def test_stage1_phase_of_a_mirror_doublet():
+    gm1 = admittances(STAGES, FREQ, doublet_hz=95e6)[0]
+    # half the signal through a pole at 95 MHz
+    expected = math.degrees(np.angle(0.5 * (1 + 1 / (1 + 1j * 28 / 95))))
+    assert model.stage1_phase_deg(FREQ, gm1, 28e6) == pytest.approx(expected, abs=0.05)
+    assert expected < 0
+
+
+def test_open_loop_at_low_frequency_is_the_gain_product():
+    gain = model.open_loop(STAGES, model.LOAD, np.array([1.0]))[0]
+    expected = STAGES["gm1"] * STAGES["r1"] * STAGES["gm2"] * STAGES["r2"]
+    assert gain.real == pytest.approx(expected, rel=1e-3)
+
+
+def test_loop_margin_of_a_dominant_pole_loop():
+    # with the second stage far faster, the loop is a single pole at gm1/cc
+    fast = {**STAGES, "c1": 1e-18, "c2": 1e-18, "gm2": 10.0, "rz": 0.1}
+    ugf, margin = model.loop_margin(fast, 1e-18)
+    assert ugf == pytest.approx(fast["gm1"] / fast["cc"] / (2 * math.pi), rel=0.01)
+    assert margin == pytest.approx(90, abs=1)
+
+
+def test_fold_takes_exactly_the_lag_from_the_margin():
+    _, before = model.loop_margin(STAGES, model.LOAD)
+    for lag in (5.0, 14.0):
+        c1 = model.folded_c1(STAGES, model.LOAD, lag)
+        _, after = model.loop_margin({**STAGES, "c1": c1}, model.LOAD)
+        assert c1 > STAGES["c1"]
+        assert before - after == pytest.approx(lag, abs=0.05)
+    assert model.folded_c1(STAGES, model.LOAD, 0) == pytest.approx(STAGES["c1"])
+
+
+def test_stage2_fit_recovers_a_known_curve():
+    slope, vt, scale = 0.074, 0.56, 0.95e-3
+    vx = np.linspace(0, 1.2, 241)
+    current = scale * model.softplus((vx - vt) / slope) ** 2
+    vx0 = 0.53
+    i_op = scale * model.softplus((vx0 - vt) / slope) ** 2
+    u = (vx0 - vt) / slope
+    gm2 = 2 * scale * model.softplus(u) / (1 + math.exp(-u)) / slope
+    fit = model.fit_stage2(vx, current, vx0, i_op, gm2)
+    assert fit["slope2"] == pytest.approx(slope, abs=0.002)
+    assert fit["vt2"] == pytest.approx(vt, abs=0.002)
+    assert fit["is2"] == pytest.approx(scale, rel=0.02)
+    assert fit["fit_err_pct"] < 0.5
+
+
+def test_stage2_fit_refuses_a_flat_sweep():
+    vx = np.linspace(0, 1.2, 241)
+    with pytest.raises(model.BenchError):
+        model.fit_stage2(vx, np.full(vx.shape, 1e-9), 0.53, 250e-6, 5e-3)
+
+
+@pytest.mark.parametrize(
+    "model_times, transistor_times, expected",
+    [
+        ((44.0, 40.0), (40.0, 40.0), 10.0),
+        ((40.0, 44.0), (40.0, 40.0), 10.0),
+        ((36.0, 40.0), (40.0, 50.0), 20.0),
+        ((40.0, 60.0), (50.0, 40.0), 50.0),
+    ],
+)
+def test_settle_error_is_the_worse_edge(model_times, transistor_times, expected):
+    edges = ("settle_rise_ns", "settle_fall_ns")
+    result = model.settle_error_pct(dict(zip(edges, model_times)), dict(zip(edges, transistor_times)))
+    assert result == pytest.approx(expected)
+
+
+def test_settle_error_catches_swapped_edges():
+    transistor = {"settle_rise_ns": 30.0, "settle_fall_ns": 45.0}
+    swapped = {"settle_rise_ns": 45.0, "settle_fall_ns": 30.0}
+    assert model.settle_error_pct(swapped, transistor) == pytest.approx(50.0)
+
+
+def test_read_figures_takes_each_name_once():
+    text = "noise\npm_deg = 68.7\nugf_mhz = 26.0\n"
+    assert model.read_figures(text, model.LOOP_FIGURES) == {"pm_deg": 68.7, "ugf_mhz": 26.0}
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "pm_deg = 68.7\n",
+        "pm_deg = 68.7\nugf_mhz = abc\n",
+        "pm_deg = nan\nugf_mhz = 26.0\n",
+        "pm_deg = 68.7\npm_deg = 68.8\nugf_mhz = 26.0\n",
+        "",
+    ],
+)
+def test_read_figures_fails_on_a_missing_or_garbled_line(text):
+    with pytest.raises(model.BenchError):
+        model.read_figures(text, model.LOOP_FIGURES)
+
+
+def test_read_complex_refuses_a_real_vector(tmp_path):
+    path = tmp_path / "vector.txt"
+    path.write_text("1e3 1.0\n2e3 2.0\n")
+    with pytest.raises(model.BenchError):
+        model.read_complex(path)
+
+
+def test_wire_loads_come_from_the_amplifier_level():
+    assert set(model.wire_loads()) == {"iref", "vbp", "vbpc", "x", "out"}
+
+
+def test_both_step_decks_share_stimulus_and_measures():
+    transistor = model.step_deck("t", ["* transistors"], model.REFERENCE_CHECK).splitlines()
+    behavioural = model.step_deck("t", ["* model"]).splitlines()
+    shared = [line for line in behavioural[2:] if not line.startswith("save")]
+    assert all(line in transistor for line in shared)

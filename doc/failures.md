@@ -100,3 +100,29 @@ compatibility mode of the sign-off runs (their bends read up to 0.06 mV lower):
    (fs_hot) and 0.150 mV at the trimmed code (fs_hot). With mismatch at fs_hot two of ten samples
    bend more than 0.3 mV, 0.445 mV at worst (sample 5), because mismatch between the mirror halves
    moves the diode node against x while the pair is still near its triode edge. That row stays open.
+
+## Open: model settling against the transistors
+
+The two-pole model misses the settling-time agreement of the specification on the rising edge. Its
+parameters come from the stages at each corner, and stage 1's transconductance loses 12 to 17 deg
+at the unity-gain frequency to the mirror's doublet and the tail node, which a scalar Gm1 drops.
+Three ways of holding that lag were run on the model bench's parameter and step runs at the five
+corners (working tree at 3c34195, 2026-12-25):
+
+1. No fold. The model's phase margin sits 12 to 15 deg above the transistors', every edge settles
+   without overshoot, and the worse edge is 19.7 % off at ss_hot (16.3 % at tt, 16.7 % at
+   ff_cold).
+2. The whole lag folded into the second pole by a larger C1, so that the model's loop loses exactly
+   the phase that stage 1 loses at w_u. The phase margins then agree within 0.8 deg at every corner
+   and the falling edges within 11 %, but the model overshoots the rising edge by 18 to 31 mV
+   where the transistors overshoot 0.5 to 6 mV, and the rising edge is 42.4 % off at fs_hot and
+   39.0 % at ff_cold. This is the model now, because its phase margin follows the transistors',
+   which the planted halved Miller capacitor needs.
+3. Half the lag folded. tt, ff_cold and fs_hot come within 14 %, but ss_hot and sf_cold fall to
+   27.7 % and 31.4 %, so no single share of the fold fits every corner.
+
+A doublet delays only the mirrored half of the signal, while a pole at x delays all of it, so the
+folded model recovers from slewing too late on the rising edge. Holding the doublet itself would
+add a third state, which the specification's two-pole model does not have. The row stands in the
+pending list with these figures.
+
