@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 
-.PHONY: all typical tables blocks crossings netlist gds pictures test pytest signoff clean
+.PHONY: all typical tables blocks crossings longrun netlist gds pictures test pytest signoff clean
 
 all: typical
 
@@ -42,6 +42,10 @@ crossings:
 	signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=100n || failed="$$failed startup"; \
 	$(PYTHON) doc/crossings.py --date $$date --commit $$commit $$dirty || failed="$$failed page"; \
 	test -z "$$failed" || { echo "crossings: not met or not run:$$failed"; exit 1; }
+
+# the model's thousand-sample acquisition record at tt and fs_hot, outside CI
+longrun:
+	$(PYTHON) benches/longrun.py
 
 netlist:
 	$(PYTHON) ip/batrim_ref.py
