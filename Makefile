@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 
-.PHONY: all typical tables blocks crossings longrun netlist gds pictures test pytest signoff clean
+.PHONY: all typical tables blocks crossings characterise plots longrun netlist gds pictures test pytest signoff clean
 
 all: typical
 
@@ -42,6 +42,24 @@ crossings:
 	signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=100n || failed="$$failed startup"; \
 	$(PYTHON) doc/crossings.py --date $$date --commit $$commit $$dirty || failed="$$failed page"; \
 	test -z "$$failed" || { echo "crossings: not met or not run:$$failed"; exit 1; }
+
+# datasheet figures without limits and the runs that the plots read, outside CI
+CHARACTERISE := noise psrr supply loop linearity
+CHARACTERISE_CORNERS := tt,ss_hot,sf_cold,ff_cold,fs_hot
+CHARACTERISE_TT := step
+characterise:
+	@date=$$(date -u +%F); commit=$$(git rev-parse --short HEAD); \
+	dirty=$$(test -z "$$(git status --porcelain)" && echo no || echo yes); failed=; \
+	for run in $(addsuffix :$(CHARACTERISE_CORNERS),$(CHARACTERISE)) $(addsuffix :tt,$(CHARACTERISE_TT)); do \
+	  bench=$${run%%:*}; corners=$${run#*:}; \
+	  signoff sim benches/characterise.toml $$bench -j 2 --corner $$corners --samples 0 || failed="$$failed $$bench"; \
+	  test -d build/signoff/characterise.sim.$$bench && \
+	    echo "date=$$date commit=$$commit dirty=$$dirty corners=$$corners" > build/signoff/characterise.sim.$$bench/stamp; \
+	done; \
+	test -z "$$failed" || { echo "characterise: not met or not run:$$failed"; exit 1; }
+
+plots:
+	$(PYTHON) doc/plots.py
 
 # the model's thousand-sample acquisition record at tt and fs_hot, outside CI
 longrun:

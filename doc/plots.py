@@ -1,0 +1,219 @@
+"""Draws the datasheet plots in doc/ from the run folders of `make characterise`."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import textwrap
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = Path("build/signoff")
+SCRATCH = Path("build/plots")
+DOC = Path("doc")
+CONFIG = "benches/characterise.toml"
+CORNERS = ("tt", "ss_hot", "sf_cold", "ff_cold", "fs_hot")
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    """One finished `signoff sim` of a bench, and the stamp that `make characterise` left in it."""
+
+    name: str
+    bench: str
+    corners: str
+    date: str
+    commit: str
+
+    @property
+    def folder(self):
+        return ROOT / RUNS / f"{self.name}.sim.{self.bench}"
+
+    def caption(self, shown):
+        return (f"signoff sim {CONFIG} {self.bench} --corner {self.corners} --samples 0, "
+                f"{shown} shown, {self.date}, {self.commit}, drawn by doc/plots.py")
+
+
+def load_run(name, bench):
+    folder = ROOT / RUNS / f"{name}.sim.{bench}"
+    stamp = folder / "stamp"
+    if not stamp.is_file():
+        raise PlotError(f"{stamp.relative_to(ROOT)} is missing: run `make characterise` first")
+    fields = dict(line.split("=", 1) for line in stamp.read_text().split() if "=" in line)
+    try:
+        commit = fields["commit"]
+        if fields.get("dirty") == "yes":
+            commit = f"working tree at {commit}"
+        return Run(name, bench, fields["corners"], fields["date"], commit)
+    except KeyError as missing:
+        raise PlotError(f"{stamp.relative_to(ROOT)} has no {missing}") from None
+
+
+def rerun(run, corner, anchor, line):
+    """Reruns a corner's deck with `line` inserted after the first line that starts with anchor."""
+    source = run.folder / "spec" / run.bench / corner
+    deck = source / "run.sp"
+    if not deck.is_file():
+        raise PlotError(f"{deck.relative_to(ROOT)} is missing: the run has no {corner}")
+
+    lines = deck.read_text().splitlines()
+    found = [index for index, text in enumerate(lines) if text.strip().startswith(anchor)]
+    if not found:
+        raise PlotError(f"{deck.relative_to(ROOT)} has no line {anchor!r}")
+    lines.insert(found[0] + 1, line)
+
+    work = ROOT / SCRATCH / run.bench / corner
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    shutil.copy(source / "cells.spice", work / "cells.spice")
+    (work / "run.sp").write_text("\n".join(lines) + "\n")
+
+    # the run folder's .spiceinit selects the kit's HSPICE compatibility mode
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run.folder / "spice"))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=environment,
+                            capture_output=True, text=True)
+    (work / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise PlotError(f"ngspice failed in {work.relative_to(ROOT)}, see run.log")
+
+    before = dict(FIGURE.findall((source / "run.log").read_text()))
+    after = dict(FIGURE.findall(result.stdout))
+    if not before or before != after:
+        raise PlotError(f"the rerun in {work.relative_to(ROOT)} does not repeat the figures of "
+                        f"{source.relative_to(ROOT)}")
+
+    data = work / "plot.txt"
+    if not data.is_file():
+        raise PlotError(f"the rerun in {work.relative_to(ROOT)} wrote no data")
+    return np.loadtxt(data, ndmin=2)
+
+
+def save(figure, caption, name):
+    figure.text(0.01, 0.01, textwrap.fill(caption, 120), fontsize=6.5, color="0.3")
+    path = ROOT / DOC / name
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"{path.relative_to(ROOT)}: {path.stat().st_size // 1024} kB")
+
+
+def plot_loop(run):
+    # wrdata gives the scale before every vector
+    data = rerun(run, "tt", "let loop_deg", "wrdata plot.txt loop_db loop_deg")
+    frequency, gain, phase = data[:, 0], data[:, 1], data[:, 3]
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
+    upper.semilogx(frequency, gain)
+    upper.axhline(0, color="0.6", linewidth=0.8)
+    upper.set_ylabel("loop gain (dB)")
+    lower.semilogx(frequency, phase)
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    for axes in (upper, lower):
+        axes.grid(True, which="both", linewidth=0.3)
+    upper.set_title("Loop gain of the follower into 3 pF, tt")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, run.caption("tt"), "plot_loop.png")
+
+
+def plot_step(run):
+    data = rerun(run, "tt", "tran ", "wrdata plot.txt v(inp) v(out)")
+    time, source, output = data[:, 0], data[:, 1], data[:, 3]
+
+    # the lower row shows out against its value 2 us after the edge, as the settling figure does
+    figure, panels = plt.subplots(2, 2, sharex=True, figsize=(6.4, 4.6))
+    for column, (edge, label) in enumerate(((5e-6, "rising"), (8e-6, "falling"))):
+        window = (time > edge - 20e-9) & (time < edge + 200e-9)
+        after = (time[window] - edge) * 1e9
+        final = np.interp(edge + 2e-6, time, output)
+        upper, lower = panels[0, column], panels[1, column]
+        upper.plot(after, source[window], label="inp", linewidth=1)
+        upper.plot(after, output[window], label="out", linewidth=1)
+        upper.set_title(f"{label} edge", fontsize=9)
+        lower.plot(after, (output[window] - final) * 1e3, linewidth=1)
+        for limit in (-0.3, 0.3):
+            lower.axhline(limit, color="0.5", linewidth=0.6, linestyle="--")
+        lower.set_ylim(-5, 5)
+        lower.set_xlabel("time after the edge (ns)")
+        for axes in (upper, lower):
+            axes.grid(True, linewidth=0.3)
+    panels[0, 0].set_ylabel("voltage (V)")
+    panels[1, 0].set_ylabel("out from final (mV)")
+    panels[0, 0].legend(fontsize=8)
+    figure.suptitle("Full-scale steps into 3 pF through 1 kohm, tt", fontsize=10)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, run.caption("tt"), "plot_step.png")
+
+
+def plot_linearity(run):
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        data = rerun(run, corner, "dc vin", "wrdata plot.txt v(inp) v(out)")
+        source, output = data[:, 1], data[:, 3]
+        slope = (output[-1] - output[0]) / (source[-1] - source[0])
+        line = output[0] + slope * (source - source[0])
+        axes.plot(source, (output - line) * 1e3, label=corner, linewidth=1)
+    axes.set_xlabel("inp (V)")
+    axes.set_ylabel("out from the end-point line (mV)")
+    axes.set_title("Bend of the follower, 0.15 V to 0.75 V")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=3, loc="upper right")
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, run.caption("every corner"), "plot_linearity.png")
+
+
+def plot_noise(run):
+    data = rerun(run, "tt", "setplot noise1", "wrdata plot.txt inoise_spectrum")
+    frequency, density = data[:, 0], data[:, 1]
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.loglog(frequency, density * 1e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/sqrt(Hz))")
+    axes.set_title("Input-referred noise with the 1 kohm source, tt")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, run.caption("tt"), "plot_noise.png")
+
+
+PLOTS = {"loop": plot_loop, "step": plot_step, "linearity": plot_linearity, "noise": plot_noise}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--name", default="characterise", help="configuration name of the runs")
+    parser.add_argument("plots", nargs="*", help=f"some of {', '.join(PLOTS)}; all by default")
+    arguments = parser.parse_args(argv)
+    unknown = set(arguments.plots) - set(PLOTS)
+    if unknown:
+        parser.error(f"no such plot: {' '.join(sorted(unknown))}")
+
+    failed = []
+    for bench in arguments.plots or PLOTS:
+        try:
+            PLOTS[bench](load_run(arguments.name, bench))
+        except PlotError as problem:
+            print(f"plot_{bench}.png: {problem}", file=sys.stderr)
+            failed.append(bench)
+    if failed:
+        print(f"plots: not drawn: {' '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
