@@ -85,7 +85,11 @@ Plan review
      - Serious
      - The model folds the phase of stage 1 at w_u into its second pole and prints both phase
        margins.
-     - Not built yet. The model and its row model_settle are on the pending list.
+     - Model bench at every corner (CI run of 2026-12-25 at commit f9b9a61): stage 1 lags 12 to
+       17 deg at w_u, and with it folded the phase margins agree within 0.8 deg (tt 68.7 against
+       68.8 deg). Project row model_phase_margin: 64.8 deg at worst (ff_cold). Fault
+       ``cc_halved_model`` fails it. The folded model settles slower than the transistors on the
+       rising edge instead, and model_settle is on the pending list.
    * - D9
      - At cap low stage 2 slews at 44.6 V/us against 50 V/us for stage 1, so x falls toward ground
        on a rising step.
@@ -193,7 +197,10 @@ again.
      - L2 first, so the overshoot is small-signal; both overshoots printed; stage 1's limit taken for
        each sign and stage 2's curve from their own sweeps.
      - Step bench, extracted: the rising overshoot is 5.9 mV at worst (fs_hot), from 52 mV, and the
-       falling one 14.0 mV (ff_cold). The model is not built yet and stands in the pending list.
+       falling one 14.0 mV (ff_cold). Model bench at every corner (CI run of 2026-12-25 at commit
+       f9b9a61): the phase margins agree within 0.8 deg, but the model overshoots the rising edge by
+       9 to 31 mV and misses the settling agreement at tt, ff_cold and fs_hot (42.4 % at worst), so
+       model_settle stands in the pending list after three recorded attempts (Design failures).
    * - L4
      - A shared-diffusion ABBA row shorts the degeneration, dummies that share diffusion have a
        terminal on a signal net, and a res_high_po drawn outside the n-well gets a body that the

@@ -8,7 +8,8 @@ It is a Miller two-stage amplifier whose pfet_01v8_lvt input pair is degenerated
 resistors. Degeneration lowers the pair's transconductance to Gm1 = gm/(1 + gm Rs), so for the same
 unity-gain frequency Gm1/Cc the tail current can be larger, and the slew rate 2 I1/Cc rises with it.
 A constant-gm beta multiplier sets the bias, so Gm1 and gm2 track 1/R. Its current is trimmed in
-production through five static pins.
+production through five static pins. The datasheet, doc/datasheet.md, is the reference for the
+converter's designer.
 
 ```
  t0..t4 --> batrim_ref --iref--> batrim_bias --vbp, vbpc---------------+
@@ -22,7 +23,7 @@ production through five static pins.
 
 ## Results
 
-Figures from the last CI run, of 2026-12-25 at commit cdc1e15 (`make test`, with stage 1 and stage 2
+Figures from the last CI run, of 2026-12-25 at commit f9b9a61 (`make test`, with stage 1 and stage 2
 drawn by layout/core.py and extracted by Magic, and the reference and the bias still schematic).
 Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at the nominal trim code
 13, unless the row says otherwise. The source column tells where each figure comes from.
@@ -43,7 +44,7 @@ Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at th
 | Reference start-up | at most 10 us | 1.32 us | ss_hot, 100 ns ramp | extracted core |
 | Input offset, mean magnitude plus 3 sigma | at most 15 mV | 7.26 mV | fs_hot, 30 samples | extracted core |
 | Supply current | at most 350 uA | 320 uA | tt only | extracted core |
-| Model settling against transistors | at most 15 % | not built | | |
+| Model settling against transistors | at most 15 % | 42.4 %, missed | fs_hot | model against extracted core |
 | Settled out against inp at 0.15 V | within 15 mV | -0.56 mV | fs_hot | extracted core |
 | Settled out against inp at 0.75 V | within 15 mV | -0.39 mV | ff_cold | extracted core |
 | Lowest x on a rising step | at least 0.2 V | 0.467 V | sf_cold | extracted core |
@@ -52,21 +53,26 @@ Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at th
 | Bend of the follower, with mismatch | at most 0.3 mV | 0.445 mV, missed | fs_hot, sample 5 of 10 | extracted core |
 | Gm1 of stage 1 alone | at least 120 uS | 125 uS | ss_hot | extracted stage 1 |
 | gm2 of stage 2 alone | at least 2.4 mS | 4.29 mS | sf_cold | extracted stage 2 |
+| Phase margin of the model | at least 55 deg | 64.8 deg | ff_cold | model |
 
-The rows from the settled output down are the project's own. The bend with mismatch is missed in
-two of ten samples and stands in signoff/pending, and the design failures record why. At the code
-that the trim procedure picks at each corner, the same buffer gives at least 24.7 MHz, 64.4 deg,
-25.5 V/us, 49.0 ns and a bend of 0.150 mV (rows trimmed_*). The last two rows come from
-signoff/core.toml, which also finds both cells clean in DRC (Magic and KLayout) and matching in
-LVS. The estimated wire loads on iref, vbp, vbpc, x and out, the nets between blocks, stay in
-ip/batrim_amp.spice until the level above is drawn.
+The rows from the settled output down are the project's own. The bend with mismatch is missed in two
+of ten samples, and the model's settling time departs from the transistors' by 21 to 42 % on the
+rising edge at tt, ff_cold and fs_hot, while its phase margin stays within 0.8 deg of theirs. Both
+stand in signoff/pending, and the design failures record why. At the code that the trim procedure
+picks at each corner, the same buffer gives at least 24.7 MHz, 64.4 deg, 25.5 V/us, 49.0 ns and a
+bend of 0.150 mV (rows trimmed_*). The rows on stage 1 and stage 2 alone come from
+signoff/core.toml, which also finds both cells clean in DRC (Magic and KLayout) and matching in LVS.
+The estimated wire loads on iref, vbp, vbpc, x and out, the nets between blocks, stay in
+ip/batrim_amp.spice until the level above is drawn. The datasheet gives every row with its minimum,
+typical and maximum, and the characterisation figures.
 
 The last CI run (.ci/run in a clean clone with an empty HOME and the locked limits beside it) took
-22 min 41 s of wall time on 8 cores (`make test` 1359 s, of which the spec check of
-signoff/batrim.toml took 1261 s and its planted faults 86 s) and ended in SIGNOFF OPEN for
-signoff/batrim.toml and SIGNOFF PASS for signoff/core.toml. signoff labels every row of
-signoff/batrim.toml "met on the schematic"; the decks of that run hold the extracted stage 1 and
-stage 2, with their parasitic capacitances, in each run folder's cells.spice.
+33 min 1 s of wall time on 8 cores (`make test` 1979 s, of which the spec check of
+signoff/batrim.toml took 1533 s and its four planted faults 428 s), with other simulations sharing
+the machine for part of it, and ended in SIGNOFF OPEN for signoff/batrim.toml and SIGNOFF PASS for
+signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the schematic"; the decks
+of that run hold the extracted stage 1 and stage 2, with their parasitic capacitances, in each run
+folder's cells.spice.
 
 The waveforms of the step bench with the drawn core were written out at tt, sf_cold and fs_hot
 (`signoff sim signoff/batrim.toml step`, one corner a run, on 2026-12-25) and read point by point.
@@ -100,7 +106,7 @@ in rows, the MIM Miller capacitor with its bottom plate on out, and the nulling 
 | inp | input | 0.15 to 0.75 V | from the channel multiplexer through 1 kohm |
 | out | output | 0.15 to 0.75 V | drives the 3 pF sampling load |
 | t0 to t4 | input | 0 or vdd | static trim code, t0 is the LSB, 01101 is nominal |
-| ibias | output | 0.3 to 1.2 V | trimmed bias current for the tester, tied to vdd when unused |
+| ibias | output | 0.9 V while read | trimmed bias current for the tester, tied to vdd when unused |
 
 The trim law is I = Icore (20 + code)/33. The tester reads ibias at codes 8 and 24 at 27 C and
 1.8 V, and the production procedure picks the code:
@@ -125,14 +131,16 @@ trim law's, and a target outside the trim range.
 | `make tables` | builds the gm/ID, current density and Cgg/gm tables into build/tables |
 | `make blocks` | runs each block's own bench at the typical corner |
 | `make netlist` | types out ip/batrim_ref.spice from ip/batrim_ref.py |
+| `make characterise` | runs the noise, PSRR, supply, loop and linearity benches at the five corners and the step at tt, for the datasheet |
+| `make plots` | draws the datasheet's plots from the runs of `make characterise` (needs matplotlib 3.9.2) |
+| `make longrun` | runs the model bench at tt and fs_hot, then a thousand multiplexed samples on the model |
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under $PDK_ROOT, Python
-3.11 with pytest, NumPy and gdstk, and `signoff`, the sign-off command of this workplace, which runs
+The project needs ngspice 45, OpenVAF (OpenVAF-reloaded), Magic, Netgen and KLayout, the sky130A
+PDK under $PDK_ROOT, Python 3.11 with pytest, NumPy and gdstk, and `signoff`, the sign-off command of this workplace, which runs
 the benches at every corner, checks the drawn cells and holds each figure to the specification.
 Only a last line of SIGNOFF PASS is signed off. signoff/core.toml ends in SIGNOFF PASS.
-signoff/batrim.toml ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not
-done: the Verilog-A model, its row and its fault, the datasheet, and the bend of the follower with
-mismatch. .ci/run installs what is missing and runs `make test` in a clean clone.
+signoff/batrim.toml ends in SIGNOFF OPEN, because two rows in signoff/pending are not met: the
+settling time of the model against the transistors and the bend of the follower with mismatch. .ci/run installs what is missing and runs `make test` in a clean clone.
 
 ## Files
 
@@ -140,8 +148,9 @@ mismatch. .ci/run installs what is missing and runs `make test` in a clean clone
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, and batrim_ref.py, which types out the reference's repeated units |
 | layout/ | core.py, the gdstk script that draws stage 1 and stage 2 |
-| benches/ | the whole-buffer benches, the trim and trimmed command benches, and benches/blocks/ for each block |
+| model/ | batrim_amp.va, the Verilog-A model of the amplifier |
+| benches/ | the whole-buffer benches, the trim, trimmed and model command benches, the long model record, the characterisation benches, and benches/blocks/ for each block |
 | batrim/ | the trim procedure (trim.py) and the sizing tables (gmid.py) |
 | signoff/ | the configurations (batrim.toml for the whole buffer, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | Python tests, their cases, and the planted faults as patches |
-| doc/ | the design review table, the design failures, the crossing run and the layout pictures with their scripts |
+| doc/ | the datasheet with its plots and table generator, the design review table, the design failures, the crossing run and the layout pictures with their scripts |

@@ -144,7 +144,7 @@ extracted stage 1 and stage 2.
 <!-- rows: begin -->
 <!-- written by doc/rows_table.py from the run folders named below; rerun it, never edit the table -->
 
-Table 1. Electrical characteristics, CI run of 2026-12-25 at commit cdc1e15 (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
+Table 1. Electrical characteristics, CI run of 2026-12-25 at commit f9b9a61 (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
 
 | Parameter | Min | Typ | Max | With mismatch | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ Table 1. Electrical characteristics, CI run of 2026-12-25 at commit cdc1e15 (`si
 | Reference start-up, from the supply at 90 % until the current stays within 5 % of final, 100 us supply ramp | 0 | 0 | 0 | — | at most 10 | us | met | extracted core |
 | Input offset before trim, mean magnitude plus three sigma | — | — | — | -7.26 (fs_hot, 3 sigma of 30 samples) | -15 to 15 | mV | met | extracted core |
 | Supply current at typical, 1.8 V and 27 C | — | 320 | — | — | at most 350 | uA | met | extracted core |
-| Settling time of the Verilog-A model against the transistors, worse edge | not measured | not measured | not measured | not measured | at most 15 | % | not measured | model |
+| Settling time of the Verilog-A model against the transistors, worse edge | 7.28 | 21.1 | 42.4 | — | at most 15 | % | missed | model |
 | Settled output against input at 0.15 V | -0.557 | -0.0859 | -0.0172 | — | -15 to 15 | mV | met | extracted core |
 | Settled output against input at 0.75 V | -0.392 | -0.254 | -0.151 | — | -15 to 15 | mV | met | extracted core |
 | Lowest stage 1 output during the rising step | 0.467 | 0.494 | 0.519 | — | at least 0.2 | V | met | extracted core |
@@ -181,6 +181,7 @@ Table 1. Electrical characteristics, CI run of 2026-12-25 at commit cdc1e15 (`si
 | Bend of the follower at the trimmed code | 0.0210 | 0.0347 | 0.150 | — | at most 0.3 | mV | met | extracted core |
 | Acquisition error at the end of each 150 ns window, trimmed code | 0.0009 | 0.001 | 0.0025 | — | at most 0.3 | mV | met | extracted core |
 | Bias current error after trim at 27 C, with mismatch | — | — | — | 1.80 (fs_hot sample 10 of 10) | at most 4 | % | met | schematic |
+| Phase margin of the Verilog-A model's loop into 3 pF | 64.8 | 68.7 | 71.8 | — | at least 55 | deg | met | model |
 | Transconductance of stage 1, degenerated pair | 125 | 145 | 172 | — | at least 120 | uS | met | extracted stage 1 |
 | Transconductance of stage 2, common-source device | 4.29 | 5.25 | 6.72 | — | at least 2.4 | mS | met | extracted stage 2 |
 
@@ -274,18 +275,31 @@ The drawn cells have the following areas, the bounding boxes of their top cells 
 ## Model
 
 model/batrim_amp.va is a two-pole behavioural model of the amplifier for system simulation, with
-the pins inp, inn and out and its supply implied. Stage 1 is a current Imax tanh(Gm1 (vp - vn +
+the pins inp, inn and out and no supply pins. Stage 1 is a current Imax tanh(Gm1 (vp - vn +
 Vos)/Imax) into R1 and C1 at x, with Imax taken for each sign. Stage 2 sinks the common-source
 current is2 ln(1 + exp((vx - vt2)/slope2))^2 against a load current i2, into R2 and C2 at out, and
 Cc in series with Rz joins x and out. The model bench (`signoff sim signoff/batrim.toml model
---corner CORNER`) measures every parameter from the stages at the corner and prints them in a form
-that can be pasted into a `.model` card. Stage 1's phase lag at the unity-gain frequency, from the
+--corner CORNER`) measures every parameter from the stages at the corner and prints each by the name
+that the `.model` card takes. Stage 1's phase lag at the unity-gain frequency, from the
 mirror's doublet, is held in C1, so the model's phase margin follows the transistors'.
 
-At tt the model gives a unity-gain frequency of 26.0 MHz and a phase margin of 68.7 deg, against
-28.2 MHz and 68.8 deg for the transistors, and it settles the rising step in 53.4 ns and the falling
-step in 41.1 ns, against 44.1 ns and 38.2 ns (model bench at tt, 2026-12-25, working tree at
-b0aedff). Over a record of a thousand multiplexed samples with random levels between 0.15 V and
+The model bench of the CI run of 2026-12-25 at commit f9b9a61 compares the model with the
+transistors (stage 1 and stage 2 extracted) at the five corners, at code 13. Settling is to 0.3 mV
+of the final value on the step between 0.15 V and 0.75 V.
+
+| Corner | UGF, model / transistors | Phase margin, model / transistors | Rising settling, model / transistors | Falling settling, model / transistors | Worse edge error |
+|---|---|---|---|---|---|
+| tt | 26.0 / 28.2 MHz | 68.7 / 68.8 deg | 53.4 / 44.1 ns | 41.1 / 38.2 ns | 21.1 % |
+| ss_hot | 20.8 / 22.2 MHz | 71.3 / 71.5 deg | 52.4 / 54.5 ns | 41.4 / 47.8 ns | 13.3 % |
+| sf_cold | 21.0 / 22.2 MHz | 71.8 / 71.8 deg | 55.9 / 59.5 ns | 46.3 / 50.0 ns | 7.3 % |
+| ff_cold | 33.1 / 36.7 MHz | 64.8 / 65.6 deg | 44.6 / 32.1 ns | 32.4 / 28.4 ns | 39.0 % |
+| fs_hot | 30.7 / 34.6 MHz | 65.5 / 65.7 deg | 44.8 / 31.5 ns | 32.3 / 31.9 ns | 42.4 % |
+
+The phase margins agree within 0.8 deg, but the model overshoots the rising step by 9 to 31 mV where
+the transistors overshoot 0.5 to 6 mV, so the model is not a substitute for the transistors in a
+study of the rising edge's settling at the fast corners.
+
+Over a record of a thousand multiplexed samples with random levels between 0.15 V and
 0.75 V, too long for the transistors in CI, the model's error at 150 ns is at most 7.4e-7 mV at tt
 and 6.3e-7 mV at fs_hot (`make longrun`, 2026-12-25, working tree at b625543). These figures are
 at the simulator's resolution, because the model settles well before 150 ns; they show that the

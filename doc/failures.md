@@ -121,8 +121,12 @@ corners (working tree at 3c34195, 2026-12-25):
 3. Half the lag folded. tt, ff_cold and fs_hot come within 14 %, but ss_hot and sf_cold fall to
    27.7 % and 31.4 %, so no single share of the fold fits every corner.
 
-A doublet delays only the mirrored half of the signal, while a pole at x delays all of it, so the
-folded model recovers from slewing too late on the rising edge. Holding the doublet itself would
-add a third state, which the specification's two-pole model does not have. The row stands in the
-pending list with these figures.
+The cause was found on the folded model at tt. With stage 2's measured curve replaced by a
+straight line of the same gm2, the rising overshoot falls from 18 mV to 4.6 mV and both edges come
+within 10 %. On the rising step x dips about 30 mV, which halves the common-source current and
+lowers gm2 by a third or more, and every pole of the two-pole
+Miller model moves with gm2, so the folded lag grows while the model recovers from slewing. In the
+transistors the lag comes from the mirror in stage 1 and does not follow gm2. A lag in stage 1
+itself needs a third state. A derivative of the input inside the tanh argument was tried once at
+tt instead, and its transient did not finish within six minutes. The row stands in the pending list with these figures.
 
