@@ -37,7 +37,6 @@ MID_HZ = 20e6
 RISE_AT = 4e-6
 FALL_AT = 6e-6
 
-FIGURE_LINE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
 WIRE_LINE = re.compile(r"^cwire_(?P<name>\w+) (?P<node>\w+) vss (?P<value>\S+)\s*$")
 
 OP_FIGURES = ("iref_a_ua", "iref_b_ua", "vx0", "vo0", "vinp0", "imax_rise", "imax_fall")
@@ -51,24 +50,10 @@ class BenchError(RuntimeError):
 
 def read_figures(text, names):
     """Figures printed as 'name = value'; each must appear exactly once and be finite."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match or match["name"] not in names:
-            continue
-        if match["name"] in found:
-            raise BenchError(f"{match['name']} printed twice")
-        try:
-            value = float(match["value"])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise BenchError(f"unreadable {line.strip()!r}")
-        found[match["name"]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"no figure {', '.join(missing)}")
-    return found
+    try:
+        return trimmed.read_figures(text, names, "model bench")
+    except ValueError as problem:
+        raise BenchError(str(problem)) from None
 
 
 def read_complex(path):

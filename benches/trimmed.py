@@ -63,25 +63,30 @@ def compose(bench, header, netlist, code):
     return "\n".join(out) + "\n"
 
 
-def figures(bench, text):
-    """The bench's figures from its log; every one must be there once."""
+def read_figures(text, names, label):
+    """Figures printed as 'name = value' in a log; each must be there once and finite."""
     found = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line.strip())
-        if match and match["name"] in FIGURES[bench]:
+        if match and match["name"] in names:
             if match["name"] in found:
-                raise ValueError(f"{bench}: {match['name']} printed twice")
+                raise ValueError(f"{label}: {match['name']} printed twice")
             try:
                 value = float(match["value"])
             except ValueError:
                 value = math.nan
             if not math.isfinite(value):
-                raise ValueError(f"{bench}: unreadable {line.strip()!r}")
+                raise ValueError(f"{label}: unreadable {line.strip()!r}")
             found[match["name"]] = value
-    missing = [name for name in FIGURES[bench] if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
-        raise ValueError(f"{bench}: no figure {', '.join(missing)}")
+        raise ValueError(f"{label}: no figure {', '.join(missing)}")
     return found
+
+
+def figures(bench, text):
+    """The bench's figures from its log; every one must be there once."""
+    return read_figures(text, FIGURES[bench], bench)
 
 
 def run_bench(directory, bench, header, netlist, code):

@@ -13,6 +13,10 @@ from decimal import Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+from crossings import Limit  # noqa: E402
+
 DATASHEET = ROOT / "doc" / "datasheet.md"
 BEGIN = "<!-- rows: begin -->"
 END = "<!-- rows: end -->"
@@ -59,13 +63,7 @@ class Row:
     source: str
     lines: list = field(default_factory=list)
 
-    def margin(self, value):
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        return min(margins)
+    margin = Limit.margin
 
     def limit(self):
         if self.minimum is not None and self.maximum is not None:
