@@ -23,7 +23,7 @@ converter's designer.
 
 ## Results
 
-Figures from the last CI run, of 2026-12-25 at commit f9b9a61 (`make test`, with stage 1 and stage 2
+Figures from the last CI run, of 2026-12-25 at commit 4246372 (`make test`, with stage 1 and stage 2
 drawn by layout/core.py and extracted by Magic, and the reference and the bias still schematic).
 Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at the nominal trim code
 13, unless the row says otherwise. The source column tells where each figure comes from.
@@ -67,9 +67,9 @@ ip/batrim_amp.spice until the level above is drawn. The datasheet gives every ro
 typical and maximum, and the characterisation figures.
 
 The last CI run (.ci/run in a clean clone with an empty HOME and the locked limits beside it) took
-33 min 1 s of wall time on 8 cores (`make test` 1979 s, of which the spec check of
-signoff/batrim.toml took 1533 s and its four planted faults 428 s), with other simulations sharing
-the machine for part of it, and ended in SIGNOFF OPEN for signoff/batrim.toml and SIGNOFF PASS for
+34 min 7 s of wall time on 8 cores with nothing else running (`make test` 2046 s, of which the spec
+check of signoff/batrim.toml took 1526 s and its four planted faults 503 s), over the 30 minutes
+that CI aims at, and ended in SIGNOFF OPEN for signoff/batrim.toml and SIGNOFF PASS for
 signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the schematic"; the decks
 of that run hold the extracted stage 1 and stage 2, with their parasitic capacitances, in each run
 folder's cells.spice.
