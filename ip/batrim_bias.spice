@@ -24,4 +24,10 @@ xunit drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20
 xcasc vbp vbpc drain vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ wider against dibl
 xcbias vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit drain 0.2 v down
 
+* vbpc held to vdd
+* Out swings 0.6 v on the gate-drain capacitance of the output cascode, and the 2.5 ua diode
+* alone restores vbpc in tens of ns, a tail of about 0.5 mv after each step. 300 um2 of gate,
+* 0.9 to 2.2 pf over the corners.
+xcdec vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=6 m=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
 .ends batrim_bias
