@@ -29,9 +29,14 @@ NOMINAL_CODE = trim_search.trim.CORE_UNITS - trim_search.trim.FIXED_UNITS
 LOAD = 3e-12
 IREF_LEAST_UA = 5
 
-# where the small-signal figures are read
+# where the small-signal figures are read, and the top of the AC runs
 LOW_HZ = 1e3
 MID_HZ = 20e6
+TOP_HZ = 5e9
+
+# the small-signal step that places the model's two poles: uniform frequency grid and times
+STEP_GRID_HZ = 0.5e6
+STEP_TIMES = np.linspace(0, 80e-9, 401)
 
 # the step: both edges, each with 1.9 us to settle
 RISE_AT = 4e-6
@@ -103,17 +108,20 @@ def stage1_phase_deg(freq, gm1, hz):
 
 def open_loop(p, load, freq):
     """vout/vd of the model's small-signal circuit at each frequency."""
-    gain = []
-    for hz in freq:
-        s = 2j * math.pi * hz
-        # nodes x, mid, out; currents leaving each node
-        matrix = np.array([
-            [1 / p["r1"] + s * p["c1"] + 1 / p["rz"], -1 / p["rz"], 0],
-            [-1 / p["rz"], 1 / p["rz"] + s * p["cc"], -s * p["cc"]],
-            [p["gm2"], -s * p["cc"], 1 / p["r2"] + s * (p["c2"] + load + p["cc"])],
-        ])
-        gain.append(np.linalg.solve(matrix, [-p["gm1"], 0, 0])[2])
-    return np.array(gain)
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    # nodes x, mid, out; currents leaving each node
+    matrix = np.zeros((len(s), 3, 3), dtype=complex)
+    matrix[:, 0, 0] = 1 / p["r1"] + s * p["c1"] + 1 / p["rz"]
+    matrix[:, 0, 1] = -1 / p["rz"]
+    matrix[:, 1, 0] = -1 / p["rz"]
+    matrix[:, 1, 1] = 1 / p["rz"] + s * p["cc"]
+    matrix[:, 1, 2] = -s * p["cc"]
+    matrix[:, 2, 0] = p["gm2"]
+    matrix[:, 2, 1] = -s * p["cc"]
+    matrix[:, 2, 2] = 1 / p["r2"] + s * (p["c2"] + load + p["cc"])
+    drive = np.zeros((len(s), 3, 1), dtype=complex)
+    drive[:, 0, 0] = -p["gm1"]
+    return np.linalg.solve(matrix, drive)[:, 2, 0]
 
 
 def loop_margin(p, load):
@@ -130,22 +138,71 @@ def loop_margin(p, load):
     return ugf, 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
 
 
-def folded_c1(p, load, lag_deg):
-    """C1 that lowers the second pole until the loop loses the phase stage 1 loses at w_u."""
-    _, margin = loop_margin(p, load)
-    target = margin - max(lag_deg, 0)
-    low, high = p["c1"], p["c1"]
-    while loop_margin({**p, "c1": high}, load)[1] > target:
+def small_step(freq, closed, times):
+    """Unit-step response of a closed loop given on a uniform grid from 0 Hz.
+
+    y(t) = 2/pi * integral over w of Re T(jw) sin(wt)/w, by the trapezoid rule.
+    """
+    w = 2 * math.pi * np.asarray(freq, dtype=float)
+    if w[0] != 0 or not np.allclose(np.diff(w), w[1] - w[0]):
+        raise BenchError("the step integral needs a uniform frequency grid from 0 Hz")
+    safe = np.where(w > 0, w, 1.0)
+    kernel = np.where(w > 0, np.sin(np.outer(times, w)) / safe, np.asarray(times)[:, None])
+    return 2 / math.pi * np.trapezoid(closed.real * kernel, w, axis=1)
+
+
+def overshoot_pct(step):
+    return 100 * (step.max() - step[-1]) / step[-1]
+
+
+def unity_crossing(freq, gain):
+    below = np.nonzero(np.abs(gain) < 1)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise BenchError("the loop gain does not cross unity on the step grid")
+    return freq[below[0]]
+
+
+def fold_stage1(p, freq, gm1, load):
+    """Gm1 and the fold time constant tf that give the two-pole loop the stages' small-signal step.
+
+    The reference loop is the model's own network driven by stage 1's measured
+    transconductance, phase included. Gm1 is set so that the model's loop crosses
+    unity where the reference does, and tf (a capacitance tf gm2 at x) so that the
+    model's small-signal step overshoots as much as the reference's.
+    """
+    grid = np.arange(0, int(freq[-1] / STEP_GRID_HZ)) * STEP_GRID_HZ
+    log_grid = np.log(np.maximum(grid, freq[0]))
+    shape = np.interp(log_grid, np.log(freq), gm1.real) + 1j * np.interp(log_grid, np.log(freq), gm1.imag)
+    reference = open_loop(p, load, grid) * shape / p["gm1"]
+    target_pct = overshoot_pct(small_step(grid, reference / (1 + reference), STEP_TIMES))
+    ugf = unity_crossing(grid, reference)
+
+    def shaped(tf):
+        q = {**p, "c1": p["c1"] + tf * p["gm2"]}
+        for _ in range(30):
+            found, _ = loop_margin(q, load)
+            q["gm1"] *= ugf / found
+            if abs(found / ugf - 1) < 1e-6:
+                break
+        gain = open_loop(q, load, grid)
+        return q, overshoot_pct(small_step(grid, gain / (1 + gain), STEP_TIMES))
+
+    low, high = 0.0, 1e-10
+    while shaped(high)[1] < target_pct:
         high *= 2
-        if high > 1e3 * p["c1"]:
-            raise BenchError(f"no C1 takes {lag_deg:.1f} deg from the model's phase margin")
+        if high > 1e-7:
+            raise BenchError(f"no fold gives the model the stages' {target_pct:.3g} % overshoot")
+    if shaped(low)[1] > target_pct:
+        high = 0.0
     for _ in range(40):
         middle = (low + high) / 2
-        if loop_margin({**p, "c1": middle}, load)[1] > target:
+        if shaped(middle)[1] < target_pct:
             low = middle
         else:
             high = middle
-    return (low + high) / 2
+    tf = (low + high) / 2
+    q, model_pct = shaped(tf)
+    return {"gm1": q["gm1"], "tf": tf, "overshoot_ref_pct": target_pct, "overshoot_fold_pct": model_pct}
 
 
 def softplus(u):
@@ -282,14 +339,14 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
         "",
         "* stage 1 into a held x, driven at inn as the loop drives it",
         "alter vloopa ac = 1",
-        f"ac dec 40 {LOW_HZ / 10:g} {MID_HZ * 10:g}",
+        f"ac dec 40 {LOW_HZ / 10:g} {TOP_HZ:g}",
         "let gm1 = i(vsensex) / v(inna)",
         "wrdata stage1_gm.txt gm1",
         "",
         "* x driven, out held",
         "alter vloopa ac = 0",
         "alter vdrivex ac = 1",
-        f"ac dec 40 {LOW_HZ / 10:g} {MID_HZ * 10:g}",
+        f"ac dec 40 {LOW_HZ / 10:g} {TOP_HZ:g}",
         "let yxx = -i(vsensex) / v(xa)",
         "let yox = i(vsenseo) / v(xa)",
         "wrdata node_xx.txt yxx",
@@ -298,7 +355,7 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
         "* out driven, x held",
         "alter vdrivex ac = 0",
         "alter vdriveo ac = 1",
-        f"ac dec 40 {LOW_HZ / 10:g} {MID_HZ * 10:g}",
+        f"ac dec 40 {LOW_HZ / 10:g} {TOP_HZ:g}",
         "let yoo = -i(vsenseo) / v(outa)",
         "let yxo = i(vsensex) / v(outa)",
         "wrdata node_oo.txt yoo",
@@ -451,13 +508,14 @@ def derive(directory, op):
     curve = fit_stage2(vx, ics + i2, op["vx0"], i_op, p["gm2"])
 
     lag = -stage1_phase_deg(freq, gm1, loop_margin(p, LOAD)[0])
+    fold = fold_stage1(p, freq, gm1, LOAD)
     values = {
-        "gm1": p["gm1"],
+        "gm1": fold["gm1"],
         "imax_rise": op["imax_rise"],
         "imax_fall": op["imax_fall"],
         "vos": op["vo0"] - op["vinp0"],
         "r1": p["r1"],
-        "c1": folded_c1(p, LOAD, lag),
+        "c1": p["c1"],
         "vx0": op["vx0"],
         "is2": curve["is2"],
         "vt2": curve["vt2"],
@@ -468,10 +526,18 @@ def derive(directory, op):
         "vo0": op["vo0"],
         "cc": p["cc"],
         "rz": p["rz"],
+        "tf": fold["tf"],
     }
     if not (values["imax_rise"] > 0 and values["imax_fall"] > 0 and values["i2"] > 0):
         raise BenchError("a stage limit from the DC runs is not positive")
-    extra = {"c1_measured": p["c1"], "gm2": p["gm2"], "stage1_lag_deg": lag, "stage2_fit_err_pct": curve["fit_err_pct"]}
+    extra = {
+        "gm1_measured": p["gm1"],
+        "gm2": p["gm2"],
+        "stage1_lag_deg": lag,
+        "overshoot_ref_pct": fold["overshoot_ref_pct"],
+        "overshoot_fold_pct": fold["overshoot_fold_pct"],
+        "stage2_fit_err_pct": curve["fit_err_pct"],
+    }
     return values, extra
 
 

@@ -28,6 +28,9 @@ module batrim_amp(inp, inn, out);
     parameter real cc = 0.8p from (0:inf);
     parameter real rz = 1k from [0:inf);
 
+    // stage 1's lag at w_u, folded into the second pole
+    parameter real tf = 0 from [0:inf);
+
     real vd, imax, i1, ics;
 
     analog begin
@@ -40,6 +43,10 @@ module batrim_amp(inp, inn, out);
         // stage 2: common-source current against vx, load limited to i2
         ics = is2 * pow(ln(1 + exp((V(x) - vt2) / slope2)), 2);
         I(out) <+ ics - i2 + (V(out) - vo0) / r2 + c2 * ddt(V(out));
+
+        // the fold: a charge tf ics at x, a capacitance tf gm2, so the folded lag keeps
+        // its time constant tf when gm2 moves with vx
+        I(x) <+ ddt(tf * ics);
 
         // miller branch
         I(x, mid) <+ V(x, mid) / rz;

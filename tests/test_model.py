@@ -71,14 +71,50 @@ def test_loop_margin_of_a_dominant_pole_loop():
     assert margin == pytest.approx(90, abs=1)
 
 
-def test_fold_takes_exactly_the_lag_from_the_margin():
-    _, before = model.loop_margin(STAGES, model.LOAD)
-    for lag in (5.0, 14.0):
-        c1 = model.folded_c1(STAGES, model.LOAD, lag)
-        _, after = model.loop_margin({**STAGES, "c1": c1}, model.LOAD)
-        assert c1 > STAGES["c1"]
-        assert before - after == pytest.approx(lag, abs=0.05)
-    assert model.folded_c1(STAGES, model.LOAD, 0) == pytest.approx(STAGES["c1"])
+def test_small_step_of_a_second_order_loop():
+    # T = wn^2 / (s^2 + 2 zeta wn s + wn^2) overshoots by exp(-pi zeta / sqrt(1 - zeta^2))
+    grid = np.arange(0, 20000) * 0.5e6
+    wn = 2 * math.pi * 30e6
+    for zeta in (0.4, 0.6):
+        s = 2j * math.pi * grid
+        closed = wn**2 / (s**2 + 2 * zeta * wn * s + wn**2)
+        step = model.small_step(grid, closed, np.linspace(0, 200e-9, 801))
+        expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+        assert model.overshoot_pct(step) == pytest.approx(expected, abs=0.2)
+        assert step[-1] == pytest.approx(1, abs=0.01)
+
+
+def test_small_step_refuses_a_log_grid():
+    with pytest.raises(model.BenchError):
+        model.small_step(FREQ, np.ones(FREQ.shape, dtype=complex), np.linspace(0, 1e-8, 11))
+
+
+def test_fold_of_a_phaseless_stage1_is_nothing():
+    gm1 = np.full(FREQ.shape, STAGES["gm1"], dtype=complex)
+    fold = model.fold_stage1(STAGES, FREQ, gm1, model.LOAD)
+    assert fold["tf"] < 1e-13
+    assert fold["gm1"] == pytest.approx(STAGES["gm1"], rel=0.02)
+
+
+def test_fold_gives_the_model_the_stages_overshoot_and_crossing():
+    gm1 = admittances(STAGES, FREQ, doublet_hz=60e6)[0]
+    fold = model.fold_stage1(STAGES, FREQ, gm1, model.LOAD)
+    assert fold["tf"] > 1e-11
+    assert fold["overshoot_fold_pct"] == pytest.approx(fold["overshoot_ref_pct"], abs=0.01)
+    assert fold["overshoot_ref_pct"] > 0.1
+    folded = {**STAGES, "gm1": fold["gm1"], "c1": STAGES["c1"] + fold["tf"] * STAGES["gm2"]}
+    grid = np.arange(0, int(FREQ[-1] / model.STEP_GRID_HZ)) * model.STEP_GRID_HZ
+    log_grid = np.log(np.maximum(grid, FREQ[0]))
+    shape = (np.interp(log_grid, np.log(FREQ), gm1.real) + 1j * np.interp(log_grid, np.log(FREQ), gm1.imag)) / STAGES["gm1"]
+    reference = model.open_loop(STAGES, model.LOAD, grid) * shape
+    assert model.loop_margin(folded, model.LOAD)[0] == pytest.approx(
+        model.unity_crossing(grid, reference), rel=0.03)
+    # the fold costs margin, and a halved miller capacitor costs far more
+    assert model.loop_margin(folded, model.LOAD)[1] < model.loop_margin(STAGES, model.LOAD)[1]
+    halved = {**STAGES, "cc": STAGES["cc"] / 2}
+    fold_h = model.fold_stage1(halved, FREQ, gm1, model.LOAD)
+    folded_h = {**halved, "gm1": fold_h["gm1"], "c1": halved["c1"] + fold_h["tf"] * halved["gm2"]}
+    assert model.loop_margin(folded_h, model.LOAD)[1] < 55
 
 
 def test_stage2_fit_recovers_a_known_curve():
