@@ -28,7 +28,8 @@ c2 = 3.42879e-13
 vo0 = 0.449796
 cc = 7.58583e-13
 rz = 920.115
-c1_measured = 6.20814e-13
+tf = 2.43078e-10
+gm1_measured = 0.000145005
 gm2 = 0.00524857
 """
 
@@ -105,9 +106,10 @@ def test_parameters_read_in_card_order():
     assert tuple(values) == longrun.PARAMETERS
     assert values["gm1"] == 0.000145005 and values["rz"] == 920.115
     assert "c1=2.46173e-12" in longrun.model.model_card(values)
+    assert "tf=2.43078e-10" in longrun.model.model_card(values)
 
 
-@pytest.mark.parametrize("name", ["gm1", "slope2", "rz"])
+@pytest.mark.parametrize("name", ["gm1", "slope2", "rz", "tf"])
 def test_missing_parameter_fails(name):
     text = re.sub(rf"(?m)^{name} = .*\n", "", PARAMETER_LOG)
     with pytest.raises(longrun.LongrunError, match=f"no figure {name}"):
