@@ -47,14 +47,27 @@ crossings:
 CHARACTERISE := noise psrr supply loop linearity
 CHARACTERISE_CORNERS := tt,ss_hot,sf_cold,ff_cold,fs_hot
 CHARACTERISE_TT := step
+# the model against the transistors at tt and the two slowest corners
+CHARACTERISE_MODEL := model
+CHARACTERISE_MODEL_CORNERS := tt,ss_hot,sf_cold
+# the trim curve at tt and at the corners of least and most reference current
+CHARACTERISE_TRIM := trim
+CHARACTERISE_TRIM_CORNERS := tt,sf_cold,fs_hot
+CHARACTERISE_MISMATCH := offset
+CHARACTERISE_SAMPLES := 30
+CHARACTERISE_RUNS := $(addsuffix :$(CHARACTERISE_CORNERS):0,$(CHARACTERISE)) \
+  $(addsuffix :tt:0,$(CHARACTERISE_TT)) \
+  $(addsuffix :$(CHARACTERISE_MODEL_CORNERS):0,$(CHARACTERISE_MODEL)) \
+  $(addsuffix :$(CHARACTERISE_TRIM_CORNERS):0,$(CHARACTERISE_TRIM)) \
+  $(addsuffix :tt:$(CHARACTERISE_SAMPLES),$(CHARACTERISE_MISMATCH))
 characterise:
 	@date=$$(date -u +%F); commit=$$(git rev-parse --short HEAD); \
 	dirty=$$(test -z "$$(git status --porcelain)" && echo no || echo yes); failed=; \
-	for run in $(addsuffix :$(CHARACTERISE_CORNERS),$(CHARACTERISE)) $(addsuffix :tt,$(CHARACTERISE_TT)); do \
-	  bench=$${run%%:*}; corners=$${run#*:}; \
-	  signoff sim benches/characterise.toml $$bench -j 2 --corner $$corners --samples 0 || failed="$$failed $$bench"; \
+	for run in $(CHARACTERISE_RUNS); do \
+	  bench=$${run%%:*}; corners=$${run#*:}; samples=$${corners#*:}; corners=$${corners%:*}; \
+	  signoff sim benches/characterise.toml $$bench -j 2 --corner $$corners --samples $$samples || failed="$$failed $$bench"; \
 	  test -d build/signoff/characterise.sim.$$bench && \
-	    echo "date=$$date commit=$$commit dirty=$$dirty corners=$$corners" > build/signoff/characterise.sim.$$bench/stamp; \
+	    echo "date=$$date commit=$$commit dirty=$$dirty corners=$$corners samples=$$samples" > build/signoff/characterise.sim.$$bench/stamp; \
 	done; \
 	test -z "$$failed" || { echo "characterise: not met or not run:$$failed"; exit 1; }
 

@@ -247,6 +247,25 @@ rejection from vdd to out with the trim pins following the supply; DC is read at
 
 ![Input-referred noise density at tt](plot_noise.png)
 
+![Both edges of the full-scale step, transistors and model, at tt, ss_hot and sf_cold](plot_model_step.png)
+
+On the rising edge the Verilog-A model settles in 39.5, 47.4 and 51.5 ns against the transistors'
+39.6, 41.1 and 46.9 ns at tt, ss_hot and sf_cold (`signoff sim benches/characterise.toml model
+--corner tt,ss_hot,sf_cold --samples 0`, 2026-12-25, working tree at b8b5b15).
+
+![Reference current against trim code at 27 C](plot_trim.png)
+
+At 27 C and the corner's supply, the trim procedure picks code 13 at tt, 21 at sf_cold and 5 at
+fs_hot, the corners of least and most reference current, and ibias lands within 0.8 % of 10 uA at
+each (`signoff sim benches/characterise.toml trim --corner tt,sf_cold,fs_hot --samples 0`,
+2026-12-25, working tree at b8b5b15).
+
+![Input offset of 30 mismatch samples at tt](plot_offset.png)
+
+The input offset of 30 mismatch samples at tt has a mean of -0.46 mV and a standard deviation of
+2.12 mV (`signoff sim benches/characterise.toml offset --corner tt --samples 30`, 2026-12-25,
+working tree at b8b5b15).
+
 The plots are drawn by doc/plots.py (`make plots`) from the runs of `make characterise` named in
 their captions.
 
