@@ -71,6 +71,19 @@ fingers, which keeps both fs corners within the limit on the extracted core. A c
 and mirror at the same current density and length would make x follow the diode node over bias
 current, and is the mend to try if the row with mismatch is taken up again.
 
+## Output cascode bias kicked by the output
+
+Every full-scale step left a tail of about 0.5 mV at out that decayed with a time constant near
+10 ns, so the 0.3 mV settling point fell on that tail at the slow corners. The tail went away when
+vbp and vbpc were held ideally, and holding vbpc alone removed it. Out swings 0.6 V on the
+gate-drain capacitance of the output cascode, and the 2.5 uA diode that sets vbpc restores the
+node slowly, so the load current recovers over tens of ns. A 300 um2 pfet_01v8_lvt gate from vbpc
+to vdd (0.9 to 2.2 pF over the corners) now holds it. The step bench at tt (`signoff sim
+signoff/batrim.toml step --corner tt`, 2026-12-25, working tree at e02b61d with the capacitor)
+settles in 39.6 ns rising and 36.7 ns falling, against 44.1 ns and 38.2 ns in the CI run at
+4246372, and `make crossings` at b6fad85 settles the rising step in 45.3 ns at ss_cold, against
+57.2 ns at 0b7491d. Start-up stays near 1.2 us.
+
 ## Open: trimmed current over temperature
 
 The stretch row for the trimmed current at 0 C and 70 C is missed, 13.6 % at ff_cold and 70 C in the
