@@ -85,11 +85,14 @@ Plan review
      - Serious
      - The model folds the phase of stage 1 at w_u into its second pole and prints both phase
        margins.
-     - Model bench at every corner (CI run of 2026-12-25 at commit f9b9a61): stage 1 lags 12 to
-       17 deg at w_u, and with it folded the phase margins agree within 0.8 deg (tt 68.7 against
-       68.8 deg). Project row model_phase_margin: 64.8 deg at worst (ff_cold). Fault
-       ``cc_halved_model`` fails it. The folded model settles slower than the transistors on the
-       rising edge instead, and model_settle is on the pending list.
+     - Model bench at every corner (CI run of 2026-12-25 at commit c25d997): stage 1 lags 12 to
+       17 deg at w_u. Folded so that the margins agreed within 0.8 deg, the model overshot the
+       rising edge and missed model_settle by up to 42 %, so the fold is now sized by the
+       small-signal step of a reference loop that carries stage 1's measured phase. The margins
+       then differ by 2.4 to 3.3 deg (tt 71.7 against 68.9 deg), outside this finding's 2 deg, and
+       the model settles within 2.2 % at tt but 17.9 % at ff_cold (Design failures, "Open: model
+       settling against the transistors"). Project row model_phase_margin: 68.9 deg at worst
+       (ff_cold). Fault ``cc_halved_model`` fails it.
    * - D9
      - At cap low stage 2 slews at 44.6 V/us against 50 V/us for stage 1, so x falls toward ground
        on a rising step.
@@ -179,9 +182,9 @@ again.
      - The linearity bench and its rows. The pair is 36/1.67 at the same area, Rs is 0.85 kohm a
        side, and the common-source width puts x at the diode node at fs_hot in the drawn core.
      - Row linearity, extracted: 0.175 mV at worst (fs_hot). Row trimmed_linearity: 0.150 mV
-       (fs_hot). Row linearity_mismatch at fs_hot: 0.445 mV (sample 5), two of ten samples over
-       0.3 mV, so the row stands in the pending list after three recorded attempts (Design
-       failures).
+       (fs_hot). Row linearity_mismatch at fs_hot: 0.531 mV (sample 7), four of ten samples over
+       0.3 mV in the CI run at c25d997 (0.445 mV and two of ten at cdc1e15), so the row stands in
+       the pending list after three recorded attempts (Design failures).
    * - L2
      - I2/(CL + Cout + Cc) equals 2 I1/Cc at cap low, so the common-source device nearly cuts off on
        the rising step and x dips 0.10 to 0.13 V at ff_cold and fs_hot.
@@ -196,11 +199,12 @@ again.
      - Serious
      - L2 first, so the overshoot is small-signal; both overshoots printed; stage 1's limit taken for
        each sign and stage 2's curve from their own sweeps.
-     - Step bench, extracted: the rising overshoot is 5.9 mV at worst (fs_hot), from 52 mV, and the
-       falling one 14.0 mV (ff_cold). Model bench at every corner (CI run of 2026-12-25 at commit
-       f9b9a61): the phase margins agree within 0.8 deg, but the model overshoots the rising edge by
-       9 to 31 mV and misses the settling agreement at tt, ff_cold and fs_hot (42.4 % at worst), so
-       model_settle stands in the pending list after three recorded attempts (Design failures).
+     - Step bench, extracted (CI run of 2026-12-25 at commit c25d997): the rising overshoot is
+       4.9 mV at worst (fs_hot), from 52 mV, and the falling one 13.9 mV (ff_cold). Model bench in
+       the same run: the model overshoots the rising edge by 1.1 to 11.0 mV and settles within
+       2.2 % of the transistors at tt, 3.6 % at fs_hot and 9.8 % at sf_cold, but 15.4 % at ss_hot
+       and 17.9 % at ff_cold, so model_settle stands in the pending list after four recorded
+       attempts (Design failures).
    * - L4
      - A shared-diffusion ABBA row shorts the degeneration, dummies that share diffusion have a
        terminal on a signal net, and a res_high_po drawn outside the n-well gets a body that the
@@ -236,4 +240,12 @@ again.
      - Minor
      - One include, benches/trim_code.spi, for the pins and the block benches.
      - ``make blocks`` and every bench that sets a code.
+   * - L9
+     - Out swings 0.6 V on the gate-drain capacitance of the output cascode, and the 2.5 uA diode
+       that sets vbpc restores it in tens of ns, so every step leaves a tail of about 0.5 mV that
+       sets the settling time at the slow corners.
+     - Moderate
+     - A 300 um2 pfet_01v8_lvt gate from vbpc to vdd in the bias block.
+     - Step bench, extracted (CI run of 2026-12-25 at commit c25d997): rising settling 39.6 ns at
+       tt and 46.9 ns at sf_cold, from 44.1 and 59.5 ns at commit 4246372.
 

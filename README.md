@@ -23,7 +23,7 @@ converter's designer.
 
 ## Results
 
-Figures from the last CI run, of 2026-12-25 at commit 4246372 (`make test`, with stage 1 and stage 2
+Figures from the last CI run, of 2026-12-25 at commit c25d997 (`make test`, with stage 1 and stage 2
 drawn by layout/core.py and extracted by Magic, and the reference and the bias still schematic).
 Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at the nominal trim code
 13, unless the row says otherwise. The source column tells where each figure comes from.
@@ -32,54 +32,58 @@ Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at th
 |---|---|---|---|---|
 | Unity-gain frequency into 3 pF | at least 20 MHz | 22.2 MHz | ss_hot | extracted core |
 | Phase margin | at least 55 deg | 65.6 deg | ff_cold | extracted core |
-| Slew rate, rising | at least 20 V/us | 21.0 V/us | sf_cold | extracted core |
+| Slew rate, rising | at least 20 V/us | 21.1 V/us | sf_cold | extracted core |
 | Slew rate, falling | at least 20 V/us | 23.3 V/us | sf_cold | extracted core |
-| Settling to 0.3 mV, rising | at most 150 ns | 59.5 ns | sf_cold | extracted core |
-| Settling to 0.3 mV, falling | at most 150 ns | 49.9 ns | sf_cold | extracted core |
-| Acquisition error at 150 ns, typical | at most 0.3 mV | 0.001 mV | tt | extracted core |
-| Acquisition error at 150 ns | at most 0.3 mV | 0.0021 mV | ss_hot | extracted core |
+| Settling to 0.3 mV, rising | at most 150 ns | 46.9 ns | sf_cold | extracted core |
+| Settling to 0.3 mV, falling | at most 150 ns | 48.2 ns | sf_cold | extracted core |
+| Acquisition error at 150 ns, typical | at most 0.3 mV | 0.0011 mV | tt | extracted core |
+| Acquisition error at 150 ns | at most 0.3 mV | 0.0187 mV | fs_hot | extracted core |
 | Bias current error after trim, 27 C | at most 4 % | 1.08 % | ff_cold | schematic |
 | Bias current error after trim, with mismatch | at most 4 % | 1.80 % | fs_hot, 10 samples | schematic |
 | Bias current error at 0 C and 70 C (stretch) | at most 8 % | 13.6 %, missed | ff_cold, 70 C | schematic |
 | Reference start-up | at most 10 us | 1.32 us | ss_hot, 100 ns ramp | extracted core |
-| Input offset, mean magnitude plus 3 sigma | at most 15 mV | 7.26 mV | fs_hot, 30 samples | extracted core |
+| Input offset, mean magnitude plus 3 sigma | at most 15 mV | 6.99 mV | fs_hot, 30 samples | extracted core |
 | Supply current | at most 350 uA | 320 uA | tt only | extracted core |
-| Model settling against transistors | at most 15 % | 42.4 %, missed | fs_hot | model against extracted core |
+| Model settling against transistors | at most 15 % | 17.9 %, missed | ff_cold | model against extracted core |
 | Settled out against inp at 0.15 V | within 15 mV | -0.56 mV | fs_hot | extracted core |
 | Settled out against inp at 0.75 V | within 15 mV | -0.39 mV | ff_cold | extracted core |
-| Lowest x on a rising step | at least 0.2 V | 0.467 V | sf_cold | extracted core |
-| Dip of x below its settled value, rising step | at most 50 mV | 40.9 mV | fs_hot | extracted core |
+| Lowest x on a rising step | at least 0.2 V | 0.468 V | sf_cold | extracted core |
+| Dip of x below its settled value, rising step | at most 50 mV | 39.8 mV | fs_hot | extracted core |
 | Bend of the follower, 0.15 V to 0.75 V | at most 0.3 mV | 0.175 mV | fs_hot | extracted core |
-| Bend of the follower, with mismatch | at most 0.3 mV | 0.445 mV, missed | fs_hot, sample 5 of 10 | extracted core |
+| Bend of the follower, with mismatch | at most 0.3 mV | 0.531 mV, missed | fs_hot, sample 7 of 10 | extracted core |
 | Gm1 of stage 1 alone | at least 120 uS | 125 uS | ss_hot | extracted stage 1 |
 | gm2 of stage 2 alone | at least 2.4 mS | 4.29 mS | sf_cold | extracted stage 2 |
-| Phase margin of the model | at least 55 deg | 64.8 deg | ff_cold | model |
+| Phase margin of the model | at least 55 deg | 68.9 deg | ff_cold | model |
 
-The rows from the settled output down are the project's own. The bend with mismatch is missed in two
-of ten samples, and the model's settling time departs from the transistors' by 21 to 42 % on the
-rising edge at tt, ff_cold and fs_hot, while its phase margin stays within 0.8 deg of theirs. Both
-stand in signoff/pending, and the design failures record why. At the code that the trim procedure
-picks at each corner, the same buffer gives at least 24.7 MHz, 64.4 deg, 25.5 V/us, 49.0 ns and a
-bend of 0.150 mV (rows trimmed_*). The rows on stage 1 and stage 2 alone come from
+The rows from the settled output down are the project's own. The bend with mismatch is missed in four
+of ten samples, and the model's settling time departs from the transistors' by 15.4 % at ss_hot and
+17.9 % at ff_cold (2.2 to 9.8 % at the other corners), while its phase margin sits 2.4 to 3.3 deg
+above theirs. Both stand in signoff/pending, and the design failures record why. At the code that
+the trim procedure picks at each corner, the same buffer gives at least 24.8 MHz, 64.4 deg,
+25.5 V/us, at most 42.5 ns and a bend of 0.150 mV (rows trimmed_*). The rows on stage 1 and stage 2 alone come from
 signoff/core.toml, which also finds both cells clean in DRC (Magic and KLayout) and matching in LVS.
 The estimated wire loads on iref, vbp, vbpc, x and out, the nets between blocks, stay in
 ip/batrim_amp.spice until the level above is drawn. The datasheet gives every row with its minimum,
 typical and maximum, and the characterisation figures.
 
 The last CI run (.ci/run in a clean clone with an empty HOME and the locked limits beside it) took
-34 min 7 s of wall time on 8 cores with nothing else running (`make test` 2046 s, of which the spec
-check of signoff/batrim.toml took 1526 s and its four planted faults 503 s), over the 30 minutes
+32 min 41 s of wall time on 8 cores with nothing else running (`make test` 1959 s, of which the spec
+check of signoff/batrim.toml took 1536 s and its four planted faults 408 s), over the 30 minutes
 that CI aims at, and ended in SIGNOFF OPEN for signoff/batrim.toml and SIGNOFF PASS for
 signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the schematic"; the decks
 of that run hold the extracted stage 1 and stage 2, with their parasitic capacitances, in each run
 folder's cells.spice.
 
 The waveforms of the step bench with the drawn core were written out at tt, sf_cold and fs_hot
-(`signoff sim signoff/batrim.toml step`, one corner a run, on 2026-12-25) and read point by point.
+(`signoff sim signoff/batrim.toml step`, one corner a run, on 2026-12-25, before vbpc was held to
+vdd) and read point by point.
 Each edge has one overshoot and then settles without ringing: 1.7, 0.5 and 5.9 mV on the rising step
 and 8.0, 4.4 and 7.7 mV on the falling one at tt, sf_cold and fs_hot, against 24 mV and 52 mV on the
 rising step at tt and fs_hot before, because the common-source device no longer cuts off while out
-slews. At 80 ns after the edge every edge is within 0.04 mV of its final value. The start-up bench
+slews. At 80 ns after the edge every edge is within 0.04 mV of its final value. With vbpc held, the
+CI run at c25d997 prints overshoots of 1.1, 0.18 and 4.9 mV on the rising step and 7.9, 4.3 and
+7.7 mV on the falling one at the same corners, and doc/plot_model_step.png draws the edges at tt,
+ss_hot and sf_cold from `make characterise`. The start-up bench
 was not read again with the drawn core. On the 100 ns supply ramp of the first landing ibias
 overshot before it settled, and while vdd was below about 0.55 V the 0.9 V that the bench holds on
 ibias forward-biased the drain junctions of the ibias copy into the vdd n-well, so up to 0.85 mA
@@ -131,7 +135,7 @@ trim law's, and a target outside the trim range.
 | `make tables` | builds the gm/ID, current density and Cgg/gm tables into build/tables |
 | `make blocks` | runs each block's own bench at the typical corner |
 | `make netlist` | types out ip/batrim_ref.spice from ip/batrim_ref.py |
-| `make characterise` | runs the noise, PSRR, supply, loop and linearity benches at the five corners and the step at tt, for the datasheet |
+| `make characterise` | runs the noise, PSRR, supply, loop and linearity benches at the five corners, the step at tt, the model bench at tt, ss_hot and sf_cold, the trim at tt, sf_cold and fs_hot, and 30 mismatch samples of the offset at tt, for the datasheet |
 | `make plots` | draws the datasheet's plots from the runs of `make characterise` (needs matplotlib 3.9.2) |
 | `make longrun` | runs the model bench at tt and fs_hot, then a thousand multiplexed samples on the model |
 

@@ -67,7 +67,7 @@ I = Icore (20 + c)/33
 
 which spans 0.606 to 1.545 times Icore in steps of Icore/33, about 0.30 uA for a 10 uA core. The
 target is 10 uA. Before trim, at code 13, the reference current lies between 7.52 uA (sf_cold) and
-14.8 uA (fs_hot) in the CI run of 2026-12-25 at commit cdc1e15 (the reference current that the
+14.8 uA (fs_hot) in the CI run of 2026-12-25 at commit c25d997 (the reference current that the
 linearity bench prints at each corner).
 
 ### Production procedure
@@ -144,44 +144,44 @@ extracted stage 1 and stage 2.
 <!-- rows: begin -->
 <!-- written by doc/rows_table.py from the run folders named below; rerun it, never edit the table -->
 
-Table 1. Electrical characteristics, CI run of 2026-12-25 at commit 4246372 (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
+Table 1. Electrical characteristics, CI run of 2026-12-25 at commit c25d997 (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
 
 | Parameter | Min | Typ | Max | With mismatch | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Unity-gain frequency into 3 pF | 22.2 | 28.2 | 36.7 | — | at least 20 | MHz | met | extracted core |
-| Phase margin of the follower loop into 3 pF | 65.6 | 68.8 | 71.8 | — | at least 55 | deg | met | extracted core |
-| Slew rate, rising | 21.0 | 31.2 | 49.1 | — | at least 20 | V/us | met | extracted core |
-| Slew rate, falling | 23.3 | 33.4 | 50.3 | — | at least 20 | V/us | met | extracted core |
-| Settling to 0.3 mV of the final value, rising step | 31.5 | 44.1 | 59.5 | — | at most 150 | ns | met | extracted core |
-| Settling to 0.3 mV of the final value, falling step | 28.4 | 38.2 | 50.0 | — | at most 150 | ns | met | extracted core |
-| Acquisition error at the end of each 150 ns window, typical | — | 0.001 | — | — | at most 0.3 | mV | met | extracted core |
-| Acquisition error at the end of each 150 ns window | 0.0005 | 0.001 | 0.0021 | — | at most 0.3 | mV | met | extracted core |
+| Unity-gain frequency into 3 pF | 22.2 | 28.3 | 36.8 | — | at least 20 | MHz | met | extracted core |
+| Phase margin of the follower loop into 3 pF | 65.6 | 68.9 | 71.9 | — | at least 55 | deg | met | extracted core |
+| Slew rate, rising | 21.1 | 31.3 | 49.4 | — | at least 20 | V/us | met | extracted core |
+| Slew rate, falling | 23.3 | 33.5 | 50.4 | — | at least 20 | V/us | met | extracted core |
+| Settling to 0.3 mV of the final value, rising step | 28.7 | 39.6 | 46.9 | — | at most 150 | ns | met | extracted core |
+| Settling to 0.3 mV of the final value, falling step | 27.6 | 36.7 | 48.2 | — | at most 150 | ns | met | extracted core |
+| Acquisition error at the end of each 150 ns window, typical | — | 0.0011 | — | — | at most 0.3 | mV | met | extracted core |
+| Acquisition error at the end of each 150 ns window | 0.0011 | 0.0011 | 0.0187 | — | at most 0.3 | mV | met | extracted core |
 | Bias current error from 10 uA at 27 C after the trim procedure | 0.078 | 0.344 | 1.08 | — | at most 4 | % | met | schematic |
 | Bias current error from 10 uA at 0 C and 70 C, trimmed at 27 C, at 0 C (stretch) | 6.52 | 7.28 | 8.08 | — | at most 8 | % | missed | schematic |
 | Bias current error from 10 uA at 0 C and 70 C, trimmed at 27 C, at 70 C (stretch) | 12.0 | 12.0 | 13.6 | — | at most 8 | % | missed | schematic |
 | Reference start-up, from the supply at 90 % until the current stays within 5 % of final, 100 ns supply ramp | 0.968 | 1.13 | 1.32 | — | at most 10 | us | met | extracted core |
 | Reference start-up, from the supply at 90 % until the current stays within 5 % of final, 100 us supply ramp | 0 | 0 | 0 | — | at most 10 | us | met | extracted core |
-| Input offset before trim, mean magnitude plus three sigma | — | — | — | -7.26 (fs_hot, 3 sigma of 30 samples) | -15 to 15 | mV | met | extracted core |
+| Input offset before trim, mean magnitude plus three sigma | — | — | — | -6.99 (fs_hot, 3 sigma of 30 samples) | -15 to 15 | mV | met | extracted core |
 | Supply current at typical, 1.8 V and 27 C | — | 320 | — | — | at most 350 | uA | met | extracted core |
-| Settling time of the Verilog-A model against the transistors, worse edge | 7.28 | 21.1 | 42.4 | — | at most 15 | % | missed | model |
+| Settling time of the Verilog-A model against the transistors, worse edge | 2.22 | 2.22 | 17.9 | — | at most 15 | % | missed | model |
 | Settled output against input at 0.15 V | -0.557 | -0.0859 | -0.0172 | — | -15 to 15 | mV | met | extracted core |
 | Settled output against input at 0.75 V | -0.392 | -0.254 | -0.151 | — | -15 to 15 | mV | met | extracted core |
-| Lowest stage 1 output during the rising step | 0.467 | 0.494 | 0.519 | — | at least 0.2 | V | met | extracted core |
-| Dip of the stage 1 output below its settled value on the rising step | 24.9 | 31.7 | 40.9 | — | at most 50 | mV | met | extracted core |
+| Lowest stage 1 output during the rising step | 0.468 | 0.495 | 0.520 | — | at least 0.2 | V | met | extracted core |
+| Dip of the stage 1 output below its settled value on the rising step | 23.9 | 30.6 | 39.8 | — | at most 50 | mV | met | extracted core |
 | Bend of the follower from the line through its end values, 0.15 V to 0.75 V | 0.0171 | 0.0347 | 0.175 | — | at most 0.3 | mV | met | extracted core |
-| Bend of the follower with mismatch | — | — | — | 0.445 (fs_hot sample 5 of 10) | at most 0.3 | mV | missed | extracted core |
-| Unity-gain frequency at the trimmed code | 24.7 | 28.2 | 32.1 | — | at least 20 | MHz | met | extracted core |
-| Phase margin at the trimmed code | 64.4 | 68.8 | 73.1 | — | at least 55 | deg | met | extracted core |
-| Slew rate, rising, at the trimmed code | 25.5 | 31.2 | 38.3 | — | at least 20 | V/us | met | extracted core |
-| Slew rate, falling, at the trimmed code | 28.1 | 33.4 | 40.0 | — | at least 20 | V/us | met | extracted core |
-| Settling to 0.3 mV, rising step, at the trimmed code | 36.2 | 44.1 | 49.0 | — | at most 150 | ns | met | extracted core |
-| Settling to 0.3 mV, falling step, at the trimmed code | 32.8 | 38.2 | 42.2 | — | at most 150 | ns | met | extracted core |
+| Bend of the follower with mismatch | — | — | — | 0.531 (fs_hot sample 7 of 10) | at most 0.3 | mV | missed | extracted core |
+| Unity-gain frequency at the trimmed code | 24.8 | 28.3 | 32.2 | — | at least 20 | MHz | met | extracted core |
+| Phase margin at the trimmed code | 64.4 | 68.9 | 73.2 | — | at least 55 | deg | met | extracted core |
+| Slew rate, rising, at the trimmed code | 25.5 | 31.3 | 38.6 | — | at least 20 | V/us | met | extracted core |
+| Slew rate, falling, at the trimmed code | 28.1 | 33.5 | 40.1 | — | at least 20 | V/us | met | extracted core |
+| Settling to 0.3 mV, rising step, at the trimmed code | 34.4 | 39.6 | 42.5 | — | at most 150 | ns | met | extracted core |
+| Settling to 0.3 mV, falling step, at the trimmed code | 35.4 | 36.7 | 40.0 | — | at most 150 | ns | met | extracted core |
 | Settled output against input at 0.15 V, trimmed code | -0.187 | -0.0859 | 0.0489 | — | -15 to 15 | mV | met | extracted core |
 | Settled output against input at 0.75 V, trimmed code | -0.340 | -0.254 | -0.140 | — | -15 to 15 | mV | met | extracted core |
 | Bend of the follower at the trimmed code | 0.0210 | 0.0347 | 0.150 | — | at most 0.3 | mV | met | extracted core |
-| Acquisition error at the end of each 150 ns window, trimmed code | 0.0009 | 0.001 | 0.0025 | — | at most 0.3 | mV | met | extracted core |
+| Acquisition error at the end of each 150 ns window, trimmed code | 0.0011 | 0.0011 | 0.017 | — | at most 0.3 | mV | met | extracted core |
 | Bias current error after trim at 27 C, with mismatch | — | — | — | 1.80 (fs_hot sample 10 of 10) | at most 4 | % | met | schematic |
-| Phase margin of the Verilog-A model's loop into 3 pF | 64.8 | 68.7 | 71.8 | — | at least 55 | deg | met | model |
+| Phase margin of the Verilog-A model's loop into 3 pF | 68.9 | 71.7 | 74.3 | — | at least 55 | deg | met | model |
 | Transconductance of stage 1, degenerated pair | 125 | 145 | 172 | — | at least 120 | uS | met | extracted stage 1 |
 | Transconductance of stage 2, common-source device | 4.29 | 5.25 | 6.72 | — | at least 2.4 | mS | met | extracted stage 2 |
 
@@ -192,11 +192,11 @@ statistic against the limit with its corner. A row that the run did not measure 
 Stretch rows gate nothing.
 <!-- rows: end -->
 
-Three rows are missed. The bend of the follower with mismatch exceeds 0.3 mV in two of ten samples
+Three rows are missed. The bend of the follower with mismatch exceeds 0.3 mV in four of ten samples
 at fs_hot, because at inp = 0.15 V the pair is near its triode edge and mismatch between the mirror
 halves moves the diode node against x. The settling time of the Verilog-A model departs from the
-transistors' by more than 15 % on the rising edge at tt, ff_cold and fs_hot, because the model holds
-the mirror's lag in its second pole and so overshoots where the transistors barely do. The trimmed
+transistors' by more than 15 % on the rising edge at ss_hot and ff_cold, because the model holds the
+mirror's lag in its second pole and so overshoots more than the transistors do. The trimmed
 current at 0 C and 70 C misses the 8 % stretch goal, because the constant-gm reference has no
 temperature compensation and its trimmed current grows by about 0.3 % per kelvin. Design failures,
 sections "Open: follower bent at the bottom of the input range", "Open: model settling against the
@@ -207,7 +207,7 @@ transistors" and "Open: trimmed current over temperature", record all three.
 These figures hold no limit of the specification.
 
 The open-loop DC gain of the amplifier and the end-to-end gain error of the follower from 0.15 V to
-0.75 V come from the CI run of 2026-12-25 at commit cdc1e15, at code 13, as printed by the loop and
+0.75 V come from the CI run of 2026-12-25 at commit c25d997, at code 13, as printed by the loop and
 linearity benches. The bend of the follower, its integral nonlinearity, is in Table 1.
 
 | Corner | DC gain | Follower gain error |
@@ -223,15 +223,15 @@ input-referred density. ngspice has no periodic noise analysis and its devices a
 transient, so the noise sampled on the 3 pF capacitor is not simulated. The kit's res_high_po
 resistors do make noise in .noise, exactly 4kTR in a lone strip at every corner. The figures come
 from `make characterise` (`signoff sim benches/characterise.toml noise` and `psrr` at the five
-corners, 2026-12-25, working tree at 3c34195), at code 13.
+corners, 2026-12-25, commit b6fad85), at code 13.
 
 | Corner | Input noise at 1 kHz | Input noise at 1 MHz | Output noise, 1 Hz to 1 GHz | PSRR at DC | PSRR at 1 MHz |
 |---|---|---|---|---|---|
-| tt | 132 nV/rtHz | 29.3 nV/rtHz | 234 uV rms | 77.7 dB | 63.1 dB |
-| ss_hot | 137 nV/rtHz | 34.1 nV/rtHz | 241 uV rms | 75.6 dB | 62.2 dB |
-| sf_cold | 118 nV/rtHz | 28.8 nV/rtHz | 204 uV rms | 73.6 dB | 62.4 dB |
-| ff_cold | 131 nV/rtHz | 25.8 nV/rtHz | 237 uV rms | 79.9 dB | 64.0 dB |
-| fs_hot | 159 nV/rtHz | 31.5 nV/rtHz | 283 uV rms | 79.3 dB | 64.2 dB |
+| tt | 132 nV/rtHz | 29.3 nV/rtHz | 235 uV rms | 77.7 dB | 63.4 dB |
+| ss_hot | 137 nV/rtHz | 34.0 nV/rtHz | 242 uV rms | 75.6 dB | 62.6 dB |
+| sf_cold | 118 nV/rtHz | 28.8 nV/rtHz | 204 uV rms | 73.6 dB | 62.8 dB |
+| ff_cold | 131 nV/rtHz | 25.7 nV/rtHz | 238 uV rms | 79.9 dB | 64.3 dB |
+| fs_hot | 159 nV/rtHz | 31.5 nV/rtHz | 284 uV rms | 79.3 dB | 64.6 dB |
 
 The 1 kHz figure is flicker noise of the pair and the mirror. The white floor of about 29 nV/rtHz
 extends over the closed loop's bandwidth, so the integrated output noise is about 0.4 of the
@@ -270,8 +270,8 @@ The plots are drawn by doc/plots.py (`make plots`) from the runs of `make charac
 their captions.
 
 The supply current at code 13, with ibias tied to vdd and inp at 0.45 V, follows the untrimmed
-reference current. It was simulated with `signoff sim signoff/batrim.toml idle --corner
-tt,ss_hot,sf_cold,ff_cold,fs_hot` on 2026-12-25 in a clean checkout of commit cdc1e15, with the core
+reference current. It was simulated by `make characterise` (`signoff sim
+benches/characterise.toml supply` at the five corners, 2026-12-25, commit b6fad85), with the core
 extracted from the layout of that commit. The specification limits only the typical figure. The
 supply current at the trimmed code has not been simulated.
 
@@ -300,27 +300,32 @@ current is2 ln(1 + exp((vx - vt2)/slope2))^2 against a load current i2, into R2 
 Cc in series with Rz joins x and out. The model bench (`signoff sim signoff/batrim.toml model
 --corner CORNER`) measures every parameter from the stages at the corner and prints each by the name
 that the `.model` card takes. Stage 1's phase lag at the unity-gain frequency, from the
-mirror's doublet, is held in C1, so the model's phase margin follows the transistors'.
+mirror's doublet, is folded into the second pole as a charge tf ics at x, a capacitance tf gm2 that
+follows stage 2's current. Gm1 and tf are set so that the model's loop crosses unity, and its
+small-signal step overshoots, as a loop of the measured stages with stage 1's phase does, so Gm1 is
+4.6 to 8.5 % above stage 1's low-frequency transconductance.
 
-The model bench of the CI run of 2026-12-25 at commit f9b9a61 compares the model with the
+The model bench of the CI run of 2026-12-25 at commit c25d997 compares the model with the
 transistors (stage 1 and stage 2 extracted) at the five corners, at code 13. Settling is to 0.3 mV
 of the final value on the step between 0.15 V and 0.75 V.
 
 | Corner | UGF, model / transistors | Phase margin, model / transistors | Rising settling, model / transistors | Falling settling, model / transistors | Worse edge error |
 |---|---|---|---|---|---|
-| tt | 26.0 / 28.2 MHz | 68.7 / 68.8 deg | 53.4 / 44.1 ns | 41.1 / 38.2 ns | 21.1 % |
-| ss_hot | 20.8 / 22.2 MHz | 71.3 / 71.5 deg | 52.4 / 54.5 ns | 41.4 / 47.8 ns | 13.3 % |
-| sf_cold | 21.0 / 22.2 MHz | 71.8 / 71.8 deg | 55.9 / 59.5 ns | 46.3 / 50.0 ns | 7.3 % |
-| ff_cold | 33.1 / 36.7 MHz | 64.8 / 65.6 deg | 44.6 / 32.1 ns | 32.4 / 28.4 ns | 39.0 % |
-| fs_hot | 30.7 / 34.6 MHz | 65.5 / 65.7 deg | 44.8 / 31.5 ns | 32.3 / 31.9 ns | 42.4 % |
+| tt | 28.5 / 28.3 MHz | 71.7 / 68.9 deg | 39.5 / 39.6 ns | 35.9 / 36.7 ns | 2.2 % |
+| ss_hot | 22.5 / 22.2 MHz | 74.3 / 71.5 deg | 47.4 / 41.1 ns | 43.5 / 45.2 ns | 15.4 % |
+| sf_cold | 22.5 / 22.3 MHz | 74.3 / 71.9 deg | 51.5 / 46.9 ns | 47.3 / 48.2 ns | 9.8 % |
+| ff_cold | 36.9 / 36.8 MHz | 68.9 / 65.6 deg | 35.7 / 30.3 ns | 30.0 / 27.6 ns | 17.9 % |
+| fs_hot | 34.9 / 34.7 MHz | 69.0 / 65.7 deg | 29.5 / 28.7 ns | 29.4 / 30.6 ns | 3.6 % |
 
-The phase margins agree within 0.8 deg, but the model overshoots the rising step by 9 to 31 mV where
-the transistors overshoot 0.5 to 6 mV, so the model is not a substitute for the transistors in a
-study of the rising edge's settling at the fast corners.
+The model's phase margin sits 2.4 to 3.3 deg above the transistors', because a two-pole loop can't
+match both the margin and the step of a loop that carries stage 1's lag. At ss_hot and ff_cold the
+model overshoots the rising step by 1.1 and 11.0 mV where the transistors overshoot 0.15 and
+4.6 mV, and settles 5 to 7 ns later, so its rising-edge settling time there is a pessimistic
+estimate.
 
 Over a record of a thousand multiplexed samples with random levels between 0.15 V and
-0.75 V, too long for the transistors in CI, the model's error at 150 ns is at most 7.4e-7 mV at tt
-and 6.3e-7 mV at fs_hot (`make longrun`, 2026-12-25, working tree at b625543). These figures are
+0.75 V, too long for the transistors in CI, the model's error at 150 ns is at most 7.6e-7 mV at tt
+and 5.5e-7 mV at fs_hot (`make longrun`, 2026-12-25, working tree at d7bb251). These figures are
 at the simulator's resolution, because the model settles well before 150 ns; they show that the
 window is not limited by the model's own dynamics, and say nothing more about the transistors than
 the acquisition rows of Table 1.

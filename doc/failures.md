@@ -82,7 +82,10 @@ to vdd (0.9 to 2.2 pF over the corners) now holds it. The step bench at tt (`sig
 signoff/batrim.toml step --corner tt`, 2026-12-25, working tree at e02b61d with the capacitor)
 settles in 39.6 ns rising and 36.7 ns falling, against 44.1 ns and 38.2 ns in the CI run at
 4246372, and `make crossings` at b6fad85 settles the rising step in 45.3 ns at ss_cold, against
-57.2 ns at 0b7491d. Start-up stays near 1.2 us.
+57.2 ns at 0b7491d. Start-up stays near 1.2 us. The acquisition error at the end of the 150 ns
+window rose from 0.0021 mV (ss_hot, CI run at 4246372) to 0.0187 mV (fs_hot, CI run at c25d997),
+still far below 0.3 mV. The smaller kick now recovers more slowly and adds up over consecutive
+samples, which is the likely cause; it was not traced further.
 
 ## Open: trimmed current over temperature
 
@@ -114,13 +117,20 @@ compatibility mode of the sign-off runs (their bends read up to 0.06 mV lower):
    bend more than 0.3 mV, 0.445 mV at worst (sample 5), because mismatch between the mirror halves
    moves the diode node against x while the pair is still near its triode edge. That row stays open.
 
+In the CI run of 2026-12-25 at commit c25d997, after a capacitor was added to the bias block, four
+of ten samples bend more than 0.3 mV, 0.531 mV at worst (sample 7), while the nominal bend is still
+0.175 mV. The capacitor has no DC effect, yet the input offset, also a DC figure, moved from 7.26
+to 6.99 mV in the same run, which points to different samples rather than a different circuit.
+The fixed-seed draws are most likely taken device by device, and the bias block gained a device;
+this was not checked further. Ten samples are too few to tell two from four in ten.
+
 ## Open: model settling against the transistors
 
-The two-pole model misses the settling-time agreement of the specification on the rising edge. Its
-parameters come from the stages at each corner, and stage 1's transconductance loses 12 to 17 deg
-at the unity-gain frequency to the mirror's doublet and the tail node, which a scalar Gm1 drops.
-Three ways of holding that lag were run on the model bench's parameter and step runs at the five
-corners (working tree at 3c34195, 2026-12-25):
+The two-pole model misses the settling-time agreement of the specification at ss_hot and ff_cold.
+Its parameters come from the stages at each corner, and stage 1's transconductance loses 12 to 17
+deg at the unity-gain frequency to the mirror's doublet and the tail node, which a scalar Gm1
+drops. Three ways of holding that lag were first run on the model bench's parameter and step runs
+at the five corners (working tree at 3c34195, 2026-12-25), before vbpc was held to vdd:
 
 1. No fold. The model's phase margin sits 12 to 15 deg above the transistors', every edge settles
    without overshoot, and the worse edge is 19.7 % off at ss_hot (16.3 % at tt, 16.7 % at
@@ -129,17 +139,32 @@ corners (working tree at 3c34195, 2026-12-25):
    the phase that stage 1 loses at w_u. The phase margins then agree within 0.8 deg at every corner
    and the falling edges within 11 %, but the model overshoots the rising edge by 18 to 31 mV
    where the transistors overshoot 0.5 to 6 mV, and the rising edge is 42.4 % off at fs_hot and
-   39.0 % at ff_cold. This is the model now, because its phase margin follows the transistors',
-   which the planted halved Miller capacitor needs.
+   39.0 % at ff_cold.
 3. Half the lag folded. tt, ff_cold and fs_hot come within 14 %, but ss_hot and sf_cold fall to
    27.7 % and 31.4 %, so no single share of the fold fits every corner.
 
-The cause was found on the folded model at tt. With stage 2's measured curve replaced by a
-straight line of the same gm2, the rising overshoot falls from 18 mV to 4.6 mV and both edges come
-within 10 %. On the rising step x dips about 30 mV, which halves the common-source current and
-lowers gm2 by a third or more, and every pole of the two-pole
-Miller model moves with gm2, so the folded lag grows while the model recovers from slewing. In the
-transistors the lag comes from the mirror in stage 1 and does not follow gm2. A lag in stage 1
-itself needs a third state. A derivative of the input inside the tanh argument was tried once at
-tt instead, and its transient did not finish within six minutes. The row stands in the pending list with these figures.
+The cause of the second attempt's overshoot was found on the folded model at tt. With stage 2's
+measured curve replaced by a straight line of the same gm2, the rising overshoot falls from 18 mV
+to 4.6 mV. On the rising step x dips about 30 mV, which lowers gm2 by a third or more, and every
+pole of the two-pole Miller model moves with gm2, so a lag folded as a fixed C1 grows while the
+model recovers from slewing. In the transistors the lag comes from the mirror in stage 1 and does
+not follow gm2. A derivative of the input inside the tanh argument was tried once at tt, and its
+transient did not finish within six minutes.
 
+The fourth attempt is the model now. The fold is a charge tf ics at x, a capacitance tf gm2 that
+shrinks with gm2, so the folded lag keeps its time constant while x dips. Its size is no longer
+set by the phase margin. The bench builds a reference loop from the model's own network and stage
+1's measured transconductance with its phase, then sets Gm1 so that the model's loop crosses unity
+where the reference does and tf so that the model's small-signal step overshoots as much as the
+reference's. Before vbpc was held, this reference's overshoot (0.75 % at tt, 2.5 % at ff_cold)
+matched that of a 20 mV step on the transistors within 0.1 %, in runs outside the bench on the
+working tree at e02b61d. In the CI run of 2026-12-25
+at commit c25d997 the model comes within 2.2 % at tt, 9.8 % at sf_cold and 3.6 % at fs_hot, and
+misses at ss_hot (15.4 %) and ff_cold (17.9 %). At both it overshoots the rising edge more than the
+transistors do (1.1 against 0.15 mV, and 11.0 against 4.6 mV), so a lobe of its recovery stays
+above 0.3 mV for 5 to 7 ns longer. Its phase margin sits 2.4 to 3.3 deg above the transistors',
+because the margin and the step of a two-pole loop can't both follow a loop that carries stage 1's
+lag. The fitted tf is 0.21 to 0.29 ns. Runs outside the bench with tf set by hand to 0.17 to 0.20 ns brought every
+corner within 12 %, but no measurement of the stages has been found that gives that value, and a
+value chosen against the transistors' own step would no longer be a model of the stages. The row
+stands in the pending list with these figures.
