@@ -74,6 +74,10 @@ signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the s
 of that run hold the extracted stage 1 and stage 2, with their parasitic capacitances, in each run
 folder's cells.spice.
 
+`signoff run --release` on the same clone ends in SIGNOFF PASS for signoff/core.toml and SIGNOFF FAIL
+for signoff/batrim.toml, because a release admits no pending row and model_settle and
+linearity_mismatch stand in signoff/pending (2026-12-25, commit c25d997). No release is cut.
+
 The waveforms of the step bench with the drawn core were written out at tt, sf_cold and fs_hot
 (`signoff sim signoff/batrim.toml step`, one corner a run, on 2026-12-25, before vbpc was held to
 vdd) and read point by point.
