@@ -34,6 +34,9 @@ LOW_HZ = 1e3
 MID_HZ = 20e6
 TOP_HZ = 5e9
 
+# where the loops' unity-gain frequency and phase margin are found
+MARGIN_HZ = np.logspace(5, 9.5, 901)
+
 # the small-signal step that places the model's two poles: uniform frequency grid and times
 STEP_GRID_HZ = 0.5e6
 STEP_TIMES = np.linspace(0, 80e-9, 401)
@@ -124,18 +127,28 @@ def open_loop(p, load, freq):
     return np.linalg.solve(matrix, drive)[:, 2, 0]
 
 
-def loop_margin(p, load):
-    """Unity-gain frequency and phase margin of the model's follower loop."""
-    freq = np.logspace(5, 9.5, 901)
-    gain = open_loop(p, load, freq)
+def crossing(freq, gain):
+    """Unity-gain frequency and phase margin of a loop gain, interpolated on a log frequency axis."""
     below = np.nonzero(np.abs(gain) < 1)[0]
     if len(below) == 0 or below[0] == 0:
-        raise BenchError("the model's loop gain does not cross unity between 100 kHz and 3 GHz")
+        raise BenchError(f"the loop gain does not cross unity between {freq[0]:.3g} and {freq[-1]:.3g} Hz")
     k = below[0]
     fraction = math.log(abs(gain[k - 1])) / (math.log(abs(gain[k - 1])) - math.log(abs(gain[k])))
     ugf = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     return ugf, 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+
+
+def loop_margin(p, load):
+    """Unity-gain frequency and phase margin of the model's follower loop."""
+    return crossing(MARGIN_HZ, open_loop(p, load, MARGIN_HZ))
+
+
+def stage1_shape(freq, gm1, grid):
+    """Stage 1's transconductance against its low-frequency value, on another frequency grid."""
+    log_grid = np.log(np.maximum(grid, freq[0]))
+    shape = np.interp(log_grid, np.log(freq), gm1.real) + 1j * np.interp(log_grid, np.log(freq), gm1.imag)
+    return shape / at(freq, gm1, LOW_HZ).real
 
 
 def small_step(freq, closed, times):
@@ -155,13 +168,6 @@ def overshoot_pct(step):
     return 100 * (step.max() - step[-1]) / step[-1]
 
 
-def unity_crossing(freq, gain):
-    below = np.nonzero(np.abs(gain) < 1)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise BenchError("the loop gain does not cross unity on the step grid")
-    return freq[below[0]]
-
-
 def fold_stage1(p, freq, gm1, load):
     """Gm1 and the fold time constant tf that give the two-pole loop the stages' small-signal step.
 
@@ -171,11 +177,9 @@ def fold_stage1(p, freq, gm1, load):
     model's small-signal step overshoots as much as the reference's.
     """
     grid = np.arange(0, int(freq[-1] / STEP_GRID_HZ)) * STEP_GRID_HZ
-    log_grid = np.log(np.maximum(grid, freq[0]))
-    shape = np.interp(log_grid, np.log(freq), gm1.real) + 1j * np.interp(log_grid, np.log(freq), gm1.imag)
-    reference = open_loop(p, load, grid) * shape / p["gm1"]
+    reference = open_loop(p, load, grid) * stage1_shape(freq, gm1, grid)
     target_pct = overshoot_pct(small_step(grid, reference / (1 + reference), STEP_TIMES))
-    ugf = unity_crossing(grid, reference)
+    ugf, _ = crossing(MARGIN_HZ, open_loop(p, load, MARGIN_HZ) * stage1_shape(freq, gm1, MARGIN_HZ))
 
     def shaped(tf):
         q = {**p, "c1": p["c1"] + tf * p["gm2"]}
@@ -187,13 +191,13 @@ def fold_stage1(p, freq, gm1, load):
         gain = open_loop(q, load, grid)
         return q, overshoot_pct(small_step(grid, gain / (1 + gain), STEP_TIMES))
 
-    low, high = 0.0, 1e-10
-    while shaped(high)[1] < target_pct:
-        high *= 2
-        if high > 1e-7:
-            raise BenchError(f"no fold gives the model the stages' {target_pct:.3g} % overshoot")
-    if shaped(low)[1] > target_pct:
-        high = 0.0
+    low, high = 0.0, 0.0
+    if shaped(low)[1] < target_pct:
+        high = 1e-10
+        while shaped(high)[1] < target_pct:
+            high *= 2
+            if high > 1e-7:
+                raise BenchError(f"no fold gives the model the stages' {target_pct:.3g} % overshoot")
     for _ in range(40):
         middle = (low + high) / 2
         if shaped(middle)[1] < target_pct:

@@ -103,12 +103,12 @@ def test_fold_gives_the_model_the_stages_overshoot_and_crossing():
     assert fold["overshoot_fold_pct"] == pytest.approx(fold["overshoot_ref_pct"], abs=0.01)
     assert fold["overshoot_ref_pct"] > 0.1
     folded = {**STAGES, "gm1": fold["gm1"], "c1": STAGES["c1"] + fold["tf"] * STAGES["gm2"]}
-    grid = np.arange(0, int(FREQ[-1] / model.STEP_GRID_HZ)) * model.STEP_GRID_HZ
-    log_grid = np.log(np.maximum(grid, FREQ[0]))
-    shape = (np.interp(log_grid, np.log(FREQ), gm1.real) + 1j * np.interp(log_grid, np.log(FREQ), gm1.imag)) / STAGES["gm1"]
-    reference = model.open_loop(STAGES, model.LOAD, grid) * shape
+    # the reference loop on the bench's own axis, with stage 1's doublet written out
+    s = 2j * np.pi * model.MARGIN_HZ
+    doublet = 0.5 * (1 + 1 / (1 + s / (2 * np.pi * 60e6)))
+    reference = model.open_loop(STAGES, model.LOAD, model.MARGIN_HZ) * doublet
     assert model.loop_margin(folded, model.LOAD)[0] == pytest.approx(
-        model.unity_crossing(grid, reference), rel=0.03)
+        model.crossing(model.MARGIN_HZ, reference)[0], rel=1e-3)
     # the fold costs margin, and a halved miller capacitor costs far more
     assert model.loop_margin(folded, model.LOAD)[1] < model.loop_margin(STAGES, model.LOAD)[1]
     halved = {**STAGES, "cc": STAGES["cc"] / 2}
