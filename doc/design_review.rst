@@ -85,13 +85,13 @@ Plan review
      - Serious
      - The model folds the phase of stage 1 at w_u into its second pole and prints both phase
        margins.
-     - Model bench at every corner (CI run of 2026-12-25 at commit c25d997): stage 1 lags 12 to
+     - Model bench at every corner (CI run of 2026-12-25 at commit 9b5eb81): stage 1 lags 12 to
        17 deg at w_u. Folded so that the margins agreed within 0.8 deg, the model overshot the
        rising edge and missed model_settle by up to 42 %, so the fold is now sized by the
        small-signal step of a reference loop that carries stage 1's measured phase. The margins
        then differ by 2.4 to 3.3 deg (tt 71.7 against 68.9 deg), outside this finding's 2 deg, and
-       the model settles within 2.2 % at tt but 17.9 % at ff_cold (Design failures, "Open: model
-       settling against the transistors"). Project row model_phase_margin: 68.9 deg at worst
+       the model settles within 1.6 % at tt but 18.2 % at ff_cold (Design failures, "Open: model
+       settling against the transistors"). Project row model_phase_margin: 68.8 deg at worst
        (ff_cold). Fault ``cc_halved_model`` fails it.
    * - D9
      - At cap low stage 2 slews at 44.6 V/us against 50 V/us for stage 1, so x falls toward ground
@@ -201,9 +201,9 @@ again.
        each sign and stage 2's curve from their own sweeps.
      - Step bench, extracted (CI run of 2026-12-25 at commit c25d997): the rising overshoot is
        4.9 mV at worst (fs_hot), from 52 mV, and the falling one 13.9 mV (ff_cold). Model bench in
-       the same run: the model overshoots the rising edge by 1.1 to 11.0 mV and settles within
-       2.2 % of the transistors at tt, 3.6 % at fs_hot and 9.8 % at sf_cold, but 15.4 % at ss_hot
-       and 17.9 % at ff_cold, so model_settle stands in the pending list after four recorded
+       the CI run at 9b5eb81: the model overshoots the rising edge by 1.1 to 11.0 mV and settles
+       within 1.6 % of the transistors at tt, 3.5 % at fs_hot and 10.2 % at sf_cold, but 16.0 % at
+       ss_hot and 18.2 % at ff_cold, so model_settle stands in the pending list after four recorded
        attempts (Design failures).
    * - L4
      - A shared-diffusion ABBA row shorts the degeneration, dummies that share diffusion have a

@@ -23,7 +23,7 @@ converter's designer.
 
 ## Results
 
-Figures from the last CI run, of 2026-12-25 at commit c25d997 (`make test`, with stage 1 and stage 2
+Figures from the last CI run, of 2026-12-25 at commit 9b5eb81 (`make test`, with stage 1 and stage 2
 drawn by layout/core.py and extracted by Magic, and the reference and the bias still schematic).
 Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at the nominal trim code
 13, unless the row says otherwise. The source column tells where each figure comes from.
@@ -44,7 +44,7 @@ Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at th
 | Reference start-up | at most 10 us | 1.32 us | ss_hot, 100 ns ramp | extracted core |
 | Input offset, mean magnitude plus 3 sigma | at most 15 mV | 6.99 mV | fs_hot, 30 samples | extracted core |
 | Supply current | at most 350 uA | 320 uA | tt only | extracted core |
-| Model settling against transistors | at most 15 % | 17.9 %, missed | ff_cold | model against extracted core |
+| Model settling against transistors | at most 15 % | 18.2 %, missed | ff_cold | model against extracted core |
 | Settled out against inp at 0.15 V | within 15 mV | -0.56 mV | fs_hot | extracted core |
 | Settled out against inp at 0.75 V | within 15 mV | -0.39 mV | ff_cold | extracted core |
 | Lowest x on a rising step | at least 0.2 V | 0.468 V | sf_cold | extracted core |
@@ -53,11 +53,11 @@ Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at th
 | Bend of the follower, with mismatch | at most 0.3 mV | 0.531 mV, missed | fs_hot, sample 7 of 10 | extracted core |
 | Gm1 of stage 1 alone | at least 120 uS | 125 uS | ss_hot | extracted stage 1 |
 | gm2 of stage 2 alone | at least 2.4 mS | 4.29 mS | sf_cold | extracted stage 2 |
-| Phase margin of the model | at least 55 deg | 68.9 deg | ff_cold | model |
+| Phase margin of the model | at least 55 deg | 68.8 deg | ff_cold | model |
 
 The rows from the settled output down are the project's own. The bend with mismatch is missed in four
-of ten samples, and the model's settling time departs from the transistors' by 15.4 % at ss_hot and
-17.9 % at ff_cold (2.2 to 9.8 % at the other corners), while its phase margin sits 2.4 to 3.3 deg
+of ten samples, and the model's settling time departs from the transistors' by 16.0 % at ss_hot and
+18.2 % at ff_cold (1.6 to 10.2 % at the other corners), while its phase margin sits 2.4 to 3.3 deg
 above theirs. Both stand in signoff/pending, and the design failures record why. At the code that
 the trim procedure picks at each corner, the same buffer gives at least 24.8 MHz, 64.4 deg,
 25.5 V/us, at most 42.5 ns and a bend of 0.150 mV (rows trimmed_*). The rows on stage 1 and stage 2 alone come from
@@ -67,8 +67,8 @@ ip/batrim_amp.spice until the level above is drawn. The datasheet gives every ro
 typical and maximum, and the characterisation figures.
 
 The last CI run (.ci/run in a clean clone with an empty HOME and the locked limits beside it) took
-32 min 41 s of wall time on 8 cores with nothing else running (`make test` 1959 s, of which the spec
-check of signoff/batrim.toml took 1536 s and its four planted faults 408 s), over the 30 minutes
+33 min 15 s of wall time on 8 cores with nothing else running (`make test` 1994 s, of which the spec
+check of signoff/batrim.toml took 1480 s and its four planted faults 494 s), over the 30 minutes
 that CI aims at, and ended in SIGNOFF OPEN for signoff/batrim.toml and SIGNOFF PASS for
 signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the schematic"; the decks
 of that run hold the extracted stage 1 and stage 2, with their parasitic capacitances, in each run

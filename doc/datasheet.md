@@ -144,7 +144,7 @@ extracted stage 1 and stage 2.
 <!-- rows: begin -->
 <!-- written by doc/rows_table.py from the run folders named below; rerun it, never edit the table -->
 
-Table 1. Electrical characteristics, CI run of 2026-12-25 at commit c25d997 (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
+Table 1. Electrical characteristics, CI run of 2026-12-25 at commit 9b5eb81 (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
 
 | Parameter | Min | Typ | Max | With mismatch | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ Table 1. Electrical characteristics, CI run of 2026-12-25 at commit c25d997 (`si
 | Reference start-up, from the supply at 90 % until the current stays within 5 % of final, 100 us supply ramp | 0 | 0 | 0 | — | at most 10 | us | met | extracted core |
 | Input offset before trim, mean magnitude plus three sigma | — | — | — | -6.99 (fs_hot, 3 sigma of 30 samples) | -15 to 15 | mV | met | extracted core |
 | Supply current at typical, 1.8 V and 27 C | — | 320 | — | — | at most 350 | uA | met | extracted core |
-| Settling time of the Verilog-A model against the transistors, worse edge | 2.22 | 2.22 | 17.9 | — | at most 15 | % | missed | model |
+| Settling time of the Verilog-A model against the transistors, worse edge | 1.56 | 1.56 | 18.2 | — | at most 15 | % | missed | model |
 | Settled output against input at 0.15 V | -0.557 | -0.0859 | -0.0172 | — | -15 to 15 | mV | met | extracted core |
 | Settled output against input at 0.75 V | -0.392 | -0.254 | -0.151 | — | -15 to 15 | mV | met | extracted core |
 | Lowest stage 1 output during the rising step | 0.468 | 0.495 | 0.520 | — | at least 0.2 | V | met | extracted core |
@@ -181,7 +181,7 @@ Table 1. Electrical characteristics, CI run of 2026-12-25 at commit c25d997 (`si
 | Bend of the follower at the trimmed code | 0.0210 | 0.0347 | 0.150 | — | at most 0.3 | mV | met | extracted core |
 | Acquisition error at the end of each 150 ns window, trimmed code | 0.0011 | 0.0011 | 0.017 | — | at most 0.3 | mV | met | extracted core |
 | Bias current error after trim at 27 C, with mismatch | — | — | — | 1.80 (fs_hot sample 10 of 10) | at most 4 | % | met | schematic |
-| Phase margin of the Verilog-A model's loop into 3 pF | 68.9 | 71.7 | 74.3 | — | at least 55 | deg | met | model |
+| Phase margin of the Verilog-A model's loop into 3 pF | 68.8 | 71.7 | 74.3 | — | at least 55 | deg | met | model |
 | Transconductance of stage 1, degenerated pair | 125 | 145 | 172 | — | at least 120 | uS | met | extracted stage 1 |
 | Transconductance of stage 2, common-source device | 4.29 | 5.25 | 6.72 | — | at least 2.4 | mS | met | extracted stage 2 |
 
@@ -303,19 +303,19 @@ that the `.model` card takes. Stage 1's phase lag at the unity-gain frequency, f
 mirror's doublet, is folded into the second pole as a charge tf ics at x, a capacitance tf gm2 that
 follows stage 2's current. Gm1 and tf are set so that the model's loop crosses unity, and its
 small-signal step overshoots, as a loop of the measured stages with stage 1's phase does, so Gm1 is
-4.6 to 8.5 % above stage 1's low-frequency transconductance.
+3.9 to 7.9 % above stage 1's low-frequency transconductance.
 
-The model bench of the CI run of 2026-12-25 at commit c25d997 compares the model with the
+The model bench of the CI run of 2026-12-25 at commit 9b5eb81 compares the model with the
 transistors (stage 1 and stage 2 extracted) at the five corners, at code 13. Settling is to 0.3 mV
 of the final value on the step between 0.15 V and 0.75 V.
 
 | Corner | UGF, model / transistors | Phase margin, model / transistors | Rising settling, model / transistors | Falling settling, model / transistors | Worse edge error |
 |---|---|---|---|---|---|
-| tt | 28.5 / 28.3 MHz | 71.7 / 68.9 deg | 39.5 / 39.6 ns | 35.9 / 36.7 ns | 2.2 % |
-| ss_hot | 22.5 / 22.2 MHz | 74.3 / 71.5 deg | 47.4 / 41.1 ns | 43.5 / 45.2 ns | 15.4 % |
-| sf_cold | 22.5 / 22.3 MHz | 74.3 / 71.9 deg | 51.5 / 46.9 ns | 47.3 / 48.2 ns | 9.8 % |
-| ff_cold | 36.9 / 36.8 MHz | 68.9 / 65.6 deg | 35.7 / 30.3 ns | 30.0 / 27.6 ns | 17.9 % |
-| fs_hot | 34.9 / 34.7 MHz | 69.0 / 65.7 deg | 29.5 / 28.7 ns | 29.4 / 30.6 ns | 3.6 % |
+| tt | 28.3 / 28.3 MHz | 71.7 / 68.9 deg | 39.6 / 39.6 ns | 36.1 / 36.7 ns | 1.6 % |
+| ss_hot | 22.3 / 22.2 MHz | 74.2 / 71.5 deg | 47.7 / 41.1 ns | 43.7 / 45.2 ns | 16.0 % |
+| sf_cold | 22.4 / 22.3 MHz | 74.3 / 71.9 deg | 51.7 / 46.9 ns | 47.4 / 48.2 ns | 10.2 % |
+| ff_cold | 36.8 / 36.8 MHz | 68.8 / 65.6 deg | 35.8 / 30.3 ns | 30.1 / 27.6 ns | 18.2 % |
+| fs_hot | 34.7 / 34.7 MHz | 69.0 / 65.7 deg | 29.7 / 28.7 ns | 29.6 / 30.6 ns | 3.5 % |
 
 The model's phase margin sits 2.4 to 3.3 deg above the transistors', because a two-pole loop can't
 match both the margin and the step of a loop that carries stage 1's lag. At ss_hot and ff_cold the

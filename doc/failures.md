@@ -156,11 +156,11 @@ shrinks with gm2, so the folded lag keeps its time constant while x dips. Its si
 set by the phase margin. The bench builds a reference loop from the model's own network and stage
 1's measured transconductance with its phase, then sets Gm1 so that the model's loop crosses unity
 where the reference does and tf so that the model's small-signal step overshoots as much as the
-reference's. Before vbpc was held, this reference's overshoot (0.75 % at tt, 2.5 % at ff_cold)
+reference's, both found on the same frequency axis. Before vbpc was held, this reference's overshoot (0.75 % at tt, 2.5 % at ff_cold)
 matched that of a 20 mV step on the transistors within 0.1 %, in runs outside the bench on the
 working tree at e02b61d. In the CI run of 2026-12-25
-at commit c25d997 the model comes within 2.2 % at tt, 9.8 % at sf_cold and 3.6 % at fs_hot, and
-misses at ss_hot (15.4 %) and ff_cold (17.9 %). At both it overshoots the rising edge more than the
+at commit 9b5eb81 the model comes within 1.6 % at tt, 10.2 % at sf_cold and 3.5 % at fs_hot, and
+misses at ss_hot (16.0 %) and ff_cold (18.2 %). At both it overshoots the rising edge more than the
 transistors do (1.1 against 0.15 mV, and 11.0 against 4.6 mV), so a lobe of its recovery stays
 above 0.3 mV for 5 to 7 ns longer. Its phase margin sits 2.4 to 3.3 deg above the transistors',
 because the margin and the step of a two-pole loop can't both follow a loop that carries stage 1's
