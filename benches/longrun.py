@@ -17,9 +17,10 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
-import trim_search  # noqa: E402
+from batrim.spice import run_ngspice  # noqa: E402
 
 CONFIG = "signoff/batrim.toml"
 CORNERS = "tt,fs_hot"
@@ -194,7 +195,7 @@ def run_corner(folder):
     osdi = model.compile_model(scratch)
     levels = channel_levels()
     (scratch / "channels.spi").write_text(pwl_source(levels))
-    text = trim_search.run_ngspice(scratch, "longrun.sp", deck(osdi, values))
+    text = run_ngspice(scratch, "longrun.sp", deck(osdi, values))
     return summarize(read_errors(text), levels)
 
 

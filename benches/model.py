@@ -5,7 +5,7 @@ and loaded by each other, at the run's corner. Their figures become the paramete
 of model/batrim_amp.va, which openvaf compiles into the run folder. The model and
 the transistors then run the same step deck, and the bench prints the larger of
 the two edges' settling-time errors, both overshoots, every parameter and the
-model's own loop figures beside the transistors'.
+model's own loop figures. The transistors' loop figures are the loop bench's.
 """
 
 import math
@@ -19,13 +19,12 @@ import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT))
 
-import trim_search  # noqa: E402
-import trimmed  # noqa: E402
+from batrim import spice, trim  # noqa: E402
 
 MODEL_SOURCE = ROOT / "model" / "batrim_amp.va"
-NOMINAL_CODE = trim_search.trim.CORE_UNITS - trim_search.trim.FIXED_UNITS
+NOMINAL_CODE = trim.CORE_UNITS - trim.FIXED_UNITS
 LOAD = 3e-12
 IREF_LEAST_UA = 5
 
@@ -59,7 +58,7 @@ class BenchError(RuntimeError):
 def read_figures(text, names):
     """Figures printed as 'name = value'; each must appear exactly once and be finite."""
     try:
-        return trimmed.read_figures(text, names, "model bench")
+        return spice.read_figures(text, names, "model bench")
     except ValueError as problem:
         raise BenchError(str(problem)) from None
 
@@ -266,7 +265,7 @@ def wire_loads():
 
 def trim_lines(code):
     found = []
-    lines = trimmed.expand("trim_pins.spi", code, found)
+    lines = spice.expand("trim_pins.spi", code, found)
     if len(found) != 1:
         raise BenchError("the trim pins do not set their code exactly once")
     return lines
@@ -423,7 +422,7 @@ def transistor_dut(header, netlist, code=NOMINAL_CODE):
     return [
         f".include {header}",
         f".include {netlist}",
-        *(f".include {ROOT / 'ip' / level}" for level in trimmed.LEVELS),
+        *(f".include {ROOT / 'ip' / level}" for level in spice.LEVELS),
         "vdd vdd 0 pwl(0 0 1u {vdd})",
         "vibias ibias 0 0.9",
         *trim_lines(code),
@@ -484,7 +483,7 @@ def compile_model(directory):
 
 def measure(directory, header, netlist):
     """Every model parameter from the block decks at this corner."""
-    text = trim_search.run_ngspice(directory, "params.sp", params_deck(header, netlist))
+    text = spice.run_ngspice(directory, "params.sp", params_deck(header, netlist))
     return derive(directory, read_figures(text, OP_FIGURES))
 
 
@@ -546,7 +545,7 @@ def derive(directory, op):
 
 
 def run_edges(directory, name, text, names=STEP_FIGURES):
-    return read_figures(trim_search.run_ngspice(directory, name, text), names)
+    return read_figures(spice.run_ngspice(directory, name, text), names)
 
 
 def transistor_edges(directory, header, netlist):
@@ -565,8 +564,7 @@ def main():
         osdi = compile_model(directory)
         transistor = transistor_edges(directory, header, netlist)
         model = run_edges(directory, "step_model.sp", step_deck("BATRIM step, model", model_dut(osdi, values)))
-        loop = read_figures(trim_search.run_ngspice(directory, "loop_model.sp", model_loop_deck(osdi, values)), LOOP_FIGURES)
-        loop_transistor = trimmed.run_bench(directory, "loop", header, netlist, NOMINAL_CODE)
+        loop = read_figures(spice.run_ngspice(directory, "loop_model.sp", model_loop_deck(osdi, values)), LOOP_FIGURES)
     except (BenchError, RuntimeError, ValueError, OSError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         return 1
@@ -577,8 +575,6 @@ def main():
         print(f"{name}_transistors = {transistor[name]:.6g}")
     print(f"ugf_mhz = {loop['ugf_mhz']:.6g}")
     print(f"pm_deg = {loop['pm_deg']:.6g}")
-    print(f"ugf_mhz_transistors = {loop_transistor['ugf_mhz']:.6g}")
-    print(f"pm_deg_transistors = {loop_transistor['pm_deg']:.6g}")
     for name, value in {**values, **extra}.items():
         print(f"{name} = {value:.6g}")
     return 0

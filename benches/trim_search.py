@@ -9,7 +9,6 @@ the code, so its deck stops after the tester readings.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from batrim import trim  # noqa: E402
+from batrim.spice import run_ngspice  # noqa: E402
 
 READ_TEMP = 27
 READ_VDD = 1.8
@@ -81,23 +81,6 @@ def error_percent(tester, final, target=trim.TARGET):
     result = trim.pick_code(sorted(tester.items()))
     current = final[result.code]
     return result, current, abs(current - target) / target * 100
-
-
-# ngspice reports a failed analysis or measure in these forms
-FAILURE = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small", re.IGNORECASE | re.MULTILINE)
-
-
-def run_ngspice(directory, name, text):
-    """Write the deck, run it in batch mode and keep its log; any reported failure raises."""
-    path = Path(directory) / name
-    path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    log = path.with_suffix(".log")
-    log.write_text(output)
-    if run.returncode != 0 or FAILURE.search(output):
-        raise RuntimeError(f"ngspice failed, see {log}")
-    return run.stdout
 
 
 def search(directory, header, netlist, temp, vdd):

@@ -1,48 +1,30 @@
-"""Trimmed-part bench: loop, step, acquire and linearity at the code the trim procedure picks.
+"""Trimmed-part bench: loop, step, acquire, linearity and supply current at the picked code.
 
 Benches hold the nominal code, which does not bound a shipped part: trimming moves
 the bias current, and with it gm2, the mirror pole and the headroom, while Rs and
 Cc stay where the corner put them. This bench trims the part at 27 C and 1.8 V and
-runs loop, step, acquire and linearity at the run's corner with that code.
+runs loop, step, acquire, linearity and idle at the run's corner with that code.
 """
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT))
 
 import trim_search  # noqa: E402
+from batrim.spice import LEVELS, expand, read_figures, run_ngspice  # noqa: E402
 
 FIGURES = {
     "loop": ("ugf_mhz", "pm_deg"),
     "step": ("sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns", "track_low_mv", "track_high_mv"),
     "acquire": ("err_mv",),
     "linearity": ("inl_mv",),
+    "idle": ("idd_ua",),
 }
-LEVELS = ("batrim_amp.spice", "batrim.spice")
-FIGURE_LINE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
-CODE_LINE = re.compile(r"^\.param code=\d+\s*$")
-INCLUDE_LINE = re.compile(r"^\.include (trim_\w+\.spi)\s*$")
-
-
-def expand(name, code, found):
-    """An include of the trim pins, typed out with the given code in place of the nominal one."""
-    lines = []
-    for line in (BENCHES / name).read_text().splitlines():
-        include = INCLUDE_LINE.match(line.strip())
-        if include:
-            lines += expand(include[1], code, found)
-        elif CODE_LINE.match(line):
-            lines.append(f".param code={code}")
-            found.append(name)
-        else:
-            lines.append(line)
-    return lines
 
 
 def compose(bench, header, netlist, code):
@@ -63,27 +45,6 @@ def compose(bench, header, netlist, code):
     return "\n".join(out) + "\n"
 
 
-def read_figures(text, names, label):
-    """Figures printed as 'name = value' in a log; each must be there once and finite."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match and match["name"] in names:
-            if match["name"] in found:
-                raise ValueError(f"{label}: {match['name']} printed twice")
-            try:
-                value = float(match["value"])
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise ValueError(f"{label}: unreadable {line.strip()!r}")
-            found[match["name"]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"{label}: no figure {', '.join(missing)}")
-    return found
-
-
 def figures(bench, text):
     """The bench's figures from its log; every one must be there once."""
     return read_figures(text, FIGURES[bench], bench)
@@ -91,7 +52,7 @@ def figures(bench, text):
 
 def run_bench(directory, bench, header, netlist, code):
     text = compose(bench, header, netlist, code)
-    return figures(bench, trim_search.run_ngspice(directory, f"{bench}_trimmed.sp", text))
+    return figures(bench, run_ngspice(directory, f"{bench}_trimmed.sp", text))
 
 
 def main():

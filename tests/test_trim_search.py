@@ -77,20 +77,6 @@ def test_deck_reads_at_tester_conditions_then_run_conditions():
     assert "alter vt3 dc = 1.8" in tester_part and "alter vt4 dc = 1.8" in tester_part
 
 
-@pytest.mark.parametrize("text", [
-    "Error: no such vector as t20r",
-    "error: measure t80r failed",
-    "doAnalyses: TRAN:  Timestep too small; time = 5.1e-06",
-    "run simulation(s) aborted",
-])
-def test_ngspice_failures_are_recognised(text):
-    assert trim_search.FAILURE.search(f"Circuit: BATRIM\n{text}\nerr_mv = 0.1\n")
-
-
-def test_figures_that_mention_an_error_are_not_failures():
-    assert not trim_search.FAILURE.search("sample 0 error 0.0001 mV\nerr_mv = 0.0001\n")
-
-
 def test_tester_only_deck_reads_no_final_code():
     text = trim_search.deck("header.spice", "cells.spice", 27, 1.8, final_codes=())
     assert "reading tester code 8" in text and "reading tester code 24" in text
