@@ -20,7 +20,7 @@ xpn diode inn source_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.67 ad=10.44 as=1
 
 * mirror, diode on the inn side
 * vgs near x, l=1.75 trades offset against the doublet near 95 mhz
-xnd diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1.75 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnx x diode vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1.75 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnd diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xnx x diode vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 .ends batrim_stage1

@@ -4,7 +4,7 @@
 * 32 fingers of 8.5 um. In the drawn core this puts x within a few mv of the mirror's diode
 * voltage at fs with low and high passives, which keeps the follower straight where the pair is
 * closest to triode.
-xn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=272 l=0.35 nf=32 ad=39.44 as=41.905 pd=281.28 ps=298.86
+xn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=544 l=0.35 nf=32 ad=78.88 as=83.81 pd=553.28 ps=587.86
 
 * cascoded current-source load
 * 25 units, 250 ua load, nearly ten times the tail for the rising step
@@ -16,7 +16,7 @@ xpc out vbpc src vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.5 nf=25 ad=37.7 as=37
 * The bottom plate (c1, metal 3) goes to out, which already carries the 3 pf load. Its
 * substrate parasitic at x would add to C1 and pull p2 down.
 * 0.65 pf, 0.8 pf with the gate-drain cap
-xcc mid out sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+xcc mid out sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 * 1.13 kohm, lhp zero near 8 w_u
 xrz x mid vss sky130_fd_pr__res_high_po w=1.41 l=3.7
 
