@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/batrim.toml
-BENCHES := loop step acquire linearity startup offset idle trim trimmed model
+BENCHES := loop step acquire linearity startup offset idle trim trimmed model model_loop
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))

@@ -4,8 +4,10 @@ The block decks run the buffer's own stages, biased by the reference and the bia
 and loaded by each other, at the run's corner. Their figures become the parameters
 of model/batrim_amp.va, which openvaf compiles into the run folder. The model and
 the transistors then run the same step deck, and the bench prints the larger of
-the two edges' settling-time errors, both overshoots, every parameter and the
-model's own loop figures. The transistors' loop figures are the loop bench's.
+the two edges' settling-time errors, both overshoots of both and every parameter.
+With the argument loop it runs the model's own loop instead of the step, and
+prints its unity-gain frequency and phase margin. The transistors' loop figures
+are the loop bench's.
 """
 
 import math
@@ -32,6 +34,13 @@ IREF_LEAST_UA = 5
 LOW_HZ = 1e3
 MID_HZ = 20e6
 TOP_HZ = 5e9
+
+# The tail's charge is read far below the mirror pole. Its sign differs between the edges,
+# because the charge reaches x through the mirror on the rising edge and directly on the
+# falling one.
+TAIL_HZ = 1e6
+TAIL_SIGN = {"rise": 1, "fall": -1}
+TAIL_MOST = 1e-12
 
 # where the loops' unity-gain frequency and phase margin are found
 MARGIN_HZ = np.logspace(5, 9.5, 901)
@@ -65,9 +74,14 @@ def read_figures(text, names):
 
 def read_complex(path):
     """A wrdata file of one complex vector: frequency, real part, imaginary part."""
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise BenchError(f"{path}: {problem}") from None
     if data.shape[1] != 3 or len(data) < 2:
         raise BenchError(f"{path}: expected three columns of an AC vector")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: the AC vector holds a value that is not finite")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
@@ -101,6 +115,25 @@ def small_signal(freq, gm1, yxx, yox, yoo, yxo):
         "r2": 1 / at(freq, node_out, LOW_HZ).real,
         "c2": at(freq, node_out, MID_HZ).imag / w,
     }
+
+
+def tail_charge(freq, current, edge):
+    """Charge per volt that the lower input's tail node sends into x, with the pair switched.
+
+    current is stage 1's current into the held x per volt on the lower input. The tail
+    node takes its charge from the tail current on the rising edge, so x gains current as
+    inn rises, and dumps it through the conducting half into x on the falling edge, so x
+    gains current as inp falls.
+    """
+    ct = TAIL_SIGN[edge] * at(freq, current, TAIL_HZ).imag / (2 * math.pi * TAIL_HZ)
+    if not 0 < ct < TAIL_MOST:
+        raise BenchError(f"tail charge on the {edge} edge reads {ct:g} F per volt, not between 0 and {TAIL_MOST:g}")
+    return ct
+
+
+def tail_charges(directory):
+    """Both edges' tail charge from the AC runs that the parameter deck writes."""
+    return {edge: tail_charge(*read_complex(Path(directory) / f"tail_{edge}.txt"), edge) for edge in TAIL_SIGN}
 
 
 def stage1_phase_deg(freq, gm1, hz):
@@ -308,8 +341,8 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
         "",
         "* copy b: stage 1 into a held x, stage 2 from a swept x into a held out",
         *stage_copy("b", "inpb innb", "xsweep"),
-        "vinpb inpb 0 0.75",
-        "vinnb innb 0 0.15",
+        "vinpb inpb 0 dc 0.75 ac 0",
+        "vinnb innb 0 dc 0.15 ac 0",
         "vholdx xb 0 0.5",
         "vsweep xsweep 0 pwl(0 0 10u 1.2)",
         "vholdo outb 0 0.45",
@@ -328,17 +361,28 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
         'echo "vo0 = $&vo0"',
         'echo "vinp0 = $&vinp0"',
         "",
-        "* stage 1's limits with the inputs of each edge, x held at its level",
+        "* stage 1's limit and tail charge with the inputs of each edge, x held at its level",
+        "* and the lower input driven",
         "alter vholdx dc = $&vx0",
         "alter vholdo dc = $&vo0",
         "op",
         "let imax_rise = -i(vholdx)",
         'echo "imax_rise = $&imax_rise"',
+        "alter vinnb ac = 1",
+        f"ac dec 10 {TAIL_HZ / 10:g} {TAIL_HZ * 10:g}",
+        "let tail_rise = i(vholdx) / v(innb)",
+        "wrdata tail_rise.txt tail_rise",
+        "alter vinnb ac = 0",
         "alter vinpb dc = 0.15",
         "alter vinnb dc = 0.75",
         "op",
         "let imax_fall = i(vholdx)",
         'echo "imax_fall = $&imax_fall"',
+        "alter vinpb ac = 1",
+        f"ac dec 10 {TAIL_HZ / 10:g} {TAIL_HZ * 10:g}",
+        "let tail_fall = i(vholdx) / v(inpb)",
+        "wrdata tail_fall.txt tail_fall",
+        "alter vinpb ac = 0",
         "",
         "* stage 1 into a held x, driven at inn as the loop drives it",
         "alter vloopa ac = 1",
@@ -510,6 +554,8 @@ def derive(directory, op):
     i_op = float(np.interp(op["vx0"], vx, ics)) + i2
     curve = fit_stage2(vx, ics + i2, op["vx0"], i_op, p["gm2"])
 
+    tail = tail_charges(directory)
+
     lag = -stage1_phase_deg(freq, gm1, loop_margin(p, LOAD)[0])
     fold = fold_stage1(p, freq, gm1, LOAD)
     values = {
@@ -520,6 +566,8 @@ def derive(directory, op):
         "r1": p["r1"],
         "c1": p["c1"],
         "vx0": op["vx0"],
+        "ct_rise": tail["rise"],
+        "ct_fall": tail["fall"],
         "is2": curve["is2"],
         "vt2": curve["vt2"],
         "slope2": curve["slope2"],
@@ -556,29 +604,46 @@ def transistor_edges(directory, header, netlist):
     return edges
 
 
-def main():
-    directory = os.environ["SIGNOFF_DIR"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    try:
-        values, extra = measure(directory, header, netlist)
-        osdi = compile_model(directory)
-        transistor = transistor_edges(directory, header, netlist)
-        model = run_edges(directory, "step_model.sp", step_deck("BATRIM step, model", model_dut(osdi, values)))
-        loop = read_figures(spice.run_ngspice(directory, "loop_model.sp", model_loop_deck(osdi, values)), LOOP_FIGURES)
-    except (BenchError, RuntimeError, ValueError, OSError) as problem:
-        print(f"model bench failed: {problem}", file=sys.stderr)
-        return 1
+def step_bench(directory, header, netlist):
+    values, extra = measure(directory, header, netlist)
+    osdi = compile_model(directory)
+    transistor = transistor_edges(directory, header, netlist)
+    model = run_edges(directory, "step_model.sp", step_deck("BATRIM step, model", model_dut(osdi, values)))
 
     print(f"settle_err_pct = {settle_error_pct(model, transistor):.4g}")
     for name in STEP_FIGURES:
         print(f"{name}_model = {model[name]:.6g}")
         print(f"{name}_transistors = {transistor[name]:.6g}")
-    print(f"ugf_mhz = {loop['ugf_mhz']:.6g}")
-    print(f"pm_deg = {loop['pm_deg']:.6g}")
     for name, value in {**values, **extra}.items():
         print(f"{name} = {value:.6g}")
+
+
+def loop_bench(directory, header, netlist):
+    values, _ = measure(directory, header, netlist)
+    osdi = compile_model(directory)
+    loop = read_figures(spice.run_ngspice(directory, "loop_model.sp", model_loop_deck(osdi, values)), LOOP_FIGURES)
+
+    for name in LOOP_FIGURES:
+        print(f"{name} = {loop[name]:.6g}")
+
+
+BENCH_CHOICES = {"step": step_bench, "loop": loop_bench}
+
+
+def main(arguments):
+    if len(arguments) > 1 or (arguments and arguments[0] not in BENCH_CHOICES):
+        print(f"usage: model.py [{'|'.join(BENCH_CHOICES)}]", file=sys.stderr)
+        return 2
+    bench = BENCH_CHOICES[arguments[0] if arguments else "step"]
+    directory = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        bench(directory, header, netlist)
+    except (BenchError, RuntimeError, ValueError, OSError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -31,6 +31,7 @@ LIMIT = re.compile(r"^(?:at least (?P<minimum>[^,\s]+))?(?:, )?(?:at most (?P<ma
 STATUS = re.compile(r"^(?P<word>met|missed|not measured)(?: on the (?:schematic|layout))?(?P<stretch> \(stretch\))?$")
 SUFFIXES = {"p": "ps", "n": "ns", "u": "us", "m": "ms"}
 EMPTY = "—"
+MODEL_BENCHES = ("model", "model_loop")
 
 
 class RowsTableError(Exception):
@@ -135,7 +136,7 @@ def block(cell):
 
 def source(spec, configuration):
     bench = spec["figure"].split(".")[0]
-    if bench == "model":
+    if bench in MODEL_BENCHES:
         return "model"
     if bench not in configuration.benches:
         raise RowsTableError(f"row {spec['name']}: bench {bench} is not in signoff/{configuration.name}.toml")

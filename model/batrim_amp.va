@@ -14,6 +14,8 @@ module batrim_amp(inp, inn, out);
     parameter real r1 = 1M from (0:inf);
     parameter real c1 = 0.5p from (0:inf);
     parameter real vx0 = 0.5;
+    parameter real ct_rise = 90f from (0:inf);
+    parameter real ct_fall = 90f from (0:inf);
 
     // stage 2
     parameter real is2 = 1m from (0:inf);
@@ -31,14 +33,21 @@ module batrim_amp(inp, inn, out);
     // stage 1's lag at w_u, folded into the second pole
     parameter real tf = 0 from [0:inf);
 
-    real vd, imax, i1, ics;
+    real vd, imax, ct, u, i1, vt, ics;
 
     analog begin
         // stage 1: tanh-limited transconductance, its limit taken for each sign
         vd = V(inp, inn) + vos;
         imax = (vd > 0) ? imax_rise : imax_fall;
-        i1 = imax * tanh(gm1 * vd / imax);
+        u = tanh(gm1 * vd / imax);
+        i1 = imax * u;
         I(x) <+ i1 + (V(x) - vx0) / r1 + c1 * ddt(V(x));
+
+        // tail charge, shared by the same tanh
+        // ct switches with the sign of vd where u is zero, so the term stays continuous
+        ct = (vd > 0) ? ct_rise : ct_fall;
+        vt = (V(inp) + V(inn)) / 2 - vd / 2 * u;   // smooth lower input
+        I(x) <+ -ct * ddt(vt) * u;
 
         // stage 2: common-source current against vx, load limited to i2
         ics = is2 * pow(ln(1 + exp((V(x) - vt2) / slope2)), 2);

@@ -11,7 +11,6 @@ import longrun  # noqa: E402
 
 PARAMETER_LOG = """\
 settle_err_pct = 21.05
-ugf_mhz = 25.9812
 gm1 = 0.000145005
 imax_rise = 2.98828e-05
 imax_fall = 3.00729e-05
@@ -19,6 +18,8 @@ vos = -0.000204
 r1 = 306910
 c1 = 2.46173e-12
 vx0 = 0.531458
+ct_rise = 9.77e-14
+ct_fall = 8.08e-14
 is2 = 0.000947399
 vt2 = 0.561293
 slope2 = 0.074

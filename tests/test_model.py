@@ -40,13 +40,13 @@ FREQ = np.logspace(2, 8.3, 253)
 def test_small_signal_recovers_every_stage_parameter():
     found = model.small_signal(FREQ, *admittances(STAGES, FREQ))
     for name, value in STAGES.items():
-        assert found[name] == pytest.approx(value, rel=2e-3), name
+        assert found[name] == pytest.approx(value, rel=2e-3, abs=0), name
 
 
 def test_small_signal_sees_a_doubled_miller_capacitor():
     doubled = {**STAGES, "cc": 2 * STAGES["cc"]}
     found = model.small_signal(FREQ, *admittances(doubled, FREQ))
-    assert found["cc"] == pytest.approx(doubled["cc"], rel=2e-3)
+    assert found["cc"] == pytest.approx(doubled["cc"], rel=2e-3, abs=0)
 
 
 def test_stage1_phase_of_a_mirror_doublet():
@@ -55,6 +55,78 @@ def test_stage1_phase_of_a_mirror_doublet():
     expected = math.degrees(np.angle(0.5 * (1 + 1 / (1 + 1j * 28 / 95))))
     assert model.stage1_phase_deg(FREQ, gm1, 28e6) == pytest.approx(expected, abs=0.05)
     assert expected < 0
+
+
+TAIL_FREQ = np.logspace(5, 7, 21)
+
+
+def tail_vector(ct, edge, conductance=3.7e-6):
+    """Stage 1's current into x per volt on the lower input, with the tail's output conductance."""
+    sign = {"rise": 1, "fall": -1}[edge]
+    return sign * (conductance + 2j * np.pi * TAIL_FREQ * ct)
+
+
+def write_vector(path, freq, values):
+    np.savetxt(path, np.column_stack([freq, values.real, values.imag]))
+
+
+@pytest.mark.parametrize("edge, ct", [("rise", 97.7e-15), ("fall", 80.8e-15)])
+def test_tail_charge_of_a_known_capacitance(edge, ct):
+    assert model.tail_charge(TAIL_FREQ, tail_vector(ct, edge), edge) == pytest.approx(ct, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_tail_charge_refuses_the_other_edge_or_sign(edge, other):
+    with pytest.raises(model.BenchError):
+        model.tail_charge(TAIL_FREQ, tail_vector(90e-15, other), edge)
+    with pytest.raises(model.BenchError):
+        model.tail_charge(TAIL_FREQ, -tail_vector(90e-15, edge), edge)
+
+
+def test_tail_charge_refuses_an_absurd_capacitance():
+    with pytest.raises(model.BenchError):
+        model.tail_charge(TAIL_FREQ, tail_vector(5e-12, "rise"), "rise")
+
+
+def test_tail_charge_is_read_at_1mhz_not_at_the_edges_of_the_run():
+    # a pole at 20 MHz bends the higher points, which a read at the top would catch
+    pole = 1 / (1 + 1j * TAIL_FREQ / 20e6)
+    found = model.tail_charge(TAIL_FREQ, tail_vector(90e-15, "rise") * pole, "rise")
+    ratio = 1e6 / 20e6
+    expected = (90e-15 - 3.7e-6 * ratio / (2 * np.pi * 1e6)) / (1 + ratio**2)
+    assert found == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_tail_charges_from_the_written_runs(tmp_path):
+    write_vector(tmp_path / "tail_rise.txt", TAIL_FREQ, tail_vector(97.7e-15, "rise"))
+    write_vector(tmp_path / "tail_fall.txt", TAIL_FREQ, tail_vector(80.8e-15, "fall"))
+    found = model.tail_charges(tmp_path)
+    assert found["rise"] == pytest.approx(97.7e-15, rel=1e-3, abs=0)
+    assert found["fall"] == pytest.approx(80.8e-15, rel=1e-3, abs=0)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("fall_text", [
+    None,
+    "",
+    "1e5 abc 2e-8\n1e6 3e-6 5e-7\n",
+    "1e5 3e-6\n1e6 3e-6\n",
+    "1e5 3e-6 nan\n1e6 3e-6 nan\n",
+])
+def test_tail_charges_fail_on_a_missing_or_garbled_run(tmp_path, fall_text):
+    write_vector(tmp_path / "tail_rise.txt", TAIL_FREQ, tail_vector(97.7e-15, "rise"))
+    if fall_text is not None:
+        (tmp_path / "tail_fall.txt").write_text(fall_text)
+    with pytest.raises(model.BenchError):
+        model.tail_charges(tmp_path)
+
+
+def test_tail_charges_fail_on_a_run_that_misses_1mhz(tmp_path):
+    low = TAIL_FREQ[TAIL_FREQ < 0.9e6]
+    write_vector(tmp_path / "tail_rise.txt", low, 2j * np.pi * low * 97.7e-15)
+    write_vector(tmp_path / "tail_fall.txt", TAIL_FREQ, tail_vector(80.8e-15, "fall"))
+    with pytest.raises(model.BenchError):
+        model.tail_charges(tmp_path)
 
 
 def test_open_loop_at_low_frequency_is_the_gain_product():
@@ -195,3 +267,18 @@ def test_both_step_decks_share_stimulus_and_measures():
     behavioural = model.step_deck("t", ["* model"]).splitlines()
     shared = [line for line in behavioural[2:] if not line.startswith("save")]
     assert all(line in transistor for line in shared)
+
+
+def test_params_deck_drives_the_lower_input_of_each_edge():
+    lines = model.params_deck("header.spice", "cells.spice").splitlines()
+    assert "vinpb inpb 0 dc 0.75 ac 0" in lines and "vinnb innb 0 dc 0.15 ac 0" in lines
+    swap = lines.index("alter vinpb dc = 0.15")
+    assert lines.index("alter vinnb dc = 0.75") == swap + 1
+    rise, fall = lines.index("let tail_rise = i(vholdx) / v(innb)"), lines.index("let tail_fall = i(vholdx) / v(inpb)")
+    assert lines.index("alter vinnb ac = 1") < rise < lines.index("alter vinnb ac = 0") < swap
+    assert swap < lines.index("alter vinpb ac = 1") < fall < lines.index("alter vinpb ac = 0")
+
+
+def test_an_unknown_bench_argument_fails():
+    assert model.main(["loops"]) == 2
+    assert model.main(["loop", "step"]) == 2

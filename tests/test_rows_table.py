@@ -76,6 +76,14 @@ def test_sources(project):
     assert rows["Transconductance of stage 2"][-1] == "extracted stage 2"
 
 
+def test_the_model_loop_reads_as_model_though_it_lists_drawn_cells():
+    configuration = rows_table.Configuration("batrim", cells=["batrim_stage1"], drawn={"batrim_stage1"})
+    configuration.benches["model_loop"] = {"name": "model_loop", "cell": ["batrim_stage1"]}
+    configuration.benches["loop"] = {"name": "loop"}
+    assert rows_table.source({"name": "model_phase_margin", "figure": "model_loop.pm_deg"}, configuration) == "model"
+    assert rows_table.source({"name": "phase_margin", "figure": "loop.pm_deg"}, configuration) == "extracted stage 1"
+
+
 def test_missing_figure_reads_not_measured(project):
     rows = table(run(project)[1])
     assert rows["Settling time of the model against the transistors"][:4] == ["not measured"] * 4

@@ -157,7 +157,7 @@ settling time of the model against the transistors and the bend of the follower 
 | ip/ | one hand-written SPICE subcircuit a block, and batrim_ref.py, which types out the reference's repeated units |
 | layout/ | core.py, the gdstk script that draws stage 1 and stage 2 |
 | model/ | batrim_amp.va, the Verilog-A model of the amplifier |
-| benches/ | the whole-buffer benches, the trim, trimmed and model command benches, the long model record, the characterisation benches, and benches/blocks/ for each block |
+| benches/ | the whole-buffer benches, the trim, trimmed and model command benches (model_loop is the model's loop alone), the long model record, the characterisation benches, and benches/blocks/ for each block |
 | batrim/ | the trim procedure (trim.py) and the sizing tables (gmid.py) |
 | signoff/ | the configurations (batrim.toml for the whole buffer, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | Python tests, their cases, and the planted faults as patches |

@@ -295,17 +295,21 @@ The drawn cells have the following areas, the bounding boxes of their top cells 
 
 model/batrim_amp.va is a two-pole behavioural model of the amplifier for system simulation, with
 the pins inp, inn and out and no supply pins. Stage 1 is a current Imax tanh(Gm1 (vp - vn +
-Vos)/Imax) into R1 and C1 at x, with Imax taken for each sign. Stage 2 sinks the common-source
+Vos)/Imax) into R1 and C1 at x, with Imax taken for each sign. The tail node follows the lower
+input, so stage 1 also carries the tail's charge, a current ct u d(vt)/dt into x, where u is the
+same tanh, vt a smooth lower input and ct measured for each edge on stage 1 alone with the pair
+switched (ct_rise and ct_fall). The term is silent at balance. Stage 2 sinks the common-source
 current is2 ln(1 + exp((vx - vt2)/slope2))^2 against a load current i2, into R2 and C2 at out, and
 Cc in series with Rz joins x and out. The model bench (`signoff sim signoff/batrim.toml model
 --corner CORNER`) measures every parameter from the stages at the corner and prints each by the name
-that the `.model` card takes. Stage 1's phase lag at the unity-gain frequency, from the
+that the `.model` card takes. The model_loop bench runs the same parameter decks and then only the
+model's loop, and prints its unity-gain frequency and phase margin. Stage 1's phase lag at the unity-gain frequency, from the
 mirror's doublet, is folded into the second pole as a charge tf ics at x, a capacitance tf gm2 that
 follows stage 2's current. Gm1 and tf are set so that the model's loop crosses unity, and its
 small-signal step overshoots, as a loop of the measured stages with stage 1's phase does, so Gm1 is
 3.9 to 7.9 % above stage 1's low-frequency transconductance.
 
-The model bench of the CI run of 2026-12-25 at commit 9b5eb81 compares the model with the
+The model bench of the CI run of 2026-12-25 at commit 9b5eb81, before the tail term, compares the model with the
 transistors (stage 1 and stage 2 extracted) at the five corners, at code 13. Settling is to 0.3 mV
 of the final value on the step between 0.15 V and 0.75 V.
 
