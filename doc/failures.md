@@ -168,3 +168,38 @@ lag. The fitted tf is 0.21 to 0.29 ns. Runs outside the bench with tf set by han
 corner within 12 %, but no measurement of the stages has been found that gives that value, and a
 value chosen against the transistors' own step would no longer be a model of the stages. The row
 stands in the pending list with these figures.
+
+The fifth attempt adds the tail node's charge to stage 1's current. In the transistors the tail
+node follows the lower of the two inputs. On the falling edge it drops with inp and its charge goes
+through the conducting half into x, and on the rising edge it rises with out and its charge is
+taken from the tail current. The model now has a current ct u d(vt)/dt into x, where u is the same
+tanh that sets stage 1's current and vt = (vp + vn)/2 - vd u/2 is a smooth lower input. The term
+is silent at balance, so Gm1 and tf are fitted as before. The bench measures ct on stage 1 alone,
+with x held at its settled level and the higher input 0.6 V above the lower, as the imaginary part
+of the current into x over omega at 1 MHz while the lower input is driven (inn for ct_rise, inp for
+ct_fall). The model bench was run with `signoff sim signoff/batrim.toml model --corner X --samples
+0` on 2026-12-26, at commit d154337 without the term and at commit 4eef9b7 with it.
+
+| Corner | ct_rise | ct_fall | Worse edge error | Rising settling, model / transistors | Falling settling, model / transistors | Rising overshoot, model / transistors | Falling overshoot, model / transistors |
+|---|---|---|---|---|---|---|---|
+| ff_cold, without | | | 18.2 % | 35.8 / 30.3 ns | 30.1 / 27.6 ns | 11.0 / 4.62 mV | 2.43 / 13.9 mV |
+| ff_cold, with | 97.8 fF | 80.8 fF | 6.4 % | 32.2 / 30.3 ns | 29.1 / 27.6 ns | 7.42 / 4.62 mV | 2.46 / 13.9 mV |
+| ss_hot, without | | | 16.0 % | 47.7 / 41.1 ns | 43.7 / 45.2 ns | 1.07 / 0.15 mV | 0.003 / 3.08 mV |
+| ss_hot, with | 100.9 fF | 85.4 fF | 19.8 % | 49.2 / 41.1 ns | 42.2 / 45.2 ns | 0.59 / 0.15 mV | 0.003 / 3.08 mV |
+
+The term meets the row at ff_cold and misses it by more at ss_hot. The bench's step decks, rerun
+outside the bench with their waveforms written, show that it mends the start of the falling edge.
+The model now crosses 20 % of the falling step within 0.1 ns of the transistors at both corners,
+where it was 1.0 to 1.5 ns late with ct set to 1e-30 F. On the rising edge it slows the model's slew
+(20 % to 80 %) below the transistors' instead, to 37.5 against 41.1 V/us at ff_cold and 23.6
+against 25.5 V/us at ss_hot, where with ct set to 1e-30 F the model was within 2.4 % of them. At ss_hot
+the model's rising overshoot of 0.59 mV, against 0.15 mV in the transistors, then stays above
+0.3 mV until 49 ns, which sets the error. Across the rising edge's states (inn from 0.15 to
+0.35 V with inp at 0.75 V) the measured ct_rise stays within 5 % of its value at the start, so
+the slower slew is not an artefact of where ct is read. A sharper knee of stage 1's current,
+tanh(z + 0.14 z^3) fitted to stage 1's own DC sweep at ss_hot, was tried once outside the tree and
+moved the rising settling only from 49.2 to 48.6 ns. The transistors' larger falling overshoot
+comes from the mirror's diode node, which the model does not carry. tt, sf_cold and fs_hot were
+not run with the term, and the whole CI was not run. The model's loop, now the bench model_loop,
+gives 28.3 MHz and 71.7 deg at tt, as before, and 41.2 deg at ff_cold on a copy with the Cc halved
+patch applied (`signoff sim signoff/batrim.toml model_loop`, 2026-12-26, commit 4eef9b7).
