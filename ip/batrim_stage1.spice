@@ -2,7 +2,7 @@
 
 * 2.6 units, 26 ua tail
 * less than half the output stage's slew current, so x dips less than 50 mv on a rising step
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=8 ad=8.7 as=10.875 pd=63.48 ps=79.35
 
 * 0.85 kohm a side, gm rs near 0.15, the most that holds gm1 above 120 us at ss_hot
 * Each side is two strips of 1.7 kohm in parallel, as drawn, because the model adds its head
@@ -18,9 +18,14 @@ xrn2 tail source_n vdd sky130_fd_pr__res_high_po w=1.41 l=6.2
 xpp x inp source_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.67 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpn diode inn source_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.67 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
+* bleed into both mirror sides, about a quarter of a half's current, so the diode side keeps
+* conducting while the falling step turns xpn off
+xbleedd diode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=1.16 pd=17.16 ps=8.58
+xbleedx x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=1.16 pd=17.16 ps=8.58
+
 * mirror, diode on the inn side
 * vgs near x, l=1.75 trades offset against the doublet near 95 mhz
-xnd diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xnx x diode vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xnd diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnx x diode vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 .ends batrim_stage1

@@ -4,7 +4,7 @@
 * 32 fingers of 8.5 um. In the drawn core this puts x within a few mv of the mirror's diode
 * voltage at fs with low and high passives, which keeps the follower straight where the pair is
 * closest to triode.
-xn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=544 l=0.35 nf=32 ad=78.88 as=83.81 pd=553.28 ps=587.86
+xn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=544 l=0.35 nf=64 ad=78.88 as=81.345 pd=562.56 ps=580.14
 
 * cascoded current-source load
 * 25 units, 250 ua load, nearly ten times the tail for the rising step

@@ -35,6 +35,9 @@ PAIR_GATES = [
 PAIR_HALVES = ["ABBA", "BAAB"]
 HALF = {"A": ("source_p", "x"), "B": ("source_n", "diode")}
 
+# drain of the bleed on each side of the tail, cross-coupled between the rows
+BLEED_DRAINS = [("x", "diode"), ("diode", "x")]
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -258,29 +261,36 @@ def stage1():
     layout = Layout("batrim_stage1")
     pair_nf, pair_w, pair_l = fingers(found, "xpp", 4, 4)
     tail_nf, tail_w, tail_l = fingers(found, "xtail", 4, 2)
+    bleed_nf, bleed_w, bleed_l = fingers(found, "xbleedx", 2, 2)
     mirror_nf, mirror_w, mirror_l = fingers(found, "xnd", 4, 2)
     resistor_w = resistor_width(found, "xrp1")
     if fingers(found, "xpn", 4, 4) != (pair_nf, pair_w, pair_l):
         raise ValueError("xpp and xpn differ in size")
     if fingers(found, "xnx", 4, 2) != (mirror_nf, mirror_w, mirror_l):
         raise ValueError("xnd and xnx differ in size")
+    if fingers(found, "xbleedd", 2, 2) != (bleed_nf, bleed_w, bleed_l):
+        raise ValueError("xbleedd and xbleedx differ in size")
     strip_l = snap(found["xrp1"]["l"])
     for name in ("xrp2", "xrn1", "xrn2"):
         if (resistor_width(found, name), found[name]["l"]) != (resistor_w, strip_l):
             raise ValueError(f"{name} differs in size from xrp1")
 
-    # pair rows: dummy, two pair positions, the tail on the axis, two more, dummy
+    # pair rows: dummy, two pair positions, a bleed, the tail on the axis, the other bleed, two
+    # more positions, dummy
     per_position = pair_nf // 4
+    per_bleed = bleed_nf // 2
     dummy = (["vdd", "vdd"], [None], pair_w, pair_l)
     tail = (alternate("vdd", "tail", tail_nf // 2), ["vbp"] * (tail_nf // 2), tail_w, tail_l)
     rows = []
     for r in range(2):
+        left, right = (alternate(drain, "vdd", per_bleed) for drain in BLEED_DRAINS[r])
+        bleeds = [(nets, ["vbp"] * per_bleed, bleed_w, bleed_l) for nets in (left, right[::-1])]
         islands = [dummy]
         for n, (half, gate) in enumerate(zip(PAIR_HALVES[r], PAIR_GATES[r])):
             nets = alternate(*HALF[half], per_position)
             islands += [(nets if n < 2 else nets[::-1], [gate] * per_position, pair_w, pair_l), dummy]
             if n == 1:
-                islands += [tail, dummy]
+                islands += [bleeds[0], dummy, tail, dummy, bleeds[1], dummy]
         rows.append(islands)
     half_span = snap(span(rows[0]) / 2)
 
@@ -322,9 +332,13 @@ def stage1():
         row.implants()
         row.well_tap("vdd")
         row.wire(pair_tracks)
+        # the bleed bars join the tail's across the dummies between them, which carry no metal 1
+        vbp_bars = [(start, end) for start, end, net in row.bars if net == "vbp"]
+        link = (min(start for start, _ in vbp_bars), max(end for _, end in vbp_bars))
+        row.rect("m1", link[0], 0.2, link[1], 0.55)
+        axis = sum(link) / 2
         for start, end, net in row.bars:
             if net == "vbp":
-                axis = (start + end) / 2
                 continue
             x = (start + end) / 2 + (0.25 if r else -0.25)
             layout.rect("m1", x - 0.13, row.y(0.2), x + 0.13, channel[net] + (0.16 if r else -0.16))
