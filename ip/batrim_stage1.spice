@@ -1,8 +1,9 @@
 .subckt batrim_stage1 vdd vss inp inn vbp x
 
-* 2.6 units, 26 ua tail
+* about 29 ua tail at tt
 * less than half the output stage's slew current, so x dips less than 50 mv on a rising step
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=8 ad=8.7 as=10.875 pd=63.48 ps=79.35
+* l=2 halves the tail's loss of current as the tail node rises with the input
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=8 ad=8.7 as=13.05 pd=62.32 ps=93.48
 
 * 0.85 kohm a side, gm rs near 0.15, the most that holds gm1 above 120 us at ss_hot
 * Each side is two strips of 1.7 kohm in parallel, as drawn, because the model adds its head
@@ -18,13 +19,13 @@ xrn2 tail source_n vdd sky130_fd_pr__res_high_po w=1.41 l=6.2
 xpp x inp source_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.67 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpn diode inn source_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.67 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* bleed into both mirror sides, about a quarter of a half's current, so the diode side keeps
-* conducting while the falling step turns xpn off
-xbleedd diode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=1.16 pd=17.16 ps=8.58
-xbleedx x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=1.16 pd=17.16 ps=8.58
+* Bleed into both mirror sides, about a quarter of a half's current, so the diode side keeps
+* conducting while the falling step turns xpn off. l=4 keeps their mismatch off the offset.
+xbleedd diode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=2.32 pd=34.32 ps=17.16
+xbleedx x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=2.32 pd=34.32 ps=17.16
 
 * mirror, diode on the inn side
-* vgs near x, l=1.75 trades offset against the doublet near 95 mhz
+* vgs a few mv above x, l=1 puts the doublet above 3 w_u, 32 um2 a side holds the offset
 xnd diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xnx x diode vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
