@@ -19,14 +19,15 @@ xrn2 tail source_n vdd sky130_fd_pr__res_high_po w=1.41 l=6.2
 xpp x inp source_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.67 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpn diode inn source_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1.67 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* Bleed into both mirror sides, about a quarter of a half's current, so the diode side keeps
-* conducting while the falling step turns xpn off. l=4 keeps their mismatch off the offset.
-xbleedd diode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=2.32 pd=34.32 ps=17.16
-xbleedx x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=4.64 as=2.32 pd=34.32 ps=17.16
+* Bleed into both mirror sides, an eighth of a half's current, so the diode side keeps
+* conducting while the falling step turns xpn off. More would raise the mirror's gm and with it
+* the offset. l=4 keeps their own mismatch off the offset.
+xbleedd diode vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xbleedx x vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * mirror, diode on the inn side
 * vgs a few mv above x, l=1 puts the doublet above 3 w_u, 32 um2 a side holds the offset
-xnd diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnx x diode vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnd diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=31 l=1.2 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xnx x diode vss vss sky130_fd_pr__nfet_01v8_lvt w=31 l=1.2 ad=8.99 as=8.99 pd=62.58 ps=62.58
 
 .ends batrim_stage1

@@ -16,8 +16,8 @@ xpc out vbpc src vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.5 nf=25 ad=37.7 as=37
 * The bottom plate (c1, metal 3) goes to out, which already carries the 3 pf load. Its
 * substrate parasitic at x would add to C1 and pull p2 down.
 * 0.56 pf, 0.8 pf with the common-source device's gate-drain cap
-xcc mid out sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
-* 1.13 kohm, lhp zero near 8 w_u
-xrz x mid vss sky130_fd_pr__res_high_po w=1.41 l=3.7
+xcc mid out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+* 2.2 kohm, lhp zero near 3 w_u
+xrz x mid vss sky130_fd_pr__res_high_po w=1.41 l=7.8
 
 .ends batrim_stage2
