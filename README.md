@@ -97,14 +97,15 @@ flowed for 30 ns. The tester must therefore not drive ibias while the supply is 
 
 Stage 1 and stage 2 are drawn by layout/core.py (`make gds`, into build/gds). It reads every size
 from the schematics. Stage 1 places the pair in common centroid, ABBA over BAAB, with the tail on the
-axis, a diffusion break and a dummy at every boundary, the degeneration strips interleaved inside
-the vdd n-well and the mirror interdigitated. Stage 2 has its common-source fingers and cascoded load
+axis and the two bleeds beside it, cross-coupled between the rows, a diffusion break and a dummy at
+every boundary, the degeneration strips interleaved inside the vdd n-well and the mirror
+interdigitated. Stage 2 has its common-source fingers and cascoded load
 in rows, the MIM Miller capacitor with its bottom plate on out, and the nulling resistor beside it.
 
 | Cell | Size | Picture |
 |---|---|---|
-| batrim_stage1 | 2216 um2 | ![batrim_stage1](doc/batrim_stage1.png) |
-| batrim_stage2 | 2656 um2 | ![batrim_stage2](doc/batrim_stage2.png) |
+| batrim_stage1 | 3585 um2 | ![batrim_stage1](doc/batrim_stage1.png) |
+| batrim_stage2 | 2873 um2 | ![batrim_stage2](doc/batrim_stage2.png) |
 
 ## Using it
 

@@ -28,8 +28,8 @@ both track 1/R of the same resistor type.
 |---|---|
 | batrim_ref | nfet beta multiplier with a res_high_po resistor and 33 core units a side, a start-up circuit that turns itself off, and two trimmed output mirrors of 20 fixed units and binary groups of 1 to 16 units. iref feeds batrim_bias and ibias is a 1:1 copy for the tester. |
 | batrim_bias | cascoded nfet mirrors from iref that set the pfet source gate voltage vbp and the cascode gate voltage vbpc |
-| batrim_stage1 | pfet tail of 26 uA from vbp, pfet_01v8_lvt pair of 36/1.67 um with 0.85 kohm of res_high_po from each source to the tail, and an nfet current-mirror load. Its output is x. |
-| batrim_stage2 | common-source nfet of 272/0.35 um with a cascoded 250 uA pfet load, a 0.65 pF MIM Miller capacitor with its bottom plate on out, and a 1.13 kohm nulling resistor |
+| batrim_stage1 | pfet tail of 29 uA from vbp, pfet_01v8_lvt pair of 36/1.67 um with 0.85 kohm of res_high_po from each source to the tail, an nfet current-mirror load of 31/1.2 um, and two matched pfet bleeds from vbp of about 2 uA into both mirror sides. Its output is x. |
+| batrim_stage2 | common-source nfet of 544/0.35 um with a cascoded 250 uA pfet load, a 0.53 pF MIM Miller capacitor with its bottom plate on out, and a 2.2 kohm nulling resistor |
 
 The inverting input inn is tied to out inside batrim, so the buffer is a follower. Stage 1 and
 stage 2 are drawn and are simulated as extracted by Magic (capacitance only). The reference and the
@@ -284,12 +284,12 @@ supply current at the trimmed code has not been simulated.
 | fs_hot | 475 uA | 14.8 uA |
 
 The drawn cells have the following areas, the bounding boxes of their top cells as drawn by
-`make gds` at commit cdc1e15. The reference and the bias are not drawn yet.
+`make gds` at commit e6e9614. The reference and the bias are not drawn yet.
 
 | Cell | Width | Height | Area |
 |---|---|---|---|
-| batrim_stage1 | 40.42 um | 54.83 um | 2216 um2 |
-| batrim_stage2 | 60.30 um | 44.05 um | 2656 um2 |
+| batrim_stage1 | 62.26 um | 57.58 um | 3585 um2 |
+| batrim_stage2 | 65.22 um | 44.05 um | 2873 um2 |
 
 ## Model
 
