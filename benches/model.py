@@ -42,6 +42,11 @@ TAIL_HZ = 1e6
 TAIL_SIGN = {"rise": 1, "fall": -1}
 TAIL_MOST = 1e-12
 
+# the mirror's current transfer at low frequency, and the node that its pole is read through
+MIRROR_LOW_RANGE = (0.8, 1.2)
+PROBE_CELL = "batrim_stage1"
+PROBE_NODE = "diode"
+
 # where the loops' unity-gain frequency and phase margin are found
 MARGIN_HZ = np.logspace(5, 9.5, 901)
 
@@ -53,6 +58,7 @@ STEP_TIMES = np.linspace(0, 80e-9, 401)
 RISE_AT = 4e-6
 FALL_AT = 6e-6
 
+SUBCKT_LINE = re.compile(r"^\.subckt\s+(?P<name>\S+)\s+(?P<ports>.*)$", re.IGNORECASE)
 WIRE_LINE = re.compile(r"^cwire_(?P<name>\w+) (?P<node>\w+) vss (?P<value>\S+)\s*$")
 
 OP_FIGURES = ("iref_a_ua", "iref_b_ua", "vx0", "vo0", "vinp0", "imax_rise", "imax_fall")
@@ -139,6 +145,70 @@ def tail_charges(directory):
 def stage1_phase_deg(freq, gm1, hz):
     """Phase of stage 1's transconductance at hz, against its low-frequency value."""
     return math.degrees(np.angle(at(freq, gm1, hz) / at(freq, gm1, LOW_HZ)))
+
+
+def mirror_pole(freq, mirror, hz):
+    """The pole of a current transfer M in Hz, hz / Im(M0 / M) read at hz, M0 its low-frequency value."""
+    low = at(freq, mirror, LOW_HZ)
+    if not MIRROR_LOW_RANGE[0] < low.real < MIRROR_LOW_RANGE[1] or abs(low.imag) > 0.01 * abs(low.real):
+        raise BenchError(f"the mirror's current transfer reads {low:.4g} at low frequency, not near 1")
+    lag = at(freq, low.real / mirror, hz).imag
+    if not lag > 0:
+        raise BenchError(f"the mirror shows no lag at {hz:g} Hz")
+    return hz / lag
+
+
+def differential_transfer(freq, inp, inn):
+    """M from stage 1 into a held x driven at each input alone, 2 (A - B) / (A - B)0 - 1.
+
+    inp and inn (A and B) are the currents into x per volt on each input. Their
+    difference is g (1 + M) for a tail of any impedance, so the tail node drops out.
+    The half's own transconductance g also lags at high frequency, and its lag is
+    counted twice in this M, so the pole reads lower than the mirror's own.
+    """
+    low_inp, low_inn = at(freq, inp, LOW_HZ).real, at(freq, inn, LOW_HZ).real
+    if not low_inp < 0 < low_inn:
+        raise BenchError(f"stage 1 gives {low_inp:g} S from inp and {low_inn:g} S from inn, not of opposite sign")
+    difference = inp - inn
+    return 2 * difference / at(freq, difference, LOW_HZ).real - 1
+
+
+def mirror_poles(directory, freq, gm1, hz):
+    """The mirror's pole at hz from its diode node, and as the two inputs' drives read it.
+
+    gm1 is stage 1 driven at inn, on the frequency axis freq.
+    """
+    directory = Path(directory)
+    inp_freq, gm1_inp = read_complex(directory / "stage1_inp.txt")
+    mirror_freq, mirror = read_complex(directory / "mirror.txt")
+    if not (np.array_equal(freq, inp_freq) and np.array_equal(freq, mirror_freq)):
+        raise BenchError("the mirror's AC runs do not share the frequency axis of stage 1")
+    return {
+        "mirror": mirror_pole(freq, mirror, hz),
+        "differential": mirror_pole(freq, differential_transfer(freq, gm1_inp, gm1), hz),
+    }
+
+
+def probe_cell(text, cell=PROBE_CELL, node=PROBE_NODE):
+    """A copy of a subcircuit, renamed, with one inner node brought out as a last port."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines)
+              if (match := SUBCKT_LINE.match(line.strip())) and match["name"].lower() == cell]
+    if len(starts) != 1:
+        raise BenchError(f"the netlist holds {len(starts)} definitions of {cell}, not one")
+    start = starts[0]
+    ends = [k for k in range(start + 1, len(lines)) if lines[k].strip().lower().startswith(".ends")]
+    if not ends:
+        raise BenchError(f"{cell} has no .ends")
+    body = lines[start + 1:ends[0]]
+    ports = SUBCKT_LINE.match(lines[start].strip())["ports"].split()
+    if body and body[0].strip().startswith("+"):
+        raise BenchError(f"the port list of {cell} runs on over more lines")
+    if node in (port.lower() for port in ports):
+        raise BenchError(f"{node} is already a port of {cell}")
+    if not any(node in line.lower().split() for line in body if not line.strip().startswith("*")):
+        raise BenchError(f"{cell} has no node {node}")
+    return "\n".join([f".subckt {cell}_probe {' '.join(ports)} {node}", *body, f".ends {cell}_probe"]) + "\n"
 
 
 def open_loop(p, load, freq):
@@ -304,12 +374,13 @@ def trim_lines(code):
     return lines
 
 
-def stage_copy(tag, stage1_inputs, stage2_input, loads=None):
+def stage_copy(tag, stage1_inputs, stage2_input, loads=None, probe=False):
+    stage1 = f"{PROBE_NODE}{tag} {PROBE_CELL}_probe" if probe else PROBE_CELL
     lines = [
         f"xref{tag} vdd 0 t0 t1 t2 t3 t4 iref{tag} ibias{tag} batrim_ref",
         f"vibias{tag} ibias{tag} 0 0.9",
         f"xbias{tag} vdd 0 iref{tag} vbp{tag} vbpc{tag} batrim_bias",
-        f"xs1{tag} vdd 0 {stage1_inputs} vbp{tag} x{tag} batrim_stage1",
+        f"xs1{tag} vdd 0 {stage1_inputs} vbp{tag} x{tag} {stage1}",
         f"xs2{tag} vdd 0 {stage2_input} out{tag} vbp{tag} vbpc{tag} batrim_stage2",
     ]
     for node, value in (loads or {}).items():
@@ -327,7 +398,7 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
         "",
         "* copy a: the follower closed for DC only, inn, x and out reached through large capacitors",
         *stage_copy("a", "inpa inna", "xa", wire_loads()),
-        "vina ina 0 0.45",
+        "vina ina 0 dc 0.45 ac 0",
         "rina ina inpa 1k",
         "lloopa outa inna 1e3",
         "cloopa inna il 1m",
@@ -390,8 +461,15 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
         "let gm1 = i(vsensex) / v(inna)",
         "wrdata stage1_gm.txt gm1",
         "",
-        "* x driven, out held",
+        "* the same at inp alone",
         "alter vloopa ac = 0",
+        "alter vina ac = 1",
+        f"ac dec 40 {LOW_HZ / 10:g} {TOP_HZ:g}",
+        "let gm1_inp = i(vsensex) / v(inpa)",
+        "wrdata stage1_inp.txt gm1_inp",
+        "",
+        "* x driven, out held",
+        "alter vina ac = 0",
         "alter vdrivex ac = 1",
         f"ac dec 40 {LOW_HZ / 10:g} {TOP_HZ:g}",
         "let yxx = -i(vsensex) / v(xa)",
@@ -412,6 +490,38 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
         "tran 10n 10u",
         "let ics = -i(vholdo)",
         "wrdata stage2_sweep.txt v(xsweep) ics",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def mirror_deck(header, netlist, probe, op, code=NOMINAL_CODE):
+    """Stage 1 at the follower's operating point into a held x, a current driven into its diode node."""
+    lines = [
+        "BATRIM stage 1 mirror",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {probe}",
+        "vdd vdd 0 {vdd}",
+        *trim_lines(code),
+        "",
+        *stage_copy("m", "inpm innm", "xm", probe=True),
+        f"vinpm inpm 0 {op['vinp0']:.6g}",
+        f"vinnm innm 0 {op['vo0']:.6g}",
+        "vsensem xm xhm 0",
+        f"vholdxm xhm 0 {op['vx0']:.6g}",
+        f"vholdom outm 0 {op['vo0']:.6g}",
+        f"iinjectm 0 {PROBE_NODE}m dc 0 ac 1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let iref_m_ua = i(vibiasm) * 1e6",
+        'echo "iref_m_ua = $&iref_m_ua"',
+        f"ac dec 40 {LOW_HZ / 10:g} {TOP_HZ:g}",
+        "let mirror = -i(vsensem)",
+        "wrdata mirror.txt mirror",
         ".endc",
         ".end",
     ]
@@ -528,13 +638,18 @@ def compile_model(directory):
 def measure(directory, header, netlist):
     """Every model parameter from the block decks at this corner."""
     text = spice.run_ngspice(directory, "params.sp", params_deck(header, netlist))
-    return derive(directory, read_figures(text, OP_FIGURES))
+    op = read_figures(text, OP_FIGURES)
+    probe = Path(directory) / "stage1_probe.spice"
+    probe.write_text(probe_cell(Path(netlist).read_text()))
+    text = spice.run_ngspice(directory, "mirror.sp", mirror_deck(header, netlist, probe, op))
+    op.update(read_figures(text, ("iref_m_ua",)))
+    return derive(directory, op)
 
 
 def derive(directory, op):
     """The model's parameters from the printed operating figures and the written AC and sweep data."""
     directory = Path(directory)
-    if min(op["iref_a_ua"], op["iref_b_ua"]) < IREF_LEAST_UA:
+    if min(op["iref_a_ua"], op["iref_b_ua"], op["iref_m_ua"]) < IREF_LEAST_UA:
         raise BenchError("reference current below 5 uA: the bias is in its zero-current state")
 
     freq, gm1 = read_complex(directory / "stage1_gm.txt")
@@ -558,6 +673,9 @@ def derive(directory, op):
 
     lag = -stage1_phase_deg(freq, gm1, loop_margin(p, LOAD)[0])
     fold = fold_stage1(p, freq, gm1, LOAD)
+    folded = {**p, "gm1": fold["gm1"], "c1": p["c1"] + fold["tf"] * p["gm2"]}
+    ugf = loop_margin(folded, LOAD)[0]
+    poles = mirror_poles(directory, freq, gm1, ugf)
     values = {
         "gm1": fold["gm1"],
         "imax_rise": op["imax_rise"],
@@ -585,6 +703,10 @@ def derive(directory, op):
         "gm1_measured": p["gm1"],
         "gm2": p["gm2"],
         "stage1_lag_deg": lag,
+        "model_ugf_mhz": ugf / 1e6,
+        "mirror_pole_mhz": poles["mirror"] / 1e6,
+        "mirror_pole_ratio": poles["mirror"] / ugf,
+        "differential_pole_mhz": poles["differential"] / 1e6,
         "overshoot_ref_pct": fold["overshoot_ref_pct"],
         "overshoot_fold_pct": fold["overshoot_fold_pct"],
         "stage2_fit_err_pct": curve["fit_err_pct"],

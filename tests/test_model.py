@@ -129,6 +129,137 @@ def test_tail_charges_fail_on_a_run_that_misses_1mhz(tmp_path):
         model.tail_charges(tmp_path)
 
 
+# the bench's own AC axis, 40 points a decade
+AC_FREQ = np.logspace(2, math.log10(5e9), 40 * 7 + 28)
+
+
+def single_pole(freq, pole_hz, low=0.98):
+    return low / (1 + 1j * freq / pole_hz)
+
+
+def stage1_drives(freq, mirror, half=85e-6, tail_c=110e-15, tail_g=3.7e-6, feedthrough_c=0.0):
+    """Currents into a held x per volt on inp and on inn, for a tail of finite impedance."""
+    s = 2j * np.pi * freq
+    g = half - s * feedthrough_c
+    k = g / (2 * g + tail_g + s * tail_c)
+    inp = g * (k - 1) - mirror * g * k
+    inn = g * k - mirror * g * (k - 1)
+    return inp, inn
+
+
+@pytest.mark.parametrize("pole_hz", [75e6, 150e6, 300e6])
+def test_mirror_pole_of_a_known_mirror(pole_hz):
+    found = model.mirror_pole(AC_FREQ, single_pole(AC_FREQ, pole_hz), 35e6)
+    assert found == pytest.approx(pole_hz, rel=5e-3)
+
+
+@pytest.mark.parametrize("low", [0.4, -0.98, 1.6])
+def test_mirror_pole_refuses_a_transfer_far_from_1(low):
+    with pytest.raises(model.BenchError):
+        model.mirror_pole(AC_FREQ, single_pole(AC_FREQ, 150e6, low), 35e6)
+
+
+def test_mirror_pole_refuses_a_transfer_without_lag():
+    leading = 0.98 * (1 + 1j * AC_FREQ / 150e6)
+    with pytest.raises(model.BenchError):
+        model.mirror_pole(AC_FREQ, leading, 35e6)
+    with pytest.raises(model.BenchError):
+        model.mirror_pole(AC_FREQ, np.full(AC_FREQ.shape, 0.98, dtype=complex), 35e6)
+
+
+@pytest.mark.parametrize("tail_c", [50e-15, 110e-15, 400e-15])
+def test_differential_transfer_drops_the_tail_node(tail_c):
+    inp, inn = stage1_drives(AC_FREQ, single_pole(AC_FREQ, 150e6, low=1.0), tail_c=tail_c)
+    found = model.mirror_pole(AC_FREQ, model.differential_transfer(AC_FREQ, inp, inn), 35e6)
+    assert found == pytest.approx(150e6, rel=5e-3)
+
+
+def test_differential_transfer_counts_the_feedthrough_twice():
+    # a gate-drain capacitance puts a zero at half / c in each half's transconductance
+    zero_hz = 85e-6 / (2 * np.pi * 40e-15)
+    inp, inn = stage1_drives(AC_FREQ, single_pole(AC_FREQ, 150e6, low=1.0), feedthrough_c=40e-15)
+    found = model.mirror_pole(AC_FREQ, model.differential_transfer(AC_FREQ, inp, inn), 35e6)
+    read = (1 - 1j * 35e6 / zero_hz) * (1 + 1 / (1 + 1j * 35e6 / 150e6)) - 1
+    assert found == pytest.approx(35e6 / (1 / read).imag, rel=5e-3)
+    assert found < 0.6 * 150e6
+
+
+def test_differential_transfer_refuses_swapped_or_repeated_drives():
+    inp, inn = stage1_drives(AC_FREQ, single_pole(AC_FREQ, 150e6))
+    for pair in ((inn, inp), (inn, inn), (inp, inp)):
+        with pytest.raises(model.BenchError):
+            model.differential_transfer(AC_FREQ, *pair)
+
+
+def write_mirror_runs(directory, freq, pole_hz=150e6):
+    mirror = single_pole(freq, pole_hz)
+    inp, inn = stage1_drives(freq, mirror)
+    write_vector(directory / "stage1_inp.txt", freq, inp)
+    write_vector(directory / "mirror.txt", freq, mirror)
+    return inn
+
+
+def test_mirror_poles_from_the_written_runs(tmp_path):
+    inn = write_mirror_runs(tmp_path, AC_FREQ)
+    poles = model.mirror_poles(tmp_path, AC_FREQ, inn, 35e6)
+    assert poles["mirror"] == pytest.approx(150e6, rel=5e-3)
+    assert poles["differential"] == pytest.approx(150e6, rel=0.03)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("name, text", [
+    ("mirror.txt", None),
+    ("stage1_inp.txt", None),
+    ("mirror.txt", ""),
+    ("mirror.txt", "1e2 0.98 abc\n1e3 0.98 -1e-6\n"),
+    ("stage1_inp.txt", "1e2 -8.5e-5\n1e3 -8.5e-5\n"),
+])
+def test_mirror_poles_fail_on_a_missing_or_garbled_run(tmp_path, name, text):
+    inn = write_mirror_runs(tmp_path, AC_FREQ)
+    (tmp_path / name).unlink()
+    if text is not None:
+        (tmp_path / name).write_text(text)
+    with pytest.raises(model.BenchError):
+        model.mirror_poles(tmp_path, AC_FREQ, inn, 35e6)
+
+
+def test_mirror_poles_fail_on_another_frequency_axis(tmp_path):
+    inn = write_mirror_runs(tmp_path, AC_FREQ[:-4])
+    with pytest.raises(model.BenchError):
+        model.mirror_poles(tmp_path, AC_FREQ, np.resize(inn, AC_FREQ.shape), 35e6)
+
+
+STAGE1_TEXT = (Path(__file__).resolve().parent.parent / "ip" / "batrim_stage1.spice").read_text()
+
+
+def test_probe_cell_brings_the_diode_node_out():
+    lines = model.probe_cell(STAGE1_TEXT).splitlines()
+    assert lines[0] == ".subckt batrim_stage1_probe vdd vss inp inn vbp x diode"
+    assert lines[-1] == ".ends batrim_stage1_probe"
+    devices = [line for line in STAGE1_TEXT.splitlines() if line.startswith("x")]
+    assert devices and all(line in lines for line in devices)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    STAGE1_TEXT.replace("diode", "gate"),
+    STAGE1_TEXT.replace(".ends batrim_stage1", ""),
+    STAGE1_TEXT + STAGE1_TEXT,
+    STAGE1_TEXT.replace("inp inn vbp x", "inp inn vbp x diode"),
+])
+def test_probe_cell_refuses_a_netlist_it_cannot_read(text):
+    with pytest.raises(model.BenchError):
+        model.probe_cell(text)
+
+
+def test_mirror_deck_drives_the_diode_node_of_the_probe_copy():
+    op = {"vinp0": 0.45, "vo0": 0.4495, "vx0": 0.529}
+    lines = model.mirror_deck("header.spice", "cells.spice", "probe.spice", op).splitlines()
+    assert "xs1m vdd 0 inpm innm vbpm xm diodem batrim_stage1_probe" in lines
+    assert "iinjectm 0 diodem dc 0 ac 1" in lines
+    assert "vholdxm xhm 0 0.529" in lines and "vinnm innm 0 0.4495" in lines
+
+
 def test_open_loop_at_low_frequency_is_the_gain_product():
     gain = model.open_loop(STAGES, model.LOAD, np.array([1.0]))[0]
     expected = STAGES["gm1"] * STAGES["r1"] * STAGES["gm2"] * STAGES["r2"]
