@@ -224,8 +224,9 @@ def open_loop(p, load, freq):
     matrix[:, 2, 0] = p["gm2"]
     matrix[:, 2, 1] = -s * p["cc"]
     matrix[:, 2, 2] = 1 / p["r2"] + s * (p["c2"] + load + p["cc"])
+    # the mirror's lag, to first order, on the half of stage 1's current that it carries
     drive = np.zeros((len(s), 3, 1), dtype=complex)
-    drive[:, 0, 0] = -p["gm1"]
+    drive[:, 0, 0] = -p["gm1"] * (1 - s * p.get("tm", 0.0) / 2)
     return np.linalg.solve(matrix, drive)[:, 2, 0]
 
 
@@ -270,13 +271,14 @@ def overshoot_pct(step):
     return 100 * (step.max() - step[-1]) / step[-1]
 
 
-def fold_stage1(p, freq, gm1, load):
+def fold_stage1(p, freq, gm1, load, tm=0.0):
     """Gm1 and the fold time constant tf that give the two-pole loop the stages' small-signal step.
 
     The reference loop is the model's own network driven by stage 1's measured
     transconductance, phase included. Gm1 is set so that the model's loop crosses
     unity where the reference does, and tf (a capacitance tf gm2 at x) so that the
-    model's small-signal step overshoots as much as the reference's.
+    model's small-signal step overshoots as much as the reference's. The model's
+    loop carries the mirror's lag tm, so the fold takes only what is left.
     """
     grid = np.arange(0, int(freq[-1] / STEP_GRID_HZ)) * STEP_GRID_HZ
     reference = open_loop(p, load, grid) * stage1_shape(freq, gm1, grid)
@@ -284,7 +286,7 @@ def fold_stage1(p, freq, gm1, load):
     ugf, _ = crossing(MARGIN_HZ, open_loop(p, load, MARGIN_HZ) * stage1_shape(freq, gm1, MARGIN_HZ))
 
     def shaped(tf):
-        q = {**p, "c1": p["c1"] + tf * p["gm2"]}
+        q = {**p, "c1": p["c1"] + tf * p["gm2"], "tm": tm}
         for _ in range(30):
             found, _ = loop_margin(q, load)
             q["gm1"] *= ugf / found
@@ -672,10 +674,12 @@ def derive(directory, op):
     tail = tail_charges(directory)
 
     lag = -stage1_phase_deg(freq, gm1, loop_margin(p, LOAD)[0])
-    fold = fold_stage1(p, freq, gm1, LOAD)
-    folded = {**p, "gm1": fold["gm1"], "c1": p["c1"] + fold["tf"] * p["gm2"]}
+    crossing_hz, _ = crossing(MARGIN_HZ, open_loop(p, LOAD, MARGIN_HZ) * stage1_shape(freq, gm1, MARGIN_HZ))
+    poles = mirror_poles(directory, freq, gm1, crossing_hz)
+    tm = 1 / (2 * math.pi * poles["mirror"])
+    fold = fold_stage1(p, freq, gm1, LOAD, tm)
+    folded = {**p, "gm1": fold["gm1"], "c1": p["c1"] + fold["tf"] * p["gm2"], "tm": tm}
     ugf = loop_margin(folded, LOAD)[0]
-    poles = mirror_poles(directory, freq, gm1, ugf)
     values = {
         "gm1": fold["gm1"],
         "imax_rise": op["imax_rise"],
@@ -696,6 +700,7 @@ def derive(directory, op):
         "cc": p["cc"],
         "rz": p["rz"],
         "tf": fold["tf"],
+        "tm": tm,
     }
     if not (values["imax_rise"] > 0 and values["imax_fall"] > 0 and values["i2"] > 0):
         raise BenchError("a stage limit from the DC runs is not positive")

@@ -274,6 +274,31 @@ def test_loop_margin_of_a_dominant_pole_loop():
     assert margin == pytest.approx(90, abs=1)
 
 
+def test_open_loop_carries_the_mirror_lag_as_a_zero():
+    # the drive is gm1 (1 - s tm / 2), so its phase at w is atan(w tm / 2) behind the loop without it
+    freq = np.array([1.0, 30e6])
+    tm = 1.1e-9
+    with_lag = model.open_loop({**STAGES, "tm": tm}, model.LOAD, freq)
+    without = model.open_loop(STAGES, model.LOAD, freq)
+    assert with_lag[0] == pytest.approx(without[0], rel=1e-6)
+    expected = math.degrees(math.atan(2 * math.pi * 30e6 * tm / 2))
+    assert math.degrees(np.angle(without[1] / with_lag[1])) == pytest.approx(expected, abs=0.01)
+
+
+def test_fold_takes_only_the_lag_that_the_mirror_term_leaves():
+    gm1 = admittances(STAGES, FREQ, doublet_hz=60e6)[0]
+    whole = model.fold_stage1(STAGES, FREQ, gm1, model.LOAD)
+    tm = 1 / (2 * math.pi * 150e6)
+    rest = model.fold_stage1(STAGES, FREQ, gm1, model.LOAD, tm)
+    assert 0 < rest["tf"] < whole["tf"]
+    assert rest["overshoot_fold_pct"] == pytest.approx(rest["overshoot_ref_pct"], abs=0.01)
+    folded = {**STAGES, "gm1": rest["gm1"], "c1": STAGES["c1"] + rest["tf"] * STAGES["gm2"], "tm": tm}
+    s = 2j * np.pi * model.MARGIN_HZ
+    reference = model.open_loop(STAGES, model.LOAD, model.MARGIN_HZ) * 0.5 * (1 + 1 / (1 + s / (2 * np.pi * 60e6)))
+    assert model.loop_margin(folded, model.LOAD)[0] == pytest.approx(
+        model.crossing(model.MARGIN_HZ, reference)[0], rel=1e-3)
+
+
 def test_small_step_of_a_second_order_loop():
     # T = wn^2 / (s^2 + 2 zeta wn s + wn^2) overshoots by exp(-pi zeta / sqrt(1 - zeta^2))
     grid = np.arange(0, 20000) * 0.5e6
