@@ -42,21 +42,10 @@ TAIL_HZ = 1e6
 TAIL_SIGN = {"rise": 1, "fall": -1}
 TAIL_MOST = 1e-12
 
-# the mirror's current transfer at low frequency, and stage 1's inner nodes that are brought out
+# the mirror's current transfer at low frequency, and the node that its pole is read through
 MIRROR_LOW_RANGE = (0.8, 1.2)
 PROBE_CELL = "batrim_stage1"
-PROBE_NODES = ("diode", "tail")
-
-# Stage 1's lower input is swept along each edge slowly enough to be static: the rising edge
-# from 0 to 4 us, the falling edge from 4 to 8 us after inp has stepped down.
-SWEEP_EDGES = {"rise": (0.0, 4e-6), "fall": (4.2e-6, 8e-6)}
-SWEEP_LOW_V = 0.15
-SWEEP_HIGH_V = 0.75
-
-# The tail node sits a Von(I) - Von(I/2) higher when the pair is switched than when balanced.
-DVON_MOST = 0.3
-TAIL_SLOPE_RANGE = (0.5, 1.05)
-TAIL_FIT_MOST = 3e-3
+PROBE_NODE = "diode"
 
 # where the loops' unity-gain frequency and phase margin are found
 MARGIN_HZ = np.logspace(5, 9.5, 901)
@@ -200,8 +189,8 @@ def mirror_poles(directory, freq, gm1, hz):
     }
 
 
-def probe_cell(text, cell=PROBE_CELL, nodes=PROBE_NODES):
-    """A copy of a subcircuit, renamed, with inner nodes brought out as its last ports."""
+def probe_cell(text, cell=PROBE_CELL, node=PROBE_NODE):
+    """A copy of a subcircuit, renamed, with one inner node brought out as a last port."""
     lines = text.splitlines()
     starts = [k for k, line in enumerate(lines)
               if (match := SUBCKT_LINE.match(line.strip())) and match["name"].lower() == cell]
@@ -215,62 +204,11 @@ def probe_cell(text, cell=PROBE_CELL, nodes=PROBE_NODES):
     ports = SUBCKT_LINE.match(lines[start].strip())["ports"].split()
     if body and body[0].strip().startswith("+"):
         raise BenchError(f"the port list of {cell} runs on over more lines")
-    for node in nodes:
-        if node in (port.lower() for port in ports):
-            raise BenchError(f"{node} is already a port of {cell}")
-        if not any(node in line.lower().split() for line in body if not line.strip().startswith("*")):
-            raise BenchError(f"{cell} has no node {node}")
-    header = f".subckt {cell}_probe {' '.join([*ports, *nodes])}"
-    return "\n".join([header, *body, f".ends {cell}_probe"]) + "\n"
-
-
-def tail_level(vp, vn, current, tail, imax, vos):
-    """dvon of the tail node, in volts of the smooth lower input, from a static sweep of stage 1.
-
-    The sweep runs along one edge with x held, current being stage 1's current out of x.
-    The tail node is fitted as a + b vt + c u^2, u = current / imax and vt the model's
-    smooth lower input, and dvon = c / b.
-    """
-    vd = vp - vn + vos
-    u = current / imax
-    if not (np.all(np.isfinite(u)) and np.nanmax(np.abs(u)) > 0.9 and np.nanmin(np.abs(u)) < 0.1):
-        raise BenchError("the stage 1 sweep does not run from switched to balanced")
-    vt = (vp + vn) / 2 - vd / 2 * u
-    basis = np.column_stack([np.ones_like(vt), vt, u**2])
-    fit = np.linalg.lstsq(basis, tail, rcond=None)[0]
-    _, slope, level = fit
-    misfit = float(np.sqrt(np.mean((basis @ fit - tail) ** 2)))
-    if not TAIL_SLOPE_RANGE[0] < slope < TAIL_SLOPE_RANGE[1]:
-        raise BenchError(f"the tail node follows the lower input by {slope:.3g} V/V")
-    if misfit > TAIL_FIT_MOST:
-        raise BenchError(f"the tail node departs from its fit by {1e3 * misfit:.3g} mV rms")
-    dvon = level / slope
-    if not 0 < dvon < DVON_MOST:
-        raise BenchError(f"the tail node reads dvon = {dvon:.3g} V")
-    return dvon
-
-
-def sweep_edges(path):
-    """The stage 1 sweep, cut into its two edges: time, inp, inn, current out of x and the tail node."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as problem:
-        raise BenchError(f"{path}: {problem}") from None
-    if data.shape[1] != 8 or len(data) < 100 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected time and value columns of inp, inn, the current and the tail node")
-    time = data[:, 0]
-    edges = {}
-    for edge, (start, stop) in SWEEP_EDGES.items():
-        inside = (time >= start) & (time <= stop)
-        if inside.sum() < 50:
-            raise BenchError(f"{path}: the {edge} sweep holds too few points")
-        edges[edge] = tuple(data[inside, k] for k in (1, 3, 5, 7))
-    return edges
-
-
-def tail_levels(path, imax, vos):
-    """dvon on each edge from the stage 1 sweep."""
-    return {edge: tail_level(*columns, imax[edge], vos) for edge, columns in sweep_edges(path).items()}
+    if node in (port.lower() for port in ports):
+        raise BenchError(f"{node} is already a port of {cell}")
+    if not any(node in line.lower().split() for line in body if not line.strip().startswith("*")):
+        raise BenchError(f"{cell} has no node {node}")
+    return "\n".join([f".subckt {cell}_probe {' '.join(ports)} {node}", *body, f".ends {cell}_probe"]) + "\n"
 
 
 def open_loop(p, load, freq):
@@ -439,7 +377,7 @@ def trim_lines(code):
 
 
 def stage_copy(tag, stage1_inputs, stage2_input, loads=None, probe=False):
-    stage1 = " ".join([*(f"{node}{tag}" for node in PROBE_NODES), f"{PROBE_CELL}_probe"]) if probe else PROBE_CELL
+    stage1 = f"{PROBE_NODE}{tag} {PROBE_CELL}_probe" if probe else PROBE_CELL
     lines = [
         f"xref{tag} vdd 0 t0 t1 t2 t3 t4 iref{tag} ibias{tag} batrim_ref",
         f"vibias{tag} ibias{tag} 0 0.9",
@@ -560,15 +498,10 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
     return "\n".join(lines) + "\n"
 
 
-def stage1_deck(header, netlist, probe, op, code=NOMINAL_CODE):
-    """Stage 1 into a held x: a current into the diode node at the operating point, and a static sweep."""
-    low, high = SWEEP_LOW_V, SWEEP_HIGH_V
-    (rise_start, rise_stop), (fall_start, fall_stop) = SWEEP_EDGES.values()
-    step = fall_start - 0.2e-6
-    inp = f"pwl(0 {high} {step:g} {high} {step + 10e-9:g} {low})"
-    inn = f"pwl(0 {low} {rise_stop:g} {high} {fall_start:g} {high} {fall_stop:g} {low})"
+def mirror_deck(header, netlist, probe, op, code=NOMINAL_CODE):
+    """Stage 1 at the follower's operating point into a held x, a current driven into its diode node."""
     lines = [
-        "BATRIM stage 1 mirror and tail",
+        "BATRIM stage 1 mirror",
         f".include {header}",
         f".include {netlist}",
         f".include {probe}",
@@ -581,13 +514,7 @@ def stage1_deck(header, netlist, probe, op, code=NOMINAL_CODE):
         "vsensem xm xhm 0",
         f"vholdxm xhm 0 {op['vx0']:.6g}",
         f"vholdom outm 0 {op['vo0']:.6g}",
-        f"iinjectm 0 {PROBE_NODES[0]}m dc 0 ac 1",
-        "",
-        *stage_copy("s", "inps inns", "xs", probe=True),
-        f"vinps inps 0 {inp}",
-        f"vinns inns 0 {inn}",
-        f"vholdxs xs 0 {op['vx0']:.6g}",
-        f"vholdos outs 0 {op['vo0']:.6g}",
+        f"iinjectm 0 {PROBE_NODE}m dc 0 ac 1",
         "",
         ".control",
         "set num_threads=1",
@@ -597,11 +524,6 @@ def stage1_deck(header, netlist, probe, op, code=NOMINAL_CODE):
         f"ac dec 40 {LOW_HZ / 10:g} {TOP_HZ:g}",
         "let mirror = -i(vsensem)",
         "wrdata mirror.txt mirror",
-        "",
-        "* the lower input swept along each edge",
-        f"tran 10n {fall_stop:g}",
-        "let current = -i(vholdxs)",
-        f"wrdata stage1_sweep.txt v(inps) v(inns) current v({PROBE_NODES[1]}s)",
         ".endc",
         ".end",
     ]
@@ -721,7 +643,7 @@ def measure(directory, header, netlist):
     op = read_figures(text, OP_FIGURES)
     probe = Path(directory) / "stage1_probe.spice"
     probe.write_text(probe_cell(Path(netlist).read_text()))
-    text = spice.run_ngspice(directory, "stage1.sp", stage1_deck(header, netlist, probe, op))
+    text = spice.run_ngspice(directory, "mirror.sp", mirror_deck(header, netlist, probe, op))
     op.update(read_figures(text, ("iref_m_ua",)))
     return derive(directory, op)
 
@@ -750,8 +672,6 @@ def derive(directory, op):
     curve = fit_stage2(vx, ics + i2, op["vx0"], i_op, p["gm2"])
 
     tail = tail_charges(directory)
-    vos = op["vo0"] - op["vinp0"]
-    dvon = tail_levels(directory / "stage1_sweep.txt", {"rise": op["imax_rise"], "fall": op["imax_fall"]}, vos)
 
     lag = -stage1_phase_deg(freq, gm1, loop_margin(p, LOAD)[0])
     crossing_hz, _ = crossing(MARGIN_HZ, open_loop(p, LOAD, MARGIN_HZ) * stage1_shape(freq, gm1, MARGIN_HZ))
@@ -764,14 +684,12 @@ def derive(directory, op):
         "gm1": fold["gm1"],
         "imax_rise": op["imax_rise"],
         "imax_fall": op["imax_fall"],
-        "vos": vos,
+        "vos": op["vo0"] - op["vinp0"],
         "r1": p["r1"],
         "c1": p["c1"],
         "vx0": op["vx0"],
         "ct_rise": tail["rise"],
         "ct_fall": tail["fall"],
-        "dvon_rise": dvon["rise"],
-        "dvon_fall": dvon["fall"],
         "is2": curve["is2"],
         "vt2": curve["vt2"],
         "slope2": curve["slope2"],

@@ -16,8 +16,6 @@ module batrim_amp(inp, inn, out);
     parameter real vx0 = 0.5;
     parameter real ct_rise = 90f from (0:inf);
     parameter real ct_fall = 90f from (0:inf);
-    parameter real dvon_rise = 0 from [0:inf);
-    parameter real dvon_fall = 0 from [0:inf);
 
     // stage 2
     parameter real is2 = 1m from (0:inf);
@@ -36,7 +34,7 @@ module batrim_amp(inp, inn, out);
     parameter real tm = 0 from [0:inf);
     parameter real tf = 0 from [0:inf);
 
-    real vd, imax, ct, dvon, u, i1, vt, ics;
+    real vd, imax, ct, u, i1, vt, ics;
 
     analog begin
         // stage 1: tanh-limited transconductance, its limit taken for each sign
@@ -50,11 +48,9 @@ module batrim_amp(inp, inn, out);
         I(x) <+ -ddt(0.5 * tm * i1);
 
         // tail charge, shared by the same tanh
-        // ct and dvon switch with the sign of vd where u is zero, so the term stays continuous
+        // ct switches with the sign of vd where u is zero, so the term stays continuous
         ct = (vd > 0) ? ct_rise : ct_fall;
-        dvon = (vd > 0) ? dvon_rise : dvon_fall;
-        // smooth lower input, and the tail node's rise by Von(I) - Von(I/2) as the pair switches
-        vt = (V(inp) + V(inn)) / 2 - vd / 2 * u + dvon * u * u;
+        vt = (V(inp) + V(inn)) / 2 - vd / 2 * u;   // smooth lower input
         I(x) <+ -ct * ddt(vt) * u;
 
         // stage 2: common-source current against vx, load limited to i2

@@ -229,87 +229,12 @@ def test_mirror_poles_fail_on_another_frequency_axis(tmp_path):
         model.mirror_poles(tmp_path, AC_FREQ, np.resize(inn, AC_FREQ.shape), 35e6)
 
 
-def edge_sweep(edge, dvon=0.0988, slope=0.81, imax=40e-6, points=400):
-    """Stage 1 swept along one edge, its tail node following a + slope (vt + dvon u^2)."""
-    high, low = model.SWEEP_HIGH_V, model.SWEEP_LOW_V
-    vn = np.linspace(low, high, points) if edge == "rise" else np.linspace(high, low, points)
-    vp = np.full(points, high if edge == "rise" else low)
-    z = 160e-6 * (vp - vn) / imax
-    u = np.tanh(z + 0.15 * z**3)
-    vt = (vp + vn) / 2 - (vp - vn) / 2 * u
-    return vp, vn, imax * u, 0.69 + slope * (vt + dvon * u**2)
-
-
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("dvon", [0.05, 0.1, 0.2])
-def test_tail_level_of_a_known_tail_node(edge, dvon):
-    vp, vn, current, tail = edge_sweep(edge, dvon)
-    assert model.tail_level(vp, vn, current, tail, 40e-6, 0.0) == pytest.approx(dvon, rel=1e-6)
-
-
-def test_tail_level_refuses_a_tail_that_falls_as_the_pair_switches():
-    with pytest.raises(model.BenchError):
-        model.tail_level(*edge_sweep("rise", -0.05), 40e-6, 0.0)
-
-
-@pytest.mark.parametrize("slope", [0.3, 1.3])
-def test_tail_level_refuses_a_tail_that_does_not_follow_the_input(slope):
-    with pytest.raises(model.BenchError):
-        model.tail_level(*edge_sweep("rise", slope=slope), 40e-6, 0.0)
-
-
-def test_tail_level_refuses_a_tail_that_does_not_fit():
-    vp, vn, current, tail = edge_sweep("rise")
-    with pytest.raises(model.BenchError):
-        model.tail_level(vp, vn, current, tail + 0.01 * np.sin(40 * vn), 40e-6, 0.0)
-
-
-def test_tail_level_refuses_a_sweep_that_never_switches():
-    vp, vn, current, tail = edge_sweep("rise")
-    with pytest.raises(model.BenchError):
-        model.tail_level(vp, vn, current, tail, 80e-6, 0.0)
-
-
-def write_sweep(path, rise_dvon=0.0988, fall_dvon=0.124, points=400):
-    columns = []
-    for edge, dvon in (("rise", rise_dvon), ("fall", fall_dvon)):
-        start, stop = model.SWEEP_EDGES[edge]
-        columns.append(np.column_stack([np.linspace(start, stop, points), *edge_sweep(edge, dvon, points=points)]))
-    data = np.vstack(columns)
-    time = data[:, :1]
-    np.savetxt(path, np.column_stack([time, data[:, 1], time, data[:, 2], time, data[:, 3], time, data[:, 4]]))
-
-
-def test_tail_levels_from_the_written_sweep(tmp_path):
-    write_sweep(tmp_path / "stage1_sweep.txt")
-    found = model.tail_levels(tmp_path / "stage1_sweep.txt", {"rise": 40e-6, "fall": 40e-6}, 0.0)
-    assert found["rise"] == pytest.approx(0.0988, rel=1e-6)
-    assert found["fall"] == pytest.approx(0.124, rel=1e-6)
-
-
-@pytest.mark.filterwarnings("ignore:loadtxt")
-@pytest.mark.parametrize("text", [None, "", "0 0.75 0 0.15 0 4e-5 0 abc\n", "0 0.75 0 0.15 0 4e-5\n" * 200])
-def test_tail_levels_fail_on_a_missing_or_garbled_sweep(tmp_path, text):
-    if text is not None:
-        (tmp_path / "stage1_sweep.txt").write_text(text)
-    with pytest.raises(model.BenchError):
-        model.tail_levels(tmp_path / "stage1_sweep.txt", {"rise": 40e-6, "fall": 40e-6}, 0.0)
-
-
-def test_tail_levels_fail_on_a_sweep_cut_short(tmp_path):
-    write_sweep(tmp_path / "stage1_sweep.txt")
-    data = np.loadtxt(tmp_path / "stage1_sweep.txt")
-    np.savetxt(tmp_path / "stage1_sweep.txt", data[data[:, 0] < model.SWEEP_EDGES["fall"][0]])
-    with pytest.raises(model.BenchError):
-        model.tail_levels(tmp_path / "stage1_sweep.txt", {"rise": 40e-6, "fall": 40e-6}, 0.0)
-
-
 STAGE1_TEXT = (Path(__file__).resolve().parent.parent / "ip" / "batrim_stage1.spice").read_text()
 
 
 def test_probe_cell_brings_the_diode_node_out():
     lines = model.probe_cell(STAGE1_TEXT).splitlines()
-    assert lines[0] == ".subckt batrim_stage1_probe vdd vss inp inn vbp x diode tail"
+    assert lines[0] == ".subckt batrim_stage1_probe vdd vss inp inn vbp x diode"
     assert lines[-1] == ".ends batrim_stage1_probe"
     devices = [line for line in STAGE1_TEXT.splitlines() if line.startswith("x")]
     assert devices and all(line in lines for line in devices)
@@ -327,15 +252,12 @@ def test_probe_cell_refuses_a_netlist_it_cannot_read(text):
         model.probe_cell(text)
 
 
-def test_stage1_deck_drives_the_diode_node_and_sweeps_both_edges():
+def test_mirror_deck_drives_the_diode_node_of_the_probe_copy():
     op = {"vinp0": 0.45, "vo0": 0.4495, "vx0": 0.529}
-    lines = model.stage1_deck("header.spice", "cells.spice", "probe.spice", op).splitlines()
-    assert "xs1m vdd 0 inpm innm vbpm xm diodem tailm batrim_stage1_probe" in lines
+    lines = model.mirror_deck("header.spice", "cells.spice", "probe.spice", op).splitlines()
+    assert "xs1m vdd 0 inpm innm vbpm xm diodem batrim_stage1_probe" in lines
     assert "iinjectm 0 diodem dc 0 ac 1" in lines
     assert "vholdxm xhm 0 0.529" in lines and "vinnm innm 0 0.4495" in lines
-    assert "vinps inps 0 pwl(0 0.75 4e-06 0.75 4.01e-06 0.15)" in lines
-    assert "vinns inns 0 pwl(0 0.15 4e-06 0.75 4.2e-06 0.75 8e-06 0.15)" in lines
-    assert "wrdata stage1_sweep.txt v(inps) v(inns) current v(tails)" in lines
 
 
 def test_open_loop_at_low_frequency_is_the_gain_product():
