@@ -173,8 +173,23 @@ def differential_transfer(freq, inp, inn):
     return 2 * difference / at(freq, difference, LOW_HZ).real - 1
 
 
-def mirror_poles(directory, freq, gm1, hz):
-    """The mirror's pole at hz from its diode node, and as the two inputs' drives read it.
+def pair_lag(freq, inp, inn, mirror, hz):
+    """The pair's own lag as a time constant, tan(phase) / w of g = (B - A) / (1 + M) at hz.
+
+    inp and inn (A and B) are stage 1's currents into a held x per volt on each input,
+    and M is the mirror's current transfer, so g is a half's transconductance with
+    the tail node dropped out.
+    """
+    differential_transfer(freq, inp, inn)
+    half = (inn - inp) / (1 + mirror)
+    lag = -np.angle(at(freq, half, hz) / at(freq, half, LOW_HZ).real)
+    if not lag > 0:
+        raise BenchError(f"the pair shows no lag at {hz:g} Hz")
+    return math.tan(lag) / (2 * math.pi * hz)
+
+
+def stage1_lags(directory, freq, gm1, hz):
+    """The mirror's pole at hz from its diode node and as the two inputs' drives read it, and the pair's lag.
 
     gm1 is stage 1 driven at inn, on the frequency axis freq.
     """
@@ -186,6 +201,7 @@ def mirror_poles(directory, freq, gm1, hz):
     return {
         "mirror": mirror_pole(freq, mirror, hz),
         "differential": mirror_pole(freq, differential_transfer(freq, gm1_inp, gm1), hz),
+        "pair": pair_lag(freq, gm1_inp, gm1, mirror, hz),
     }
 
 
@@ -224,9 +240,10 @@ def open_loop(p, load, freq):
     matrix[:, 2, 0] = p["gm2"]
     matrix[:, 2, 1] = -s * p["cc"]
     matrix[:, 2, 2] = 1 / p["r2"] + s * (p["c2"] + load + p["cc"])
-    # the mirror's lag, to first order, on the half of stage 1's current that it carries
+    # the mirror's lag on the half of stage 1's current that it carries, and the pair's on all
+    # of it, both to first order
     drive = np.zeros((len(s), 3, 1), dtype=complex)
-    drive[:, 0, 0] = -p["gm1"] * (1 - s * p.get("tm", 0.0) / 2)
+    drive[:, 0, 0] = -p["gm1"] * (1 - s * (p.get("tm", 0.0) / 2 + p.get("tp", 0.0)))
     return np.linalg.solve(matrix, drive)[:, 2, 0]
 
 
@@ -271,14 +288,15 @@ def overshoot_pct(step):
     return 100 * (step.max() - step[-1]) / step[-1]
 
 
-def fold_stage1(p, freq, gm1, load, tm=0.0):
+def fold_stage1(p, freq, gm1, load, tm=0.0, tp=0.0):
     """Gm1 and the fold time constant tf that give the two-pole loop the stages' small-signal step.
 
     The reference loop is the model's own network driven by stage 1's measured
     transconductance, phase included. Gm1 is set so that the model's loop crosses
     unity where the reference does, and tf (a capacitance tf gm2 at x) so that the
     model's small-signal step overshoots as much as the reference's. The model's
-    loop carries the mirror's lag tm, so the fold takes only what is left.
+    loop carries the mirror's lag tm and the pair's tp, so the fold takes only what
+    is left.
     """
     grid = np.arange(0, int(freq[-1] / STEP_GRID_HZ)) * STEP_GRID_HZ
     reference = open_loop(p, load, grid) * stage1_shape(freq, gm1, grid)
@@ -286,7 +304,7 @@ def fold_stage1(p, freq, gm1, load, tm=0.0):
     ugf, _ = crossing(MARGIN_HZ, open_loop(p, load, MARGIN_HZ) * stage1_shape(freq, gm1, MARGIN_HZ))
 
     def shaped(tf):
-        q = {**p, "c1": p["c1"] + tf * p["gm2"], "tm": tm}
+        q = {**p, "c1": p["c1"] + tf * p["gm2"], "tm": tm, "tp": tp}
         for _ in range(30):
             found, _ = loop_margin(q, load)
             q["gm1"] *= ugf / found
@@ -675,10 +693,11 @@ def derive(directory, op):
 
     lag = -stage1_phase_deg(freq, gm1, loop_margin(p, LOAD)[0])
     crossing_hz, _ = crossing(MARGIN_HZ, open_loop(p, LOAD, MARGIN_HZ) * stage1_shape(freq, gm1, MARGIN_HZ))
-    poles = mirror_poles(directory, freq, gm1, crossing_hz)
-    tm = 1 / (2 * math.pi * poles["mirror"])
-    fold = fold_stage1(p, freq, gm1, LOAD, tm)
-    folded = {**p, "gm1": fold["gm1"], "c1": p["c1"] + fold["tf"] * p["gm2"], "tm": tm}
+    lags = stage1_lags(directory, freq, gm1, crossing_hz)
+    tm = 1 / (2 * math.pi * lags["mirror"])
+    tp = lags["pair"]
+    fold = fold_stage1(p, freq, gm1, LOAD, tm, tp)
+    folded = {**p, "gm1": fold["gm1"], "c1": p["c1"] + fold["tf"] * p["gm2"], "tm": tm, "tp": tp}
     ugf = loop_margin(folded, LOAD)[0]
     values = {
         "gm1": fold["gm1"],
@@ -701,6 +720,7 @@ def derive(directory, op):
         "rz": p["rz"],
         "tf": fold["tf"],
         "tm": tm,
+        "tp": tp,
     }
     if not (values["imax_rise"] > 0 and values["imax_fall"] > 0 and values["i2"] > 0):
         raise BenchError("a stage limit from the DC runs is not positive")
@@ -709,9 +729,9 @@ def derive(directory, op):
         "gm2": p["gm2"],
         "stage1_lag_deg": lag,
         "model_ugf_mhz": ugf / 1e6,
-        "mirror_pole_mhz": poles["mirror"] / 1e6,
-        "mirror_pole_ratio": poles["mirror"] / ugf,
-        "differential_pole_mhz": poles["differential"] / 1e6,
+        "mirror_pole_mhz": lags["mirror"] / 1e6,
+        "mirror_pole_ratio": lags["mirror"] / ugf,
+        "differential_pole_mhz": lags["differential"] / 1e6,
         "overshoot_ref_pct": fold["overshoot_ref_pct"],
         "overshoot_fold_pct": fold["overshoot_fold_pct"],
         "stage2_fit_err_pct": curve["fit_err_pct"],

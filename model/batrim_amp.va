@@ -30,8 +30,10 @@ module batrim_amp(inp, inn, out);
     parameter real cc = 0.8p from (0:inf);
     parameter real rz = 1k from [0:inf);
 
-    // the mirror's time constant, and the rest of stage 1's lag at w_u folded into the second pole
+    // the mirror's and the pair's time constants, and the rest of stage 1's lag at w_u folded
+    // into the second pole
     parameter real tm = 0 from [0:inf);
+    parameter real tp = 0 from [0:inf);
     parameter real tf = 0 from [0:inf);
 
     real vd, imax, ct, u, i1, vt, ics;
@@ -44,8 +46,9 @@ module batrim_amp(inp, inn, out);
         i1 = imax * u;
         I(x) <+ i1 + (V(x) - vx0) / r1 + c1 * ddt(V(x));
 
-        // mirror lag: the diode side carries half of i1, and its charge tm i1 / 2 reaches x late
-        I(x) <+ -ddt(0.5 * tm * i1);
+        // lags of stage 1, to first order: the diode side carries half of i1, whose charge
+        // tm i1 / 2 reaches x late, and the pair delays all of i1 by tp
+        I(x) <+ -ddt((0.5 * tm + tp) * i1);
 
         // tail charge, shared by the same tanh
         // ct switches with the sign of vd where u is zero, so the term stays continuous

@@ -191,19 +191,46 @@ def test_differential_transfer_refuses_swapped_or_repeated_drives():
             model.differential_transfer(AC_FREQ, *pair)
 
 
+@pytest.mark.parametrize("feedthrough_c", [20e-15, 40e-15, 80e-15])
+def test_pair_lag_of_a_known_feedthrough(feedthrough_c):
+    # g = half - s c, so tan(lag) / w is c / half at every frequency
+    mirror = single_pole(AC_FREQ, 150e6)
+    inp, inn = stage1_drives(AC_FREQ, mirror, feedthrough_c=feedthrough_c)
+    found = model.pair_lag(AC_FREQ, inp, inn, mirror, 35e6)
+    assert found == pytest.approx(feedthrough_c / 85e-6, rel=5e-3)
+
+
+def test_pair_lag_drops_the_tail_node_and_the_mirror():
+    for tail_c, pole_hz in ((50e-15, 80e-6), (400e-15, 300e6)):
+        mirror = single_pole(AC_FREQ, pole_hz)
+        inp, inn = stage1_drives(AC_FREQ, mirror, tail_c=tail_c, feedthrough_c=40e-15)
+        assert model.pair_lag(AC_FREQ, inp, inn, mirror, 35e6) == pytest.approx(40e-15 / 85e-6, rel=5e-3)
+
+
+def test_pair_lag_refuses_a_pair_that_leads_or_swapped_drives():
+    mirror = single_pole(AC_FREQ, 150e6)
+    inp, inn = stage1_drives(AC_FREQ, mirror, feedthrough_c=-40e-15)
+    with pytest.raises(model.BenchError):
+        model.pair_lag(AC_FREQ, inp, inn, mirror, 35e6)
+    inp, inn = stage1_drives(AC_FREQ, mirror, feedthrough_c=40e-15)
+    with pytest.raises(model.BenchError):
+        model.pair_lag(AC_FREQ, inn, inp, mirror, 35e6)
+
+
 def write_mirror_runs(directory, freq, pole_hz=150e6):
     mirror = single_pole(freq, pole_hz)
-    inp, inn = stage1_drives(freq, mirror)
+    inp, inn = stage1_drives(freq, mirror, feedthrough_c=40e-15)
     write_vector(directory / "stage1_inp.txt", freq, inp)
     write_vector(directory / "mirror.txt", freq, mirror)
     return inn
 
 
-def test_mirror_poles_from_the_written_runs(tmp_path):
+def test_stage1_lags_from_the_written_runs(tmp_path):
     inn = write_mirror_runs(tmp_path, AC_FREQ)
-    poles = model.mirror_poles(tmp_path, AC_FREQ, inn, 35e6)
-    assert poles["mirror"] == pytest.approx(150e6, rel=5e-3)
-    assert poles["differential"] == pytest.approx(150e6, rel=0.03)
+    lags = model.stage1_lags(tmp_path, AC_FREQ, inn, 35e6)
+    assert lags["mirror"] == pytest.approx(150e6, rel=5e-3)
+    assert lags["differential"] < 0.7 * lags["mirror"]
+    assert lags["pair"] == pytest.approx(40e-15 / 85e-6, rel=5e-3)
 
 
 @pytest.mark.filterwarnings("ignore:loadtxt")
@@ -214,19 +241,19 @@ def test_mirror_poles_from_the_written_runs(tmp_path):
     ("mirror.txt", "1e2 0.98 abc\n1e3 0.98 -1e-6\n"),
     ("stage1_inp.txt", "1e2 -8.5e-5\n1e3 -8.5e-5\n"),
 ])
-def test_mirror_poles_fail_on_a_missing_or_garbled_run(tmp_path, name, text):
+def test_stage1_lags_fail_on_a_missing_or_garbled_run(tmp_path, name, text):
     inn = write_mirror_runs(tmp_path, AC_FREQ)
     (tmp_path / name).unlink()
     if text is not None:
         (tmp_path / name).write_text(text)
     with pytest.raises(model.BenchError):
-        model.mirror_poles(tmp_path, AC_FREQ, inn, 35e6)
+        model.stage1_lags(tmp_path, AC_FREQ, inn, 35e6)
 
 
-def test_mirror_poles_fail_on_another_frequency_axis(tmp_path):
+def test_stage1_lags_fail_on_another_frequency_axis(tmp_path):
     inn = write_mirror_runs(tmp_path, AC_FREQ[:-4])
     with pytest.raises(model.BenchError):
-        model.mirror_poles(tmp_path, AC_FREQ, np.resize(inn, AC_FREQ.shape), 35e6)
+        model.stage1_lags(tmp_path, AC_FREQ, np.resize(inn, AC_FREQ.shape), 35e6)
 
 
 STAGE1_TEXT = (Path(__file__).resolve().parent.parent / "ip" / "batrim_stage1.spice").read_text()
@@ -274,14 +301,14 @@ def test_loop_margin_of_a_dominant_pole_loop():
     assert margin == pytest.approx(90, abs=1)
 
 
-def test_open_loop_carries_the_mirror_lag_as_a_zero():
-    # the drive is gm1 (1 - s tm / 2), so its phase at w is atan(w tm / 2) behind the loop without it
+@pytest.mark.parametrize("tm, tp", [(1.1e-9, 0.0), (0.0, 0.45e-9), (1.1e-9, 0.45e-9)])
+def test_open_loop_carries_the_stage1_lags_as_a_zero(tm, tp):
+    # the drive is gm1 (1 - s (tm / 2 + tp)), so its phase at w is atan(w (tm / 2 + tp)) behind
     freq = np.array([1.0, 30e6])
-    tm = 1.1e-9
-    with_lag = model.open_loop({**STAGES, "tm": tm}, model.LOAD, freq)
+    with_lag = model.open_loop({**STAGES, "tm": tm, "tp": tp}, model.LOAD, freq)
     without = model.open_loop(STAGES, model.LOAD, freq)
     assert with_lag[0] == pytest.approx(without[0], rel=1e-6)
-    expected = math.degrees(math.atan(2 * math.pi * 30e6 * tm / 2))
+    expected = math.degrees(math.atan(2 * math.pi * 30e6 * (tm / 2 + tp)))
     assert math.degrees(np.angle(without[1] / with_lag[1])) == pytest.approx(expected, abs=0.01)
 
 
