@@ -48,6 +48,8 @@ module batrim_amp(inp, inn, out);
 
         // lags of stage 1, to first order: the diode side carries half of i1, whose charge
         // tm i1 / 2 reaches x late, and the pair delays all of i1 by tp
+        // On a 1 ns input edge this current briefly outruns i1, so stage 1 pushes the wrong way
+        // for a fraction of a ns. The charge held back is still the delay's, and no pole is added.
         I(x) <+ -ddt((0.5 * tm + tp) * i1);
 
         // tail charge, shared by the same tanh

@@ -303,11 +303,15 @@ current is2 ln(1 + exp((vx - vt2)/slope2))^2 against a load current i2, into R2 
 Cc in series with Rz joins x and out. The model bench (`signoff sim signoff/batrim.toml model
 --corner CORNER`) measures every parameter from the stages at the corner and prints each by the name
 that the `.model` card takes. The model_loop bench runs the same parameter decks and then only the
-model's loop, and prints its unity-gain frequency and phase margin. Stage 1's phase lag at the unity-gain frequency, from the
-mirror's doublet, is folded into the second pole as a charge tf ics at x, a capacitance tf gm2 that
-follows stage 2's current. Gm1 and tf are set so that the model's loop crosses unity, and its
-small-signal step overshoots, as a loop of the measured stages with stage 1's phase does, so Gm1 is
-3.9 to 7.9 % above stage 1's low-frequency transconductance.
+model's loop, and prints its unity-gain frequency and phase margin. Stage 1's phase lag at the
+unity-gain frequency is carried in three parts. The mirror delays the half of stage 1's current
+that its diode side carries, a charge tm i1 / 2 at x, with tm from the mirror's pole, which the
+bench measures on stage 1 alone by a current into the diode node. The pair delays the whole
+current, a charge tp i1, with tp from a half's transconductance read from stage 1 driven at each
+input alone. What is left is folded into the second pole as a charge tf ics at x, a capacitance tf
+gm2 that follows stage 2's current. Gm1 and tf are set so that the model's loop crosses unity, and
+its small-signal step overshoots, as a loop of the measured stages with stage 1's phase does, so
+Gm1 is 1.1 to 1.8 % below stage 1's low-frequency transconductance (2026-12-26, commit 2d93a40).
 
 The model bench of the CI run of 2026-12-25 at commit 9b5eb81, before the tail term, compares the model with the
 transistors (stage 1 and stage 2 extracted) at the five corners, at code 13. Settling is to 0.3 mV

@@ -203,3 +203,119 @@ comes from the mirror's diode node, which the model does not carry. tt, sf_cold 
 not run with the term, and the whole CI was not run. The model's loop, now the bench model_loop,
 gives 28.3 MHz and 71.7 deg at tt, as before, and 41.2 deg at ff_cold on a copy with the Cc halved
 patch applied (`signoff sim signoff/batrim.toml model_loop`, 2026-12-26, commit 4eef9b7).
+
+### After the re-balance of stage 1 and stage 2
+
+Commit 0aded71 re-balanced the circuit: stage 1 has a 32/1.0 mirror with a bleed of about a
+quarter of a half's current into both mirror sides, so the diode node no longer empties on the
+falling step, and a 60/2 tail, and stage 2's common-source device is twice as wide. The model bench
+was then run at the five corners, and every corner overshoots more on the rising edge, in the
+model and in the transistors alike.
+
+The bench now also measures the mirror's pole on stage 1 alone. A copy of stage 1, with its diode
+node brought out as a port, is held at the follower's operating point with x held, a current is
+driven into the diode node, and the current into x gives the mirror's transfer M. The pole is f /
+Im(M0 / M), read at the model loop's unity-gain frequency, which the fold makes equal to the
+crossing of a loop built from the measured stages. The same pole read from stage 1 driven at each
+input alone, as 2 (A - B) / (A - B)0 - 1, drops the tail node but counts the pair's own lag twice,
+so it reads 31 to 46 % lower. The bench prints both, and the pole stays at least 4.1 times the
+unity-gain frequency.
+
+| Corner | Mirror pole | Over the model's unity-gain frequency | Read from the two inputs' drives |
+|---|---|---|---|
+| tt | 124.6 MHz | 4.45 | 78.6 MHz |
+| ss_hot | 111.3 MHz | 4.81 | 69.9 MHz |
+| sf_cold | 106.2 MHz | 4.70 | 73.7 MHz |
+| ff_cold | 144.3 MHz | 4.13 | 89.3 MHz |
+| fs_hot | 153.4 MHz | 4.43 | 83.3 MHz |
+
+Stage 1 was then run alone at fs_hot, outside the bench, with x held and the model's inputs of a
+rising and a falling step (inp stepping in 1 ns, inn ramping at 45 V/us), and its current into x
+compared with the model's stage 1 on the same inputs. On the rising edge the mirror holds back the
+current at the start, 20.6 of 42.5 uA at the end of the input edge, so the model's stage 1 as at
+0aded71 delivered 36 fC more in the first 2 ns and the transistors made the charge up late in the
+slew. This is the
+pattern of the closed-loop waveforms, where the transistors lag in mid-slew and catch up at its end.
+
+Three terms were then tried in the model, each measured on stage 1 alone at the run's corner and
+each run with `signoff sim signoff/batrim.toml model --corner X --samples 0 --out
+build/signoff/NAME_X` on 2026-12-26. The fold is refitted in every run on what stage 1's measured
+lag leaves.
+
+1. The mirror's lag, commit e1b2e7e, runs a1_X. The diode side carries half of stage 1's current,
+   so a charge tm i1 / 2 reaches x late, with tm = 1 / (2 pi fm) from the mirror pole fm above. The
+   fold tf falls from 0.16 to 0.17 ns to between 0.07 and 0.09 ns. This term is kept.
+2. The tail node's rise as the pair switches, commit c15bf2d, runs a2_X. A slow sweep of stage 1
+   alone along each edge, with the tail node brought out, fits the tail node as a + b vt + c u^2
+   within 0.4 mV rms at fs_hot (8.7 mV without the u^2 term), and the smooth lower input gains
+   dvon u^2 with dvon = c / b, 0.077 to 0.098 V on the rising edge and 0.082 to 0.124 V on the
+   falling edge. The term lengthened the worse edge at every corner and was taken out at 909b4c1.
+3. The pair's own lag, commit 2d93a40, runs a3_X. A half's transconductance with the tail node
+   dropped out, (B - A) / (1 + M) from the two inputs' drives and the mirror's transfer, lags 3.0
+   to 6.5 deg at the crossing. Stage 1's whole current is delayed by tp = tan(lag) / w, 0.37 to
+   0.52 ns, and the fold shrinks to 27 to 37 ps, so Gm1 now sits 1.1 to 1.8 % below stage 1's
+   low-frequency transconductance. This term is kept. The model's loop at tt gives 65.2 deg against
+   66.5 deg of the transistors' loop (`signoff sim signoff/batrim.toml model_loop --corner tt` and
+   `loop --corner tt`, 2026-12-26, commit 2d93a40).
+
+| Corner | Run | Worse edge error | Rising settling, model / transistors | Falling settling, model / transistors | Rising overshoot, model / transistors | Falling overshoot, model / transistors |
+|---|---|---|---|---|---|---|
+| tt | 0aded71 | 6.3 % | 43.9 / 41.4 ns | 37.1 / 36.2 ns | 5.15 / 4.59 mV | 0.98 / 2.14 mV |
+| tt | a1 | 4.0 % | 42.2 / 41.4 ns | 34.8 / 36.2 ns | 5.80 / 4.59 mV | 0.58 / 2.14 mV |
+| tt | a2 | 4.3 % | 41.9 / 41.4 ns | 34.6 / 36.2 ns | 6.64 / 4.59 mV | 0.64 / 2.14 mV |
+| tt | a3 | 9.9 % | 41.1 / 41.4 ns | 32.6 / 36.2 ns | 6.43 / 4.59 mV | 0.36 / 2.14 mV |
+| ss_hot | 0aded71 | 14.0 % | 51.2 / 49.4 ns | 35.3 / 41.0 ns | 2.82 / 2.42 mV | 0.17 / 0.47 mV |
+| ss_hot | a1 | 13.5 % | 49.3 / 49.4 ns | 35.5 / 41.0 ns | 3.38 / 2.42 mV | 0.08 / 0.47 mV |
+| ss_hot | a2 | 14.6 % | 49.0 / 49.4 ns | 35.0 / 41.0 ns | 3.96 / 2.42 mV | 0.09 / 0.47 mV |
+| ss_hot | a3 | 13.1 % | 48.1 / 49.4 ns | 35.6 / 41.0 ns | 3.92 / 2.42 mV | 0.04 / 0.47 mV |
+| sf_cold | 0aded71 | 7.8 % | 57.4 / 58.0 ns | 41.6 / 45.1 ns | 1.97 / 1.07 mV | 0.04 / 0.45 mV |
+| sf_cold | a1 | 8.0 % | 55.4 / 58.0 ns | 41.5 / 45.1 ns | 2.46 / 1.07 mV | 0.01 / 0.45 mV |
+| sf_cold | a2 | 8.8 % | 55.2 / 58.0 ns | 41.1 / 45.1 ns | 2.92 / 1.07 mV | 0.01 / 0.45 mV |
+| sf_cold | a3 | 8.0 % | 54.6 / 58.0 ns | 41.5 / 45.1 ns | 2.79 / 1.07 mV | 0.005 / 0.45 mV |
+| ff_cold | 0aded71 | 27.8 % | 41.8 / 32.7 ns | 30.5 / 28.8 ns | 8.45 / 8.08 mV | 3.06 / 5.26 mV |
+| ff_cold | a1 | 23.5 % | 40.4 / 32.7 ns | 29.0 / 28.8 ns | 9.08 / 8.08 mV | 2.03 / 5.26 mV |
+| ff_cold | a2 | 24.1 % | 40.6 / 32.7 ns | 28.8 / 28.8 ns | 10.27 / 8.08 mV | 2.25 / 5.26 mV |
+| ff_cold | a3 | 20.5 % | 39.4 / 32.7 ns | 27.9 / 28.8 ns | 9.80 / 8.08 mV | 1.35 / 5.26 mV |
+| fs_hot | 0aded71 | 19.3 % | 39.1 / 32.7 ns | 28.6 / 28.7 ns | 11.96 / 12.76 mV | 4.48 / 3.75 mV |
+| fs_hot | a1 | 14.3 % | 37.4 / 32.7 ns | 27.3 / 28.7 ns | 12.72 / 12.76 mV | 3.16 / 3.75 mV |
+| fs_hot | a2 | 14.5 % | 37.5 / 32.7 ns | 27.1 / 28.7 ns | 13.91 / 12.76 mV | 3.47 / 3.75 mV |
+| fs_hot | a3 | 9.5 % | 35.9 / 32.7 ns | 26.0 / 28.7 ns | 14.03 / 12.76 mV | 1.95 / 3.75 mV |
+
+The rows marked 0aded71 were rerun at that commit at fs_hot, and at 2482b79, which adds printed
+figures only, at tt and ff_cold, with the same figures. At ss_hot and sf_cold they are the earlier
+runs at 0aded71, not rerun. In every run the larger overshoot is on the rising edge in both the
+model and the transistors.
+
+The row is now missed at ff_cold alone, on the rising edge, and ss_hot keeps a margin of 1.9 %.
+Two findings bear on what is left.
+
+- The transistors' bias network recovers slowly from the step. Their output carries a tail of
+  0.1 mV at ff_cold and up to 0.46 mV at ss_hot, in the direction of the overshoot on both edges,
+  that decays over tens of ns. With vbp and vbpc held by ideal sources at their operating values,
+  on a copy of the transistors' step deck outside the bench, the tails go, and the transistors
+  settle in 31.95 and 28.28 ns at ff_cold (32.74 and 28.81 ns with the bias) and in 46.20 and
+  36.57 ns at ss_hot (49.37 and 41.01 ns). The model's stages are biased statically, so the model
+  can't carry this. It accounts for most of the falling-edge error at ss_hot, but not for the miss
+  at ff_cold, where the held bias makes the transistors' rising edge faster still.
+- At ff_cold the model still slews more slowly than the transistors in the last third of the
+  rising slew, 17 mV behind at 16 ns, and its lobe after the slew undershoots by 0.45 mV against
+  0.27 mV of the transistors with the bias held, which sets its 39.4 ns.
+
+Three more terms were run on the model's step alone at the five corners, outside the bench, with
+every other parameter from the bench's own block runs. They are not among the recorded attempts.
+A sharper knee of stage 1's current, tanh(z + k z^3) fitted to the same static sweep, fits it
+within 0.6 % at fs_hot against 4.2 % for the plain tanh (k of 0.09 to 0.15 rising and 0.21
+falling). It raises the rising overshoot, moves the rising settling at ff_cold by less than 0.3 ns
+and, with the pair's lag, takes the falling edge at ss_hot to 16.8 %. Gm1 made to follow the
+common-mode level, which the sweep puts 5 to 10 % lower at 0.75 V and 3 to 4 % higher at 0.15 V
+than at the operating point (at fs_hot 3 to 4 % lower at both ends), brings ff_cold to 18.5 % with
+the pair's lag but takes the falling edge at ss_hot and sf_cold to 18.0 and 15.4 %. A mirror charge
+that follows the diode's logarithmic law lengthens the falling error at ss_hot to 15.2 % with the
+pair's lag.
+
+The planted fault cc_halved no longer applies to the circuit, because its patch still names the
+17.9 um capacitor that stage 2 had before 0aded71. On a copy with the capacitor drawn at half its
+area (11.74 um a side) the model's loop gives 44.2 deg at ff_cold against 62.7 deg without
+(`signoff sim signoff/batrim.toml model_loop --corner ff_cold`, 2026-12-26, commit 2d93a40), so
+the model's row still catches the slip once the patch names the new capacitor. The whole CI was
+not run, and the crossings were not rerun.
