@@ -129,6 +129,164 @@ def test_tail_charges_fail_on_a_run_that_misses_1mhz(tmp_path):
         model.tail_charges(tmp_path)
 
 
+# the bench's own AC axis, 40 points a decade
+AC_FREQ = np.logspace(2, math.log10(5e9), 40 * 7 + 28)
+
+
+def single_pole(freq, pole_hz, low=0.98):
+    return low / (1 + 1j * freq / pole_hz)
+
+
+def stage1_drives(freq, mirror, half=85e-6, tail_c=110e-15, tail_g=3.7e-6, feedthrough_c=0.0):
+    """Currents into a held x per volt on inp and on inn, for a tail of finite impedance."""
+    s = 2j * np.pi * freq
+    g = half - s * feedthrough_c
+    k = g / (2 * g + tail_g + s * tail_c)
+    inp = g * (k - 1) - mirror * g * k
+    inn = g * k - mirror * g * (k - 1)
+    return inp, inn
+
+
+@pytest.mark.parametrize("pole_hz", [75e6, 150e6, 300e6])
+def test_mirror_pole_of_a_known_mirror(pole_hz):
+    found = model.mirror_pole(AC_FREQ, single_pole(AC_FREQ, pole_hz), 35e6)
+    assert found == pytest.approx(pole_hz, rel=5e-3)
+
+
+@pytest.mark.parametrize("low", [0.4, -0.98, 1.6])
+def test_mirror_pole_refuses_a_transfer_far_from_1(low):
+    with pytest.raises(model.BenchError):
+        model.mirror_pole(AC_FREQ, single_pole(AC_FREQ, 150e6, low), 35e6)
+
+
+def test_mirror_pole_refuses_a_transfer_without_lag():
+    leading = 0.98 * (1 + 1j * AC_FREQ / 150e6)
+    with pytest.raises(model.BenchError):
+        model.mirror_pole(AC_FREQ, leading, 35e6)
+    with pytest.raises(model.BenchError):
+        model.mirror_pole(AC_FREQ, np.full(AC_FREQ.shape, 0.98, dtype=complex), 35e6)
+
+
+@pytest.mark.parametrize("tail_c", [50e-15, 110e-15, 400e-15])
+def test_differential_transfer_drops_the_tail_node(tail_c):
+    inp, inn = stage1_drives(AC_FREQ, single_pole(AC_FREQ, 150e6, low=1.0), tail_c=tail_c)
+    found = model.mirror_pole(AC_FREQ, model.differential_transfer(AC_FREQ, inp, inn), 35e6)
+    assert found == pytest.approx(150e6, rel=5e-3)
+
+
+def test_differential_transfer_counts_the_feedthrough_twice():
+    # a gate-drain capacitance puts a zero at half / c in each half's transconductance
+    zero_hz = 85e-6 / (2 * np.pi * 40e-15)
+    inp, inn = stage1_drives(AC_FREQ, single_pole(AC_FREQ, 150e6, low=1.0), feedthrough_c=40e-15)
+    found = model.mirror_pole(AC_FREQ, model.differential_transfer(AC_FREQ, inp, inn), 35e6)
+    read = (1 - 1j * 35e6 / zero_hz) * (1 + 1 / (1 + 1j * 35e6 / 150e6)) - 1
+    assert found == pytest.approx(35e6 / (1 / read).imag, rel=5e-3)
+    assert found < 0.6 * 150e6
+
+
+def test_differential_transfer_refuses_swapped_or_repeated_drives():
+    inp, inn = stage1_drives(AC_FREQ, single_pole(AC_FREQ, 150e6))
+    for pair in ((inn, inp), (inn, inn), (inp, inp)):
+        with pytest.raises(model.BenchError):
+            model.differential_transfer(AC_FREQ, *pair)
+
+
+@pytest.mark.parametrize("feedthrough_c", [20e-15, 40e-15, 80e-15])
+def test_pair_lag_of_a_known_feedthrough(feedthrough_c):
+    # g = half - s c, so tan(lag) / w is c / half at every frequency
+    mirror = single_pole(AC_FREQ, 150e6)
+    inp, inn = stage1_drives(AC_FREQ, mirror, feedthrough_c=feedthrough_c)
+    found = model.pair_lag(AC_FREQ, inp, inn, mirror, 35e6)
+    assert found == pytest.approx(feedthrough_c / 85e-6, rel=5e-3)
+
+
+def test_pair_lag_drops_the_tail_node_and_the_mirror():
+    for tail_c, pole_hz in ((50e-15, 80e-6), (400e-15, 300e6)):
+        mirror = single_pole(AC_FREQ, pole_hz)
+        inp, inn = stage1_drives(AC_FREQ, mirror, tail_c=tail_c, feedthrough_c=40e-15)
+        assert model.pair_lag(AC_FREQ, inp, inn, mirror, 35e6) == pytest.approx(40e-15 / 85e-6, rel=5e-3)
+
+
+def test_pair_lag_refuses_a_pair_that_leads_or_swapped_drives():
+    mirror = single_pole(AC_FREQ, 150e6)
+    inp, inn = stage1_drives(AC_FREQ, mirror, feedthrough_c=-40e-15)
+    with pytest.raises(model.BenchError):
+        model.pair_lag(AC_FREQ, inp, inn, mirror, 35e6)
+    inp, inn = stage1_drives(AC_FREQ, mirror, feedthrough_c=40e-15)
+    with pytest.raises(model.BenchError):
+        model.pair_lag(AC_FREQ, inn, inp, mirror, 35e6)
+
+
+def write_mirror_runs(directory, freq, pole_hz=150e6):
+    mirror = single_pole(freq, pole_hz)
+    inp, inn = stage1_drives(freq, mirror, feedthrough_c=40e-15)
+    write_vector(directory / "stage1_inp.txt", freq, inp)
+    write_vector(directory / "mirror.txt", freq, mirror)
+    return inn
+
+
+def test_stage1_lags_from_the_written_runs(tmp_path):
+    inn = write_mirror_runs(tmp_path, AC_FREQ)
+    lags = model.stage1_lags(tmp_path, AC_FREQ, inn, 35e6)
+    assert lags["mirror"] == pytest.approx(150e6, rel=5e-3)
+    assert lags["differential"] < 0.7 * lags["mirror"]
+    assert lags["pair"] == pytest.approx(40e-15 / 85e-6, rel=5e-3)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("name, text", [
+    ("mirror.txt", None),
+    ("stage1_inp.txt", None),
+    ("mirror.txt", ""),
+    ("mirror.txt", "1e2 0.98 abc\n1e3 0.98 -1e-6\n"),
+    ("stage1_inp.txt", "1e2 -8.5e-5\n1e3 -8.5e-5\n"),
+])
+def test_stage1_lags_fail_on_a_missing_or_garbled_run(tmp_path, name, text):
+    inn = write_mirror_runs(tmp_path, AC_FREQ)
+    (tmp_path / name).unlink()
+    if text is not None:
+        (tmp_path / name).write_text(text)
+    with pytest.raises(model.BenchError):
+        model.stage1_lags(tmp_path, AC_FREQ, inn, 35e6)
+
+
+def test_stage1_lags_fail_on_another_frequency_axis(tmp_path):
+    inn = write_mirror_runs(tmp_path, AC_FREQ[:-4])
+    with pytest.raises(model.BenchError):
+        model.stage1_lags(tmp_path, AC_FREQ, np.resize(inn, AC_FREQ.shape), 35e6)
+
+
+STAGE1_TEXT = (Path(__file__).resolve().parent.parent / "ip" / "batrim_stage1.spice").read_text()
+
+
+def test_probe_cell_brings_the_diode_node_out():
+    lines = model.probe_cell(STAGE1_TEXT).splitlines()
+    assert lines[0] == ".subckt batrim_stage1_probe vdd vss inp inn vbp x diode"
+    assert lines[-1] == ".ends batrim_stage1_probe"
+    devices = [line for line in STAGE1_TEXT.splitlines() if line.startswith("x")]
+    assert devices and all(line in lines for line in devices)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    STAGE1_TEXT.replace("diode", "gate"),
+    STAGE1_TEXT.replace(".ends batrim_stage1", ""),
+    STAGE1_TEXT + STAGE1_TEXT,
+    STAGE1_TEXT.replace("inp inn vbp x", "inp inn vbp x diode"),
+])
+def test_probe_cell_refuses_a_netlist_it_cannot_read(text):
+    with pytest.raises(model.BenchError):
+        model.probe_cell(text)
+
+
+def test_mirror_deck_drives_the_diode_node_of_the_probe_copy():
+    op = {"vinp0": 0.45, "vo0": 0.4495, "vx0": 0.529}
+    lines = model.mirror_deck("header.spice", "cells.spice", "probe.spice", op).splitlines()
+    assert "xs1m vdd 0 inpm innm vbpm xm diodem batrim_stage1_probe" in lines
+    assert "iinjectm 0 diodem dc 0 ac 1" in lines
+    assert "vholdxm xhm 0 0.529" in lines and "vinnm innm 0 0.4495" in lines
+
+
 def test_open_loop_at_low_frequency_is_the_gain_product():
     gain = model.open_loop(STAGES, model.LOAD, np.array([1.0]))[0]
     expected = STAGES["gm1"] * STAGES["r1"] * STAGES["gm2"] * STAGES["r2"]
@@ -141,6 +299,31 @@ def test_loop_margin_of_a_dominant_pole_loop():
     ugf, margin = model.loop_margin(fast, 1e-18)
     assert ugf == pytest.approx(fast["gm1"] / fast["cc"] / (2 * math.pi), rel=0.01)
     assert margin == pytest.approx(90, abs=1)
+
+
+@pytest.mark.parametrize("tm, tp", [(1.1e-9, 0.0), (0.0, 0.45e-9), (1.1e-9, 0.45e-9)])
+def test_open_loop_carries_the_stage1_lags_as_a_zero(tm, tp):
+    # the drive is gm1 (1 - s (tm / 2 + tp)), so its phase at w is atan(w (tm / 2 + tp)) behind
+    freq = np.array([1.0, 30e6])
+    with_lag = model.open_loop({**STAGES, "tm": tm, "tp": tp}, model.LOAD, freq)
+    without = model.open_loop(STAGES, model.LOAD, freq)
+    assert with_lag[0] == pytest.approx(without[0], rel=1e-6)
+    expected = math.degrees(math.atan(2 * math.pi * 30e6 * (tm / 2 + tp)))
+    assert math.degrees(np.angle(without[1] / with_lag[1])) == pytest.approx(expected, abs=0.01)
+
+
+def test_fold_takes_only_the_lag_that_the_mirror_term_leaves():
+    gm1 = admittances(STAGES, FREQ, doublet_hz=60e6)[0]
+    whole = model.fold_stage1(STAGES, FREQ, gm1, model.LOAD)
+    tm = 1 / (2 * math.pi * 150e6)
+    rest = model.fold_stage1(STAGES, FREQ, gm1, model.LOAD, tm)
+    assert 0 < rest["tf"] < whole["tf"]
+    assert rest["overshoot_fold_pct"] == pytest.approx(rest["overshoot_ref_pct"], abs=0.01)
+    folded = {**STAGES, "gm1": rest["gm1"], "c1": STAGES["c1"] + rest["tf"] * STAGES["gm2"], "tm": tm}
+    s = 2j * np.pi * model.MARGIN_HZ
+    reference = model.open_loop(STAGES, model.LOAD, model.MARGIN_HZ) * 0.5 * (1 + 1 / (1 + s / (2 * np.pi * 60e6)))
+    assert model.loop_margin(folded, model.LOAD)[0] == pytest.approx(
+        model.crossing(model.MARGIN_HZ, reference)[0], rel=1e-3)
 
 
 def test_small_step_of_a_second_order_loop():
