@@ -505,11 +505,38 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
         "let yxo = i(vsensex) / v(outa)",
         "wrdata node_oo.txt yoo",
         "wrdata node_xo.txt yxo",
-        "",
-        "* stage 2's current against x with out held, swept slowly enough to be static",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_deck(header, netlist, vo0, code=NOMINAL_CODE):
+    """Stage 2's current against a swept x with out held at its level, copy b alone.
+
+    The sweep is a slow transient in a deck of its own, because with the follower copy's large
+    inductor and capacitors in the same transient it took minutes at some corners.
+    """
+    lines = [
+        "BATRIM stage 2 sweep for the model",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd vdd 0 {vdd}",
+        *trim_lines(code),
+        *stage_copy("b", "inpb innb", "xsweep"),
+        "vinpb inpb 0 0.75",
+        "vinnb innb 0 0.15",
+        "vholdx xb 0 0.5",
+        "vsweep xsweep 0 pwl(0 0 10u 1.2)",
+        f"vholdo outb 0 {vo0:.6g}",
+        ".control",
+        "set num_threads=1",
         "tran 10n 10u",
         "let ics = -i(vholdo)",
         "wrdata stage2_sweep.txt v(xsweep) ics",
+        "meas tran iref_s avg vibiasb#branch from=0 to=10u",
+        "let iref_s_ua = iref_s * 1e6",
+        'echo "iref_s_ua = $&iref_s_ua"',
         ".endc",
         ".end",
     ]
@@ -663,13 +690,15 @@ def measure(directory, header, netlist):
     probe.write_text(probe_cell(Path(netlist).read_text()))
     text = spice.run_ngspice(directory, "mirror.sp", mirror_deck(header, netlist, probe, op))
     op.update(read_figures(text, ("iref_m_ua",)))
+    text = spice.run_ngspice(directory, "sweep.sp", sweep_deck(header, netlist, op["vo0"]))
+    op.update(read_figures(text, ("iref_s_ua",)))
     return derive(directory, op)
 
 
 def derive(directory, op):
     """The model's parameters from the printed operating figures and the written AC and sweep data."""
     directory = Path(directory)
-    if min(op["iref_a_ua"], op["iref_b_ua"], op["iref_m_ua"]) < IREF_LEAST_UA:
+    if min(op["iref_a_ua"], op["iref_b_ua"], op["iref_m_ua"], op["iref_s_ua"]) < IREF_LEAST_UA:
         raise BenchError("reference current below 5 uA: the bias is in its zero-current state")
 
     freq, gm1 = read_complex(directory / "stage1_gm.txt")
