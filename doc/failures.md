@@ -387,9 +387,34 @@ the pair's lag but takes the falling edge at ss_hot and sf_cold to 18.0 and 15.4
 that follows the diode's logarithmic law lengthens the falling error at ss_hot to 15.2 % with the
 pair's lag.
 
-The planted fault cc_halved no longer applies to the circuit, because its patch still names the
-17.9 um capacitor that stage 2 had before 0aded71. On a copy with the capacitor drawn at half its
-area (11.74 um a side) the model's loop gives 44.2 deg at ff_cold against 62.7 deg without
-(`signoff sim signoff/batrim.toml model_loop --corner ff_cold`, 2026-12-26, commit 2d93a40), so
-the model's row still catches the slip once the patch names the new capacitor. The whole CI was
-not run, and the crossings were not rerun.
+The planted fault cc_halved was then rewritten for the new stage 2. On a copy with it applied the
+transistors' loop gives 42.5 deg and the model's 43.0 deg at ff_cold (`signoff sim` of loop and
+model_loop, 2026-12-26, commit 8640913).
+
+### On the final circuit
+
+The circuit that lands differs from 0aded71 in a 31/1.2 mirror with a bleed of an eighth to a
+sixth of a half's current, a 2.2 kohm nulling resistor and a 6 % smaller Miller capacitor (Design
+failures above). The mirror pole measured on it is 85 to 124 MHz, 3.16 to 3.66 times the unity-gain
+frequency (ff_cold the lowest), and stage 1 lags 11.1 to 15.4 deg at the crossing. With the model
+of commit 2d93a40 the bench gives (`signoff sim signoff/batrim.toml model --corner X --samples 0`,
+2026-12-26, commit b6ed529):
+
+| Corner | Worse edge error | Rising settling, model / transistors | Falling settling, model / transistors | Rising overshoot, model / transistors | Falling overshoot, model / transistors |
+|---|---|---|---|---|---|
+| tt | 16.1 % | 38.5 / 38.3 ns | 28.5 / 33.9 ns | 7.05 / 3.44 mV | 0.01 / 3.19 mV |
+| ss_hot | 25.9 % | 44.5 / 43.0 ns | 37.8 / 30.0 ns | 3.85 / 0.62 mV | 0 / 0.14 mV |
+| sf_cold | 11.4 % | 51.0 / 52.3 ns | 42.1 / 37.8 ns | 3.03 / 0.41 mV | 0 / 0.32 mV |
+| ff_cold | 22.5 % | 37.5 / 30.6 ns | 25.4 / 27.3 ns | 11.2 / 8.03 mV | 0.66 / 8.35 mV |
+| fs_hot | 13.7 % | 33.7 / 30.3 ns | 23.6 / 27.3 ns | 15.9 / 12.8 mV | 0.81 / 5.25 mV |
+
+The row is missed at tt, ss_hot and ff_cold. The nulling resistor that damps the transistors' loop
+now ends their falling edge sharply, 30.0 ns at ss_hot where the model takes 37.8 ns, and at
+ff_cold the transistors' two overshoots are within 0.3 mV of each other, so the lean of the model's
+overshoots there follows the rising edge alone. With the 1.13 kohm resistor of 0aded71 four
+corners were met, but that circuit overshot 18.5 mV on the rising edge at fs_hot and had 2 % of
+rising slew margin at sf_cold. A two-pole model with a memoryless stage 1 does not hold the
+transistors' large-signal recovery at the end of the slew, which depends on the mirror's emptying
+and refilling, the bias network's recovery and the knee of the degenerated pair, within 15 % at
+every corner once an overshoot lobe of a few tenths of a mV sets the settling time. The row stays
+in the pending list with these figures after the eight recorded attempts of this section.
