@@ -249,3 +249,130 @@ again.
      - Step bench, extracted (CI run of 2026-12-25 at commit c25d997): rising settling 39.6 ns at
        tt and 46.9 ns at sf_cold, from 44.1 and 59.5 ns at commit 4246372.
 
+Review of the third landing
+---------------------------
+
+The four leaf netlists, the model and its bench, the configurations, the pending list, the
+datasheet and the layout pictures were read, CI was run on a clean clone, and the model bench's
+figures were read side by side at the five corners. The figures in the last column come from the
+CI run that the README's results name, unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - At every corner the transistors overshoot the falling edge more than the rising one and the
+       model does the reverse (ff_cold 13.9 against 4.6 mV, model 2.4 against 11.0 mV), so where
+       model_settle is met two wrong edges cancel.
+     - Serious
+     - The tail node's charge in stage 1's current, measured for each edge on stage 1 alone. A
+       bleed of an eighth to a sixth of a half's current keeps the mirror's diode side conducting
+       on the falling step. The mirror's and the pair's own lags as charges at x (Design failures,
+       "Open: model settling against the transistors").
+     - Model bench at the five corners: the larger overshoot is on the rising edge in both at tt,
+       ss_hot, sf_cold and fs_hot. At ff_cold the transistors' two overshoots are within 0.3 mV
+       of each other and the model's lean follows the rising edge. model_settle is missed at tt,
+       ss_hot and ff_cold and stands in the pending list after eight recorded attempts.
+   * - M2
+     - The mirror's pole sits 2.6 times above w_u at ff_cold, and stage 1 loses 16.4 deg there.
+     - Serious
+     - Mirror 31/1.2 in place of 20/1.75, with the bleed adding to its current.
+     - Model bench: mirror pole measured on stage 1 alone 3.16 times w_u at ff_cold and 3.4 to
+       3.7 times at the other corners.
+   * - M3
+     - At fs_hot the pair sits at its triode edge at inp = 0.15 V, and the bend with mismatch is
+       0.531 mV with four of ten samples over 0.3 mV.
+     - Serious
+     - Common-source device 544 um, which lowers x by 37 mV at fs_hot, a mirror that puts the
+       diode node 2 mV above x there, and a 60/2 tail that keeps Gm1 flatter at the top.
+     - Row linearity_mismatch met (step bench: pair source-drain voltage 0.255 V at inp =
+       0.15 V at fs_hot, 0.150 V before). Design failures, "Follower bent at the bottom of the
+       input range", gives the spread that ten samples can't bound.
+   * - M4
+     - Margins are thin where rows bind: slew 21.1 V/us at sf_cold, UGF 22.2 MHz at ss_hot, Gm1
+       125 uS, and the tail keeps 0.148 V at sf_cold at the top of the range.
+     - Moderate
+     - Miller capacitor 6 % smaller and nulling resistor 2.2 kohm. The tail's headroom is the same,
+       because the top of the range at sf_cold and the bottom at fs_hot share one 1.7 V supply and
+       the bottom took the margin.
+     - Rows slew_rise (21.4 V/us at sf_cold), ugf (24.6 MHz at ss_hot), stage1_gm (127.7 uS at
+       ss_hot). Step bench tail_vsd_high_v 0.145 V at sf_cold.
+   * - M5
+     - CI took 33 min, and the model's fault reran the whole model bench at five corners.
+     - Moderate
+     - The fault aims at the short bench model_loop, the model bench no longer reruns the
+       transistors' loop, and stage 2's sweep runs in a deck of its own.
+     - CI wall time in the README's results. Fault ``cc_halved_model`` fails model_phase_margin.
+   * - M6
+     - The supply current at the trimmed code is not simulated, and start-up was not read again
+       with the drawn core.
+     - Minor
+     - The trimmed bench prints the supply current, and the start-up waveform was written out and
+       read.
+     - Datasheet, "Characterisation" and "Power-up".
+
+Review of the re-balanced stage 1
+---------------------------------
+
+The change to stage 1 and stage 2 (new mirror, the bleeds, the longer tail, the wider
+common-source device) was read by a reviewer who had the specification, the plan and the change,
+and who ran the benches at the range ends and on both edges at the five corners, on the circuit
+with the 32/1.0 mirror and a quarter-current bleed. The fixes were then made and rerun on the
+circuit that lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The planted fault's patch still names the old Miller capacitor, so cc_halved and
+       cc_halved_model can't run and CI fails.
+     - Serious
+     - The patch rewritten for the new stage 2, the capacitor at half its area.
+     - Faults ``cc_halved`` (loop 42.5 deg at ff_cold) and ``cc_halved_model`` (model_loop 43.0 deg).
+   * - S2
+     - The bend with mismatch passes at fs_hot, but the pending list still holds its row, which
+       signoff fails.
+     - Moderate
+     - The row removed from the pending list.
+     - Row linearity_mismatch.
+   * - S3
+     - The model's settling agreement got worse at the fast corners (27.8 % at ff_cold, 19.3 % at
+       fs_hot).
+     - Moderate
+     - Three more terms tried and two kept. The row stands in the pending list with its figures.
+     - Model bench at the five corners (Design failures, "Open: model settling against the
+       transistors").
+   * - S4
+     - The 60/2 tail lowered the rising slew at sf_cold to 20.36 V/us, 1.8 % above the limit.
+     - Moderate
+     - Miller capacitor 6 % smaller. A 28/1 tail restored the slew but bent the follower.
+     - Row slew_rise: 21.4 V/us at sf_cold.
+   * - S5
+     - The offset sigma is above the plan's 2.5 mV, because the mirror runs in weaker inversion.
+     - Minor
+     - Mirror 31/1.2, the area of the old one, and the bleed halved. The budget is restated in the
+       design failures ("Offset sigma above its budget again").
+     - Row offset: 10.7 mV at worst (fs_hot) against 15 mV.
+   * - S6
+     - The bleeds add noise: 273 against 239 uV rms at the output at tt with a quarter-current
+       bleed.
+     - Minor
+     - The bleed halved.
+     - Datasheet noise table, from ``make characterise``.
+   * - S7
+     - Size comments in the netlists did not match the simulated figures.
+     - Minor
+     - Comments rewritten from the measured figures.
+     - Read of ip/batrim_stage1.spice and ip/batrim_stage2.spice.
