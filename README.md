@@ -159,7 +159,7 @@ settling time of the model against the transistors and the bend of the follower 
 | layout/ | core.py, the gdstk script that draws stage 1 and stage 2 |
 | model/ | batrim_amp.va, the Verilog-A model of the amplifier |
 | benches/ | the whole-buffer benches, the trim, trimmed and model command benches (model_loop is the model's loop alone), the long model record, the characterisation benches, and benches/blocks/ for each block |
-| batrim/ | the trim procedure (trim.py) and the sizing tables (gmid.py) |
+| batrim/ | the trim procedure (trim.py), the sizing tables (gmid.py), and the ngspice runner and figure reader that the command benches share (spice.py) |
 | signoff/ | the configurations (batrim.toml for the whole buffer, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | Python tests, their cases, and the planted faults as patches |
 | doc/ | the datasheet with its plots and table generator, the design review table, the design failures, the crossing run and the layout pictures with their scripts |

@@ -207,35 +207,36 @@ transistors" and "Open: trimmed current over temperature", record all three.
 These figures hold no limit of the specification.
 
 The open-loop DC gain of the amplifier and the end-to-end gain error of the follower from 0.15 V to
-0.75 V come from the CI run of 2026-12-25 at commit c25d997, at code 13, as printed by the loop and
-linearity benches. The bend of the follower, its integral nonlinearity, is in Table 1.
+0.75 V come from `make characterise` (`signoff sim benches/characterise.toml loop` and `linearity`
+at the five corners, 2026-12-26, commit 71f6215), at code 13. The bend of the follower, its
+integral nonlinearity, is in Table 1.
 
 | Corner | DC gain | Follower gain error |
 |---|---|---|
-| tt | 67.0 dB | -0.028 % |
-| ss_hot | 67.0 dB | -0.022 % |
-| sf_cold | 66.9 dB | -0.004 % |
-| ff_cold | 66.9 dB | -0.027 % |
-| fs_hot | 65.4 dB | 0.047 % |
+| tt | 63.9 dB | -0.060 % |
+| ss_hot | 63.8 dB | -0.053 % |
+| sf_cold | 63.7 dB | -0.040 % |
+| ff_cold | 63.8 dB | -0.062 % |
+| fs_hot | 62.8 dB | -0.038 % |
 
 Noise is estimated with .noise of the follower, with the 1 kohm source resistor included in the
 input-referred density. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the noise sampled on the 3 pF capacitor is not simulated. The kit's res_high_po
 resistors do make noise in .noise, exactly 4kTR in a lone strip at every corner. The figures come
 from `make characterise` (`signoff sim benches/characterise.toml noise` and `psrr` at the five
-corners, 2026-12-25, commit b6fad85), at code 13.
+corners, 2026-12-26, commit 71f6215), at code 13.
 
 | Corner | Input noise at 1 kHz | Input noise at 1 MHz | Output noise, 1 Hz to 1 GHz | PSRR at DC | PSRR at 1 MHz |
 |---|---|---|---|---|---|
-| tt | 132 nV/rtHz | 29.3 nV/rtHz | 235 uV rms | 77.7 dB | 63.4 dB |
-| ss_hot | 137 nV/rtHz | 34.0 nV/rtHz | 242 uV rms | 75.6 dB | 62.6 dB |
-| sf_cold | 118 nV/rtHz | 28.8 nV/rtHz | 204 uV rms | 73.6 dB | 62.8 dB |
-| ff_cold | 131 nV/rtHz | 25.7 nV/rtHz | 238 uV rms | 79.9 dB | 64.3 dB |
-| fs_hot | 159 nV/rtHz | 31.5 nV/rtHz | 284 uV rms | 79.3 dB | 64.6 dB |
+| tt | 137 nV/rtHz | 32.2 nV/rtHz | 266 uV rms | 91.5 dB | 61.0 dB |
+| ss_hot | 145 nV/rtHz | 36.9 nV/rtHz | 277 uV rms | 87.4 dB | 60.2 dB |
+| sf_cold | 125 nV/rtHz | 31.3 nV/rtHz | 232 uV rms | 83.9 dB | 60.2 dB |
+| ff_cold | 134 nV/rtHz | 28.5 nV/rtHz | 265 uV rms | 97.8 dB | 62.0 dB |
+| fs_hot | 166 nV/rtHz | 34.9 nV/rtHz | 324 uV rms | 122.5 dB | 62.1 dB |
 
-The 1 kHz figure is flicker noise of the pair and the mirror. The white floor of about 29 nV/rtHz
-extends over the closed loop's bandwidth, so the integrated output noise is about 0.4 of the
-converter's 0.586 mV LSB, far above the kT/C noise of 3 pF (37 uV rms). The converter's own
+The 1 kHz figure is flicker noise of the pair and the mirror. The white floor of about 32 nV/rtHz,
+to which the bleeds into the mirror add, extends over the closed loop's bandwidth, so the
+integrated output noise is about 0.45 of the converter's 0.586 mV LSB, far above the kT/C noise of 3 pF (37 uV rms). The converter's own
 sampling bandwidth, which sets how much of it is sampled, is not part of this estimate. PSRR is the
 rejection from vdd to out with the trim pins following the supply; DC is read at 10 Hz.
 
@@ -249,39 +250,40 @@ rejection from vdd to out with the trim pins following the supply; DC is read at
 
 ![Both edges of the full-scale step, transistors and model, at tt, ss_hot and sf_cold](plot_model_step.png)
 
-On the rising edge the Verilog-A model settles in 39.5, 47.4 and 51.5 ns against the transistors'
-39.6, 41.1 and 46.9 ns at tt, ss_hot and sf_cold (`signoff sim benches/characterise.toml model
---corner tt,ss_hot,sf_cold --samples 0`, 2026-12-25, working tree at b8b5b15).
+On the rising edge the Verilog-A model settles in 38.5, 44.5 and 51.0 ns against the transistors'
+38.3, 43.0 and 52.3 ns at tt, ss_hot and sf_cold, and on the falling edge in 28.5, 37.8 and 42.1 ns
+against 33.9, 30.0 and 37.8 ns (`signoff sim benches/characterise.toml model --corner
+tt,ss_hot,sf_cold --samples 0`, 2026-12-26, commit 71f6215). The transistors' slow tail of a few
+tenths of a mV after each edge is the bias network recovering from the step.
 
 ![Reference current against trim code at 27 C](plot_trim.png)
 
 At 27 C and the corner's supply, the trim procedure picks code 13 at tt, 21 at sf_cold and 5 at
 fs_hot, the corners of least and most reference current, and ibias lands within 0.8 % of 10 uA at
 each (`signoff sim benches/characterise.toml trim --corner tt,sf_cold,fs_hot --samples 0`,
-2026-12-25, working tree at b8b5b15).
+2026-12-26, commit 71f6215).
 
 ![Input offset of 30 mismatch samples at tt](plot_offset.png)
 
-The input offset of 30 mismatch samples at tt has a mean of -0.46 mV and a standard deviation of
-2.12 mV (`signoff sim benches/characterise.toml offset --corner tt --samples 30`, 2026-12-25,
-working tree at b8b5b15).
+The input offset of 30 mismatch samples at tt has a mean of -0.22 mV and a standard deviation of
+3.19 mV (`signoff sim benches/characterise.toml offset --corner tt --samples 30`, 2026-12-26,
+commit 71f6215).
 
 The plots are drawn by doc/plots.py (`make plots`) from the runs of `make characterise` named in
 their captions.
 
 The supply current at code 13, with ibias tied to vdd and inp at 0.45 V, follows the untrimmed
 reference current. It was simulated by `make characterise` (`signoff sim
-benches/characterise.toml supply` at the five corners, 2026-12-25, commit b6fad85), with the core
-extracted from the layout of that commit. The specification limits only the typical figure. The
-supply current at the trimmed code has not been simulated.
+benches/characterise.toml supply` at the five corners, 2026-12-26, commit 71f6215), with the core
+extracted from the layout of that commit. The specification limits only the typical figure.
 
 | Corner | Supply current | Reference current |
 |---|---|---|
-| tt | 320 uA | 10.0 uA |
-| ss_hot | 294 uA | 9.25 uA |
-| sf_cold | 238 uA | 7.52 uA |
-| ff_cold | 378 uA | 11.8 uA |
-| fs_hot | 475 uA | 14.8 uA |
+| tt | 324 uA | 10.0 uA |
+| ss_hot | 299 uA | 9.25 uA |
+| sf_cold | 241 uA | 7.52 uA |
+| ff_cold | 380 uA | 11.8 uA |
+| fs_hot | 480 uA | 14.8 uA |
 
 The drawn cells have the following areas, the bounding boxes of their top cells as drawn by
 `make gds` at commit e6e9614. The reference and the bias are not drawn yet.
@@ -350,6 +352,15 @@ current flows, after which it draws under 0.1 uA. On a 100 ns supply ramp the cu
 not sample before the reference has settled, because the slew rate and the bandwidth scale with
 the bias current.
 
+The start-up waveform at tt on the 100 ns ramp, with the drawn core extracted, was written out and
+read (`signoff sim signoff/batrim.toml startup --corner tt --at tramp=100n`, 2026-12-26, circuit of
+commit e6e9614, with ibias, the supply current, vbp, vbpc, x and out saved). The core stays off for
+about 0.35 us after the supply is up, until the start-up circuit turns it on. ibias then overshoots
+to 36.5 uA at 0.49 us, the supply current peaks at 0.99 mA at 0.60 us while vbp dips to 0.72 V, and
+out rises to 0.72 V before it settles at 0.45 V by 0.7 us. ibias is within 5 % of its final 10.0 uA
+from 1.22 us on, and the supply current settles at 333 uA, of which 10 uA is sourced into the
+tester through ibias.
+
 In every testbench the trim pins rise with the supply, as they do when they are driven from fuses
 that are valid at power-up. Other sequences of the trim pins at power-up have not been simulated.
 
@@ -363,6 +374,6 @@ current. The supply currents in this datasheet are taken with ibias tied to vdd.
 The drain junctions of the ibias copy lie in the vdd n-well. When ibias is held above vdd, for
 example by a tester at 0.9 V while the supply is still ramping, these junctions are forward-biased
 into the n-well. The start-up testbench holds ibias at 0.9 V, and on its 100 ns supply ramp up to
-0.85 mA flowed for 30 ns while vdd was below about 0.55 V. This was seen with the schematic of the
-first sign-off run and has not been simulated again with the drawn core. The tester must therefore
+0.85 mA flowed for 30 ns while vdd was below about 0.55 V. The start-up run with the drawn core
+above shows the same 0.85 mA at the start of the ramp. The tester must therefore
 connect to ibias only after vdd is up, and release it before vdd is removed.
