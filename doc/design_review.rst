@@ -91,8 +91,10 @@ Plan review
        small-signal step of a reference loop that carries stage 1's measured phase. The margins
        then differ by 2.4 to 3.3 deg (tt 71.7 against 68.9 deg), outside this finding's 2 deg, and
        the model settles within 1.6 % at tt but 18.2 % at ff_cold (Design failures, "Open: model
-       settling against the transistors"). Project row model_phase_margin: 68.8 deg at worst
-       (ff_cold). Fault ``cc_halved_model`` fails it.
+       settling against the transistors"). With the mirror's and the pair's lags carried as
+       charges (CI run of 2026-12-26 at commit 4369239) the model's margin sits 2.1 to 2.4 deg
+       below the transistors'. Project row model_phase_margin: 61.4 deg at worst (fs_hot). Fault
+       ``cc_halved_model`` fails it.
    * - D9
      - At cap low stage 2 slews at 44.6 V/us against 50 V/us for stage 1, so x falls toward ground
        on a rising step.
@@ -183,8 +185,9 @@ again.
        side, and the common-source width puts x at the diode node at fs_hot in the drawn core.
      - Row linearity, extracted: 0.175 mV at worst (fs_hot). Row trimmed_linearity: 0.150 mV
        (fs_hot). Row linearity_mismatch at fs_hot: 0.531 mV (sample 7), four of ten samples over
-       0.3 mV in the CI run at c25d997 (0.445 mV and two of ten at cdc1e15), so the row stands in
-       the pending list after three recorded attempts (Design failures).
+       0.3 mV in the CI run at c25d997 (0.445 mV and two of ten at cdc1e15). After the re-balance
+       of the third landing's review (M3) the CI run of 2026-12-26 at commit 4369239 gives 0.216 mV
+       at worst and the row is met.
    * - L2
      - I2/(CL + Cout + Cc) equals 2 I1/Cc at cap low, so the common-source device nearly cuts off on
        the rising step and x dips 0.10 to 0.13 V at ff_cold and fs_hot.
@@ -203,7 +206,8 @@ again.
        4.9 mV at worst (fs_hot), from 52 mV, and the falling one 13.9 mV (ff_cold). Model bench in
        the CI run at 9b5eb81: the model overshoots the rising edge by 1.1 to 11.0 mV and settles
        within 1.6 % of the transistors at tt, 3.5 % at fs_hot and 10.2 % at sf_cold, but 16.0 % at
-       ss_hot and 18.2 % at ff_cold, so model_settle stands in the pending list after four recorded
+       ss_hot and 18.2 % at ff_cold. After the review of the third landing (M1) model_settle is
+       missed at tt, ss_hot and ff_cold and stands in the pending list after eight recorded
        attempts (Design failures).
    * - L4
      - A shared-diffusion ABBA row shorts the degeneration, dummies that share diffusion have a
@@ -301,14 +305,16 @@ CI run that the README's results name, unless a line names another run.
      - Miller capacitor 6 % smaller and nulling resistor 2.2 kohm. The tail's headroom is the same,
        because the top of the range at sf_cold and the bottom at fs_hot share one 1.7 V supply and
        the bottom took the margin.
-     - Rows slew_rise (21.4 V/us at sf_cold), ugf (24.6 MHz at ss_hot), stage1_gm (127.7 uS at
-       ss_hot). Step bench tail_vsd_high_v 0.145 V at sf_cold.
+     - Rows slew_rise (21.4 V/us at sf_cold), ugf (24.6 MHz at ss_hot, 24.0 MHz at sf_cold),
+       stage1_gm (127.7 uS at ss_hot, 125.5 uS at sf_cold, so its margin is unchanged). Step bench
+       tail_vsd_high_v 0.145 V at sf_cold.
    * - M5
      - CI took 33 min, and the model's fault reran the whole model bench at five corners.
      - Moderate
      - The fault aims at the short bench model_loop, the model bench no longer reruns the
        transistors' loop, and stage 2's sweep runs in a deck of its own.
-     - CI wall time in the README's results. Fault ``cc_halved_model`` fails model_phase_margin.
+     - CI on a clean clone took 14 min 25 s (faults 71 s, spec 779 s). Fault ``cc_halved_model``
+       fails model_phase_margin.
    * - M6
      - The supply current at the trimmed code is not simulated, and start-up was not read again
        with the drawn core.

@@ -103,7 +103,7 @@ bent the follower 1.47 mV at fs_hot. A 24/0.7 mirror that kept the balance raise
 because its smaller area and weaker inversion both raise the mirror's share. The mirror is now
 31/1.2: the area of the old 20/1.75 within a few percent, the diode node 2 mV above x at the
 bottom of the range at fs_hot, and the offset at 9.9 to 10.7 mV at the five corners (30 samples
-each, circuit of commit e6e9614).
+each, circuit of commit e6e9614; 10.7 mV at fs_hot in the CI run at 4369239).
 
 ## Offset sigma above its budget again
 
@@ -184,7 +184,8 @@ flat. Stage 1 and stage 2 were changed so that:
 
 With these, the linearity bench at fs_hot with ten samples (`signoff sim signoff/batrim.toml
 linearity --corner fs_hot --samples 10`, circuit of commit e6e9614, 2026-12-26) gave 0.037 mV
-nominal and 0.020 to 0.216 mV over the ten samples. Circuits on the way there gave 0.25 to 0.62 mV at worst with nominal bends between
+nominal and 0.020 to 0.216 mV over the ten samples, and the CI run of 2026-12-26 at commit 4369239
+gives the same. Circuits on the way there gave 0.25 to 0.62 mV at worst with nominal bends between
 0.03 and 0.30 mV, and two circuits that differed only in how the tail was split into fingers gave
 0.254 and 0.620 mV with the same nominal bend, because the fixed-seed draws land on other devices
 when the extracted netlist changes. A larger sample would still see some parts above 0.3 mV at
