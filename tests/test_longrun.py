@@ -29,7 +29,9 @@ c2 = 3.42879e-13
 vo0 = 0.449796
 cc = 7.58583e-13
 rz = 920.115
-tf = 2.43078e-10
+tm = 1.27e-09
+tp = 4.4e-10
+tf = 3.1e-11
 gm1_measured = 0.000145005
 gm2 = 0.00524857
 """
@@ -107,7 +109,7 @@ def test_parameters_read_in_card_order():
     assert tuple(values) == longrun.PARAMETERS
     assert values["gm1"] == 0.000145005 and values["rz"] == 920.115
     assert "c1=2.46173e-12" in longrun.model.model_card(values)
-    assert "tf=2.43078e-10" in longrun.model.model_card(values)
+    assert "tf=3.1e-11" in longrun.model.model_card(values)
 
 
 @pytest.mark.parametrize("name", ["gm1", "slope2", "rz", "tf"])
