@@ -23,7 +23,7 @@ converter's designer.
 
 ## Results
 
-Figures from the last CI run, of 2026-12-26 at commit 4369239 (`make test`, with stage 1 and stage 2
+Figures from the CI run of 2026-12-26 at commit 4369239 (`make test`, with stage 1 and stage 2
 drawn by layout/core.py and extracted by Magic, and the reference and the bias still schematic).
 Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at the nominal trim code
 13, unless the row says otherwise. The source column tells where each figure comes from.
@@ -66,7 +66,7 @@ The estimated wire loads on iref, vbp, vbpc, x and out, the nets between blocks,
 ip/batrim_amp.spice until the level above is drawn. The datasheet gives every row with its minimum,
 typical and maximum, and the characterisation figures.
 
-The last CI run (.ci/run in a clean clone with an empty HOME and the locked limits beside it) took
+That CI run (.ci/run in a clean clone with an empty HOME and the locked limits beside it) took
 14 min 25 s of wall time on 8 cores with nothing else running (`make test` 864 s, of which the spec
 check of signoff/batrim.toml took 779 s and its four planted faults 71 s), within the 25 minutes
 that CI aims at, and ended in SIGNOFF OPEN for signoff/batrim.toml and SIGNOFF PASS for
