@@ -288,6 +288,11 @@ def overshoot_pct(step):
     return 100 * (step.max() - step[-1]) / step[-1]
 
 
+def reference_crossing(p, freq, gm1, load):
+    """Unity-gain frequency of the model's network driven by stage 1's measured transconductance."""
+    return crossing(MARGIN_HZ, open_loop(p, load, MARGIN_HZ) * stage1_shape(freq, gm1, MARGIN_HZ))[0]
+
+
 def fold_stage1(p, freq, gm1, load, tm=0.0, tp=0.0):
     """Gm1 and the fold time constant tf that give the two-pole loop the stages' small-signal step.
 
@@ -301,7 +306,7 @@ def fold_stage1(p, freq, gm1, load, tm=0.0, tp=0.0):
     grid = np.arange(0, int(freq[-1] / STEP_GRID_HZ)) * STEP_GRID_HZ
     reference = open_loop(p, load, grid) * stage1_shape(freq, gm1, grid)
     target_pct = overshoot_pct(small_step(grid, reference / (1 + reference), STEP_TIMES))
-    ugf, _ = crossing(MARGIN_HZ, open_loop(p, load, MARGIN_HZ) * stage1_shape(freq, gm1, MARGIN_HZ))
+    ugf = reference_crossing(p, freq, gm1, load)
 
     def shaped(tf):
         q = {**p, "c1": p["c1"] + tf * p["gm2"], "tm": tm, "tp": tp}
@@ -721,8 +726,7 @@ def derive(directory, op):
     tail = tail_charges(directory)
 
     lag = -stage1_phase_deg(freq, gm1, loop_margin(p, LOAD)[0])
-    crossing_hz, _ = crossing(MARGIN_HZ, open_loop(p, LOAD, MARGIN_HZ) * stage1_shape(freq, gm1, MARGIN_HZ))
-    lags = stage1_lags(directory, freq, gm1, crossing_hz)
+    lags = stage1_lags(directory, freq, gm1, reference_crossing(p, freq, gm1, LOAD))
     tm = 1 / (2 * math.pi * lags["mirror"])
     tp = lags["pair"]
     fold = fold_stage1(p, freq, gm1, LOAD, tm, tp)

@@ -465,3 +465,11 @@ def test_params_deck_drives_the_lower_input_of_each_edge():
 def test_an_unknown_bench_argument_fails():
     assert model.main(["loops"]) == 2
     assert model.main(["loop", "step"]) == 2
+
+
+def test_sweep_deck_holds_copy_b_alone_with_out_at_its_level():
+    text = model.sweep_deck("header.spice", "cells.spice", 0.4497)
+    assert "vholdo outb 0 0.4497" in text
+    assert "xs2b vdd 0 xsweep outb" in text
+    assert "xs1a" not in text and "lloopa" not in text
+    assert 'echo "iref_s_ua = $&iref_s_ua"' in text
