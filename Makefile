@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/batrim.toml
-BENCHES := loop step acquire linearity startup offset idle trim trimmed model model_loop
+BENCHES := loop step acquire linearity startup offset idle wake trim trimmed model model_loop
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
@@ -36,7 +36,7 @@ CROSSINGS := ss_cold,ff_hot,fs_hot_high,sf_cold_low,ss_hot_low,ff_cold_high
 crossings:
 	@date=$$(date -u +%F); commit=$$(git rev-parse --short HEAD); \
 	dirty=$$(test -z "$$(git status --porcelain)" || echo --dirty); failed=; \
-	for bench in loop step linearity trim; do \
+	for bench in loop step linearity trim wake; do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || failed="$$failed $$bench"; \
 	done; \
 	signoff sim benches/crossings.toml startup --corner $(CROSSINGS) --samples 0 --at tramp=100n || failed="$$failed startup"; \

@@ -11,7 +11,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 LEVELS = ("batrim_amp.spice", "batrim.spice")
 
 CODE_LINE = re.compile(r"^\.param code=\d+\s*$")
-INCLUDE_LINE = re.compile(r"^\.include (trim_\w+\.spi)\s*$")
+INCLUDE_LINE = re.compile(r"^\.include (\w+\.spi)\s*$")
 FIGURE_LINE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
 
 # ngspice reports a failed analysis or measure in these forms
@@ -53,7 +53,8 @@ def read_figures(text, names, label):
 
 
 def expand(name, code, found):
-    """An include of the trim pins, typed out with the given code in place of the nominal one."""
+    """An include of the bench folder (the trim pins, en), typed out with the given code in place
+    of the nominal one."""
     lines = []
     for line in (BENCHES / name).read_text().splitlines():
         include = INCLUDE_LINE.match(line.strip())

@@ -11,9 +11,9 @@ rin in inp 1k
 * The loop is closed for DC only, so each copy settles at the follower's operating point at
 * inp = 0.45 V while the AC drive reaches stage 1 open loop.
 * copy 1: x shorted for AC, the short-circuit current of stage 1
-xref1 vdd 0 t0 t1 t2 t3 t4 iref1 ibias1 batrim_ref
+xref1 vdd 0 t0 t1 t2 t3 t4 iref1 ibias1 en batrim_ref
 vibias1 ibias1 0 0.9
-xbias1 vdd 0 iref1 vbp1 vbpc1 batrim_bias
+xbias1 vdd 0 iref1 vbp1 vbpc1 en batrim_bias
 xstage1a vdd 0 inp inn1 vbp1 x1 batrim_stage1
 xstage2a vdd 0 x1 out1 vbp1 vbpc1 batrim_stage2
 cload1 out1 0 3p
@@ -23,9 +23,9 @@ vsense1 x1 xac1 0
 cshort1 xac1 0 1
 
 * copy 2: out shorted for AC, stage 2's current against its input
-xref2 vdd 0 t0 t1 t2 t3 t4 iref2 ibias2 batrim_ref
+xref2 vdd 0 t0 t1 t2 t3 t4 iref2 ibias2 en batrim_ref
 vibias2 ibias2 0 0.9
-xbias2 vdd 0 iref2 vbp2 vbpc2 batrim_bias
+xbias2 vdd 0 iref2 vbp2 vbpc2 en batrim_bias
 xstage1b vdd 0 inp inn2 vbp2 x2 batrim_stage1
 xstage2b vdd 0 x2 out2 vbp2 vbpc2 batrim_stage2
 lloop2 out2 inn2 1e6

@@ -8,7 +8,7 @@ rin in inp 1k
 
 * ibias tied to vdd as in use
 .include trim_pins.spi
-xdut vdd 0 inp out t0 t1 t2 t3 t4 vdd batrim
+xdut vdd 0 inp out t0 t1 t2 t3 t4 vdd en batrim
 cload out 0 3p
 
 .control

@@ -7,7 +7,7 @@ rin in inp 1k
 vibias ibias 0 0.9
 
 .include trim_pins.spi
-xdut vdd 0 inp inn out t0 t1 t2 t3 t4 ibias batrim_amp
+xdut vdd 0 inp inn out t0 t1 t2 t3 t4 ibias en batrim_amp
 cload out 0 3p
 
 * probe: series source from out to inn, current injected at inn

@@ -402,9 +402,9 @@ def trim_lines(code):
 def stage_copy(tag, stage1_inputs, stage2_input, loads=None, probe=False):
     stage1 = f"{PROBE_NODE}{tag} {PROBE_CELL}_probe" if probe else PROBE_CELL
     lines = [
-        f"xref{tag} vdd 0 t0 t1 t2 t3 t4 iref{tag} ibias{tag} batrim_ref",
+        f"xref{tag} vdd 0 t0 t1 t2 t3 t4 iref{tag} ibias{tag} en batrim_ref",
         f"vibias{tag} ibias{tag} 0 0.9",
-        f"xbias{tag} vdd 0 iref{tag} vbp{tag} vbpc{tag} batrim_bias",
+        f"xbias{tag} vdd 0 iref{tag} vbp{tag} vbpc{tag} en batrim_bias",
         f"xs1{tag} vdd 0 {stage1_inputs} vbp{tag} x{tag} {stage1}",
         f"xs2{tag} vdd 0 {stage2_input} out{tag} vbp{tag} vbpc{tag} batrim_stage2",
     ]
@@ -632,7 +632,7 @@ def transistor_dut(header, netlist, code=NOMINAL_CODE):
         "vdd vdd 0 pwl(0 0 1u {vdd})",
         "vibias ibias 0 0.9",
         *trim_lines(code),
-        "xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias batrim",
+        "xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias en batrim",
     ]
 
 

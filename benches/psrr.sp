@@ -9,7 +9,7 @@ vibias ibias 0 0.9
 
 * the trim pins follow the supply, ripple included, as when they are tied in use
 .include trim_pins.spi
-xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias batrim
+xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias en batrim
 cload out 0 3p
 
 .control

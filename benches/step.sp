@@ -10,7 +10,7 @@ rin in inp 1k
 vibias ibias 0 0.9
 
 .include trim_pins.spi
-xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias batrim
+xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias en batrim
 cload out 0 3p
 
 .control

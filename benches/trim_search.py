@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from batrim import trim  # noqa: E402
-from batrim.spice import run_ngspice  # noqa: E402
+from batrim.spice import expand, run_ngspice  # noqa: E402
 
 READ_TEMP = 27
 READ_VDD = 1.8
@@ -36,8 +36,9 @@ def deck(header, netlist, temp, vdd, final_codes=range(trim.CODES)):
         "vsupply vdd 0 dc {vdd}",
         *(f"vt{bit} t{bit} 0 dc 0" for bit in range(5)),
         f"vibias ibias 0 dc {IBIAS_VOLTS}",
-        "xref vdd 0 t0 t1 t2 t3 t4 iref ibias batrim_ref",
-        "xbias vdd 0 iref vbp vbpc batrim_bias",
+        *expand("en_high.spi", None, []),
+        "xref vdd 0 t0 t1 t2 t3 t4 iref ibias en batrim_ref",
+        "xbias vdd 0 iref vbp vbpc en batrim_bias",
         ".control",
         "set num_threads=1",
         f"option temp={READ_TEMP}",

@@ -1,6 +1,6 @@
-.subckt batrim_amp vdd vss inp inn out t0 t1 t2 t3 t4 ibias
-xref vdd vss t0 t1 t2 t3 t4 iref ibias batrim_ref
-xbias vdd vss iref vbp vbpc batrim_bias
+.subckt batrim_amp vdd vss inp inn out t0 t1 t2 t3 t4 ibias en
+xref vdd vss t0 t1 t2 t3 t4 iref ibias en batrim_ref
+xbias vdd vss iref vbp vbpc en batrim_bias
 xstage1 vdd vss inp inn vbp x batrim_stage1
 xstage2 vdd vss x out vbp vbpc batrim_stage2
 

@@ -43,3 +43,6 @@ def test_trim_pins_are_typed_out_with_the_given_code():
     lines = spice.expand("trim_pins.spi", 21, found)
     assert ".param code=21" in lines and ".param code=13" not in lines
     assert found == ["trim_code.spi"]
+    # the command benches' decks run in their own folders, so the en tie is typed out too
+    assert "een en 0 vdd 0 1" in lines
+    assert not any(line.startswith(".include") for line in lines)

@@ -1,5 +1,6 @@
 batrim_ref start-up from a supply ramp
 .include ../trim_code.spi
+.include ../en_high.spi
 
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 bt0 t0 0 v=v(vdd)*{b0}
@@ -9,8 +10,8 @@ bt3 t3 0 v=v(vdd)*{b3}
 bt4 t4 0 v=v(vdd)*{b4}
 vtest ibias 0 0.9
 
-xref vdd 0 t0 t1 t2 t3 t4 iref ibias batrim_ref
-xbias vdd 0 iref vbp vbpc batrim_bias
+xref vdd 0 t0 t1 t2 t3 t4 iref ibias en batrim_ref
+xbias vdd 0 iref vbp vbpc en batrim_bias
 
 .save i(vtest) v(vdd)
 .save @m.xref.xpull1.msky130_fd_pr__pfet_01v8_lvt[id]

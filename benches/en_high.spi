@@ -1,0 +1,2 @@
+* en follows the supply: the buffer is on
+een en 0 vdd 0 1
