@@ -51,6 +51,7 @@ meas tran out_pre avg v(out) from=$&t_pre to=$&t_fall
 meas tran inp_pre avg v(inp) from=$&t_pre to=$&t_fall
 meas tran ibias_pre avg ibias_ua from=$&t_pre to=$&t_fall
 meas tran vbp_pre avg vbp from=$&t_pre to=$&t_fall
+meas tran idd_on avg idd_ua from=$&t_pre to=$&t_fall
 
 * en low
 * over its last 5 us, when it lasts that long
@@ -92,6 +93,11 @@ else
       meas tran t_out when band=0 cross=last from=$&t_en
       let wake_us = (t_out - t_en) * 1e6
       echo "wake_us = $&wake_us"
+      * the supply's charge from en at half supply until out is back, for the average current
+      meas tran q_wake integ idd_ua from=$&t_en to=$&t_out
+      let wake_charge_nc = q_wake * 1e3
+      echo "wake_charge_nc = $&wake_charge_nc"
+      echo "idd_on_ua = $&idd_on"
       let undershoot_mv = (vbp_pre - vbp_low) * 1e3
       if undershoot_mv < 0
         let undershoot_mv = 0
