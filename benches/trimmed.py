@@ -1,9 +1,9 @@
-"""Trimmed-part bench: loop, step, acquire, linearity and supply current at the picked code.
+"""Trimmed-part bench: loop, step, acquire, linearity, supply current and wake at the picked code.
 
 Benches hold the nominal code, which does not bound a shipped part: trimming moves
 the bias current, and with it gm2, the mirror pole and the headroom, while Rs and
 Cc stay where the corner put them. This bench trims the part at 27 C and 1.8 V and
-runs loop, step, acquire, linearity and idle at the run's corner with that code.
+runs loop, step, acquire, linearity, idle and wake at the run's corner with that code.
 """
 
 import os
@@ -24,6 +24,7 @@ FIGURES = {
     "acquire": ("err_mv",),
     "linearity": ("inl_mv",),
     "idle": ("idd_ua",),
+    "wake": ("wake_us", "vbp_undershoot_mv", "idd_peak_ma", "pd_idd_ua"),
 }
 
 

@@ -20,10 +20,12 @@ vin in 0 0.75
 rin in inp 1k
 vibias ibias 0 0.9
 
-* The include ties node en to vdd for every other bench; here the host drives the pin from
+* The include ties node en to vdd for every other bench. Here the host's inverter drives the pin,
 * en_host, with 1 ns edges, high from power-up.
 .include trim_pins.spi
-ven en_host 0 pwl(0 0 1u {vdd} {tfall} {vdd} {tfall + 1n} 0 {trise} 0 {trise + 1n} {vdd})
+ven en_logic 0 pwl(0 0 {tfall} 0 {tfall + 1n} {vdd} {trise} {vdd} {trise + 1n} 0)
+xdrivep en_host en_logic vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdriven en_host en_logic 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias en_host batrim
 cload out 0 3p
 
@@ -65,7 +67,7 @@ let en_half = 0.5 * supply
 let t_look = t_rise - 1n
 meas tran t_en when v(en_host)=$&en_half rise=1 td=$&t_look
 meas tran vbp_low min vbp from=$&t_en to=$&stop
-meas tran idd_peak max idd_ua from=$&t_en to=$&stop
+meas tran idd_peak max idd_ua from=$&t_fall to=$&stop
 meas tran ibias_end avg ibias_ua from=$&tail to=$&stop
 meas tran out_end avg v(out) from=$&tail to=$&stop
 
@@ -89,12 +91,26 @@ else
     if abs(out_end_mv) > 0.3
       echo "out does not return within 0.3 mV of its value before en fell"
     else
+      * awake once out is within 0.3 mV and ibias within 5 % of their values before en fell
       let band = abs(v(out) - out_pre) - 0.3m
       meas tran t_out when band=0 cross=last from=$&t_en
-      let wake_us = (t_out - t_en) * 1e6
+      let outside_ibias = (abs(ibias_ua - ibias_pre) gt 0.05 * ibias_pre) * (time gt t_en)
+      let t_ibias = vecmax(time * outside_ibias)
+      let t_awake = t_out
+      if t_ibias > t_out
+        let t_awake = t_ibias
+      end
+      let out_back_us = (t_out - t_en) * 1e6
+      let ibias_back_us = (t_ibias - t_en) * 1e6
+      if ibias_back_us < 0
+        let ibias_back_us = 0
+      end
+      echo "out_back_us = $&out_back_us"
+      echo "ibias_back_us = $&ibias_back_us"
+      let wake_us = (t_awake - t_en) * 1e6
       echo "wake_us = $&wake_us"
-      * the supply's charge from en at half supply until out is back, for the average current
-      meas tran q_wake integ idd_ua from=$&t_en to=$&t_out
+      * the supply charge from en at half supply until the buffer is awake, for the average current
+      meas tran q_wake integ idd_ua from=$&t_en to=$&t_awake
       let wake_charge_nc = q_wake * 1e3
       echo "wake_charge_nc = $&wake_charge_nc"
       echo "idd_on_ua = $&idd_on"
@@ -106,7 +122,11 @@ else
       let idd_peak_ma = idd_peak * 1e-3
       echo "idd_peak_ma = $&idd_peak_ma"
       if t_low >= 5u
-        echo "pd_idd_ua = $&pd_avg"
+        if pd_avg < 0
+          echo "the supply current with en low is negative"
+        else
+          echo "pd_idd_ua = $&pd_avg"
+        end
       end
     end
   end

@@ -23,7 +23,7 @@ xsinkc sinkc gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 xunit drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the unit itself
 xcasc vbp vbpc drain vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ wider against dibl
 xcbias vbpc vbpc cbsrc vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit drain 0.2 v down
-xcbiasen cbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ off until vbp falls, so vbpc rises from low once iref is back; long l against leakage
+xcbiasen cbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ off until vbp falls, so vbpc rises from low once iref is back
 
 * vbpc held to vdd
 * Out swings 0.6 v on the gate-drain capacitance of the output cascode, and the 2.5 ua diode
@@ -32,10 +32,10 @@ xcbiasen cbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd
 xcdec vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=6 m=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * power-down: en low turns the tail and the output load off and keeps the cascodes conducting
-xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two small gates, a few ns; standard vt against leakage
+xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard vt against leakage
 xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoffvbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbp to vdd
-xoffvbpc vbpc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vbpc low, so the cascodes conduct when iref returns
+xoffvbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vbp to vdd in tens of ns, a small supply spike
+xoffvbpc vbpc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vbpc low, so the cascodes conduct when iref returns, slow against the spike from xcdec
 xoffgate gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off at once, not by leakage
 
 .ends batrim_bias

@@ -51,21 +51,21 @@ xn2_4 s2 vn src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=
 xr src vss vss sky130_fd_pr__res_high_po w=1 l=25.5 $ sets 10 ua at tt
 
 * start-up
-xpull1 pull1 vn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, under 0.1 ua
-xpull2 pull2 vn pull1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull3 pull3 vn pull2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpull4 pull4 vn pull3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 0.24 ua at fs_hot, gates fixed so nothing couples into start
+xpull2 pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull3 pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull4 pull4 vss pull3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpullen start enb pull4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cut at the foot, so the chain stays charged while en is low
 xsense start vn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the kick once vn is well up
-xkick vg start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls vg low at power-up
+xkick vg start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls vg low at power-up and at every wake, weak against overshoot
 """
 
 POWER_DOWN = """\
 * power-down: en low holds the core at zero current and the start-up from firing
-xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three small gates, a few ns; standard vt against leakage
+xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard vt against leakage
 xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoffvg vg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ every pfet gate to vdd, 1270 um2 of unit gate on vg
-xoffvn vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet gates low, so the pull-up fires at en rising
+xoffvg vg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ every pfet gate to vdd in about 0.15 us, a small supply spike
+xoffvn vn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet gates low, so the sense is off and the kick fires at en rising
 xoffstart start enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the kick off
 """
 
@@ -94,7 +94,7 @@ def switches():
         first = bit == 0
         lines += SWITCH.format(
             bit=bit,
-            note_inv=" $ static, standard vt and long l against leakage while en is low" if first else "",
+            note_inv=" $ static, standard vt against leakage" if first else "",
             note_pass=" $ carries only leakage" if first else "",
             note_off=" $ long l, low leakage" if first else "",
         ).splitlines()
