@@ -23,7 +23,7 @@ xsinkc sinkc gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 xunit drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the unit itself
 xcasc vbp vbpc drain vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ wider against dibl
 xcbias vbpc vbpc cbsrc vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit drain 0.2 v down
-xcbiasen cbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ off until vbp falls, so vbpc rises from low once iref is back
+xcbiasen cbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ off until vbp falls, so vbpc rises from low once iref is back, 4 to 6 mv drop
 
 * vbpc held to vdd
 * Out swings 0.6 v on the gate-drain capacitance of the output cascode, and the 2.5 ua diode
