@@ -74,7 +74,7 @@ def average_ua(figures, rate_ksps):
 
 def table(by_corner):
     lines = [
-        "| Sample rate | en high | Average supply current, tt | Largest over the corners |",
+        "| Sample rate | Time with en high | Average supply current, tt | Largest over the corners |",
         "|---|---|---|---|",
     ]
     for rate in RATES_KSPS:
@@ -85,12 +85,12 @@ def table(by_corner):
     return lines
 
 
-def block(by_corner, run, folder):
+def block(by_corner, run):
     tt = by_corner["tt"]
     note = (
         f"en is high for the {WAKE_LIMIT_US:g} us wake time and one {WINDOW_US * 1e3:g} ns window in "
-        "every period. The charge of each wake is the measured one, from en at half supply until out is "
-        "back, and the supply current with en high covers the rest of the wait and the window. At tt "
+        "every period. The charge of each wake is the measured one, from en at half supply until the "
+        "buffer is awake, and the supply current with en high covers the rest of the wait and the window. At tt "
         f"these are {tt['wake_charge_nc']:.3g} nC, {tt['idd_on_ua']:.4g} uA and a power-down current of "
         f"{tt['pd_idd_ua']:.2g} uA. The wake bench holds ibias at 0.9 V, so its 10 uA is included, "
         "although in use ibias is tied to vdd and carries nothing."
@@ -98,7 +98,7 @@ def block(by_corner, run, folder):
     return [
         "<!-- written by doc/average_current.py from the run named below; rerun it, never edit the table -->",
         "",
-        f"Table 7. Average supply current against sample rate, {run} (wake bench runs in {folder}).",
+        f"Table 2. Average supply current against sample rate, from the wake bench of the {run}.",
         "",
         *table(by_corner),
         "",
@@ -141,9 +141,7 @@ def main(argv=None):
         by_corner = {corner: corner_figures(runs, corner) for corner in CORNERS}
         if not args.datasheet.is_file():
             raise AverageError(f"{args.datasheet} is missing")
-        folder = args.folder.resolve()
-        shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-        text = insert(args.datasheet.read_text(), block(by_corner, args.run, shown), args.datasheet)
+        text = insert(args.datasheet.read_text(), block(by_corner, args.run), args.datasheet)
     except AverageError as problem:
         print(f"average_current: {problem}", file=sys.stderr)
         return 1

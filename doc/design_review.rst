@@ -382,3 +382,155 @@ circuit that lands.
      - Minor
      - Comments rewritten from the measured figures.
      - Read of ip/batrim_stage1.spice and ip/batrim_stage2.spice.
+
+Review of the power-down plan
+-----------------------------
+
+The plan for the en pin was read against the specification and the netlists, with en falling and
+rising worked through the circuit, before the power-down was built. Figures come from the sign-off
+run of 2026-12-26 at commit ce7fc8c in a clean clone (``signoff run`` of both configurations),
+unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With the start-up held after en rises, the reference stays near zero current, nothing drives
+       out and the 3 pF keeps its value, so a wake time taken against out's own final value reads a
+       few nanoseconds, and a dead part draws no power-down current either.
+     - Serious
+     - The wake time is taken against the value out held with en high before en fell, at the same
+       inp. The wake bench runs at least 10 us after en rises and prints no figure unless the
+       buffer followed inp before en fell, ibias was above 5 uA and is back within 5 % of that
+       value, and out ends within 0.3 mV of its earlier value.
+     - Fault ``startup_held`` (the start-up's hold device gated by vdd) fails row wake at every
+       corner. At tt, ss_hot and sf_cold the patched part never starts and the bench refuses it
+       before en falls. At ff_cold and fs_hot it starts from leakage at power-up and works before
+       en falls, but after 20 us or 1 ms low ibias ends 99.9 % below its earlier value, so the
+       bench refuses it there. After 10 ns low it wakes at those two corners, because the core
+       never stopped (``signoff sim`` of wake on a patched copy at the five corners, 2026-12-26,
+       circuit of commit 5e89af5).
+   * - P2
+     - When iref returns, the sinks pull vbp down through its small gate load faster than vbpc, whose
+       cascode must conduct before vbp has a pull-up, so vbp can collapse to 0.3 to 0.7 V and the
+       tail and the output load briefly carry hundreds of microamps.
+     - Moderate
+     - vbpc is held low while en is low, and the vbpc diode conducts only once vbp falls, so vbpc
+       rises from low after iref is back. The wake bench prints vbp's lowest value and the peak
+       supply current, against 100 mV and 1 mA.
+     - Rows wake_vbp_undershoot and wake_idd_peak at the five corners and en low for 10 ns, 20 us
+       and 1 ms: the fall of vbp at most 14.9 mV (ff_cold, 1 ms), the peak supply current at most
+       0.60 mA (fs_hot). At the trimmed code 11.9 mV and 0.51 mA. At the crossing corners
+       44.0 mV at ff_cold_high and 0.61 mA at ff_hot (``make crossings``, 2026-12-26, commit
+       5e89af5).
+   * - P3
+     - A clamp on x with its inverter adds devices and a port to a drawn cell, so LVS fails and every
+       deck stops unless the layout is redrawn in the same landing.
+     - Moderate
+     - No switch on x. The power-down switches sit on gate nodes in the reference and the bias,
+       which are still schematics, and one in the branch of the vbpc diode. Stage 1 and stage 2 are
+       unchanged.
+     - signoff/core.toml: LVS and DRC of both cells, SIGNOFF PASS. tests/test_netlist.py checks
+       that neither stage has an en port.
+   * - P4
+     - A fold law read at static inputs gives the emptied mirror the least lag, so the model's fold
+       shrinks on the falling step, where the transistors lag most.
+     - Moderate
+     - The mirror mended in stage 1, and the model carries the tail node's charge, which is
+       algebraic in the inputs, and the mirror's and the pair's lags as charges at x.
+     - Model bench at the five corners: the worse edge departs by 13.1 % (fs_hot) to 32.8 %
+       (sf_cold) (row model_settle, pending).
+
+Review of the power-down circuit
+--------------------------------
+
+The first power-down circuit (commit 5505fb9) was read by a reviewer who had the specification, the
+plan and the change, and who worked en through the circuit and ran the wake, start-up, step and
+loop benches at the signed-off and the crossing corners. The fixes were then made and rerun on the
+circuit that lands. Figures come from the same CI run as the section above, unless a line names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The planted fault holds the start-up at power-up too, and at sf_cold the part is dead before
+       en falls, so the bench refuses it at its first check and the guards against a part that
+       dies at the wake are not reached there.
+     - Moderate
+     - None to the fault, whose patch text now says that the part is left to start from leakage at
+       power-up and at every rise of en. At ff_cold and fs_hot the patched part starts from
+       leakage at power-up, works before en falls and stays off after en rises, so there the bench
+       refuses it because ibias is not back.
+     - Fault ``startup_held``, as in P1.
+   * - R2
+     - The start node rose above the supply at every wake, 2.13 V at tt and 2.23 V at ff_cold_high
+       with a 1.9 V supply, as the charge on the pull-up chain's gates was pushed onto it when vn
+       rose.
+     - Moderate
+     - The chain's gates sit at vss, so nothing couples into the start node. The chain conducts
+       0.16 to 0.39 uA with en high.
+     - Wake bench with start saved: 1.75 V at tt, 1.85 V at ff_cold_high (``signoff sim`` one
+       corner a run, 2026-12-26, circuit of commit 5e89af5).
+   * - R3
+     - The reference overshoots at every wake and the rows run at code 13 only. At ff_cold_high
+       the fall of vbp was 84.8 mV at code 13, 90.8 mV at code 25 and 97.2 mV at code 31.
+     - Moderate
+     - The fixed-gate chain. The wake bench also runs at the trimmed code, with rows
+       trimmed_pd_idd, trimmed_wake, trimmed_wake_vbp_undershoot and trimmed_wake_idd_peak.
+     - Row trimmed_wake_vbp_undershoot: 11.9 mV at ff_cold. At ff_cold_high the fall of vbp is
+       48.5 mV at code 25 and 52.3 mV at code 31 (``signoff sim benches/crossings.toml wake --at
+       code=25,31``, 2026-12-26, circuit of commit 5e89af5).
+   * - R4
+     - After 10 ns low, the wake at fs_hot read 1.02 us while ibias was still 15 % low.
+     - Moderate
+     - The wake time is the later of out within 0.3 mV and ibias within 5 % of their values
+       before en fell.
+     - Row wake: at most 0.81 us (ss_hot, 10 ns low), 0.79 us after 20 us and 0.72 us after
+       1 ms.
+   * - R5
+     - A supply spike of 0.83 mA at tt and 1.04 mA at ff_cold_high and code 31 about 1 ns after en
+       falls, where nothing measured it.
+     - Minor
+     - The switches on vg, vbp and vbpc have 0.5 um channels, and the peak is measured from en
+       falling.
+     - Row wake_idd_peak: at most 0.60 mA (fs_hot).
+   * - R6
+     - The rows with en high moved slightly, because the switch in the vbpc diode's branch dropped
+       14 mV at tt.
+     - Minor
+     - The switch widened to 60/1 um, 3.6 to 6.2 mV of drop. The change is stated in the datasheet.
+     - Unity-gain frequency at sf_cold 23.9 MHz and rising slew at sf_cold 21.4 V/us, against
+       24.0 MHz and 21.4 V/us in the CI run of 2026-12-26 at commit 4369239. Every row with en
+       high is met.
+   * - R7
+     - The power-down current is an average of trapezoidal ringing about 60 times larger, and a
+       negative average would pass because the figure is taken as printed.
+     - Minor
+     - The wake bench refuses a negative average. The average at fs_hot agreed with an operating
+       point with en low (0.611 uA each, the reviewer's run at commit 5505fb9).
+     - Row pd_idd.
+   * - R8
+     - Comments that did not match what the devices do, and a start-up figure of the plan that is
+       now out of date.
+     - Minor
+     - Comments rewritten. The start-up row gives the figure of the circuit that lands.
+     - Read of ip/batrim_ref.py and ip/batrim_bias.spice. Row startup: 1.37 us at worst (ss_hot,
+       100 ns ramp).
+   * - R9
+     - The wake bench drove en from an ideal source.
+     - Minor
+     - en is driven by a kit inverter with 1 ns edges at its input.
+     - benches/wake.sp.

@@ -28,7 +28,7 @@ def edit(folder, corner, tlow, old, new):
     path.write_text(text.replace(old, new))
 
 
-def write(run, name="the case run"):
+def write(run, name="case run"):
     folder, datasheet = run
     return average_current.main([str(folder), "--run", name, "--datasheet", str(datasheet)])
 
@@ -37,7 +37,7 @@ def test_the_table_replaces_the_old_one_and_names_the_run(run):
     assert write(run) == 0
     text = run[1].read_text()
     assert "stale table" not in text and text.endswith("after\n")
-    assert "Table 7. Average supply current against sample rate, the case run" in text
+    assert "Table 2. Average supply current against sample rate, from the wake bench of the case run" in text
     for rate in ("1 kS/s", "4 kS/s", "10 kS/s", "100 kS/s"):
         assert f"| {rate} |" in text
 

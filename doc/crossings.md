@@ -3,8 +3,8 @@
 BATRIM is signed off at tt, ss_hot, sf_cold, ff_cold and fs_hot. The specification's ranges of
 process, supply, temperature and passives also allow combinations that those corners do not cover.
 The crossing corners below are such combinations, and each block's shortest bench (loop, step,
-linearity, trim and startup) is simulated once at each of them before the corners are closed. CI
-does not run them.
+linearity, trim, wake and startup) is simulated once at each of them before the corners are closed.
+CI does not run them.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -22,29 +22,40 @@ temperature or sets a bench parameter.
 
 ## Results
 
-The figures come from `make crossings` run on 2026-12-26 at commit f5a484e. This page is generated
+The figures come from `make crossings` run on 2026-12-26 at commit 5e89af5. This page is generated
 from that run's values.csv files by doc/crossings.py. A missed figure is printed in bold. Stretch
 rows are printed too, but they gate nothing.
 
 | Row | Condition | Limit | ss_cold | ff_hot | fs_hot_high | sf_cold_low | ss_hot_low | ff_cold_high | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| ugf |  | at least 20 MHz | 24.24 | 36.42 | 22.81 | 38.54 | 39.63 | 22.99 | met |
-| phase_margin |  | at least 55 deg | 69.8 | 63.65 | 69.86 | 63.43 | 62.8 | 70.41 | met |
-| slew_rise |  | at least 20 V/us | 22.04 | 47.16 | 26.44 | 39.16 | 50.88 | 20.82 | met |
-| slew_fall |  | at least 20 V/us | 25.54 | 54.41 | 29.5 | 47.53 | 59.86 | 23.83 | met |
-| settle_rise |  | at most 150 ns | 49.15 | 27.16 | 36.65 | 31.53 | 30.67 | 44.15 | met |
-| settle_fall |  | at most 150 ns | 39.36 | 26.52 | 37.42 | 25.77 | 24.04 | 33.4 | met |
-| track_low |  | -15 to 15 mV | 0.2483 | -0.754 | 0.0797 | -0.308 | -0.2756 | -0.0268 | met |
-| track_high |  | -15 to 15 mV | -0.0389 | -0.9235 | -0.3711 | -0.3719 | -0.466 | -0.4081 | met |
-| x_floor |  | at least 0.2 V | 0.5042 | 0.4191 | 0.4681 | 0.4518 | 0.4727 | 0.4519 | met |
-| x_dip |  | at most 50 mV | 24.72 | 36.84 | 30.8 | 30.02 | 39.75 | 22.78 | met |
-| linearity |  | at most 0.3 mV | 0.06804 | 0.05536 | 0.1099 | 0.1961 | 0.1049 | 0.03392 | met |
+| ugf |  | at least 20 MHz | 24.2 | 36.36 | 22.76 | 38.48 | 39.58 | 22.93 | met |
+| phase_margin |  | at least 55 deg | 69.82 | 63.68 | 69.88 | 63.46 | 62.83 | 70.44 | met |
+| slew_rise |  | at least 20 V/us | 21.99 | 47.06 | 26.37 | 39.1 | 50.81 | 20.75 | met |
+| slew_fall |  | at least 20 V/us | 25.39 | 54.11 | 29.34 | 47.26 | 59.59 | 23.68 | met |
+| settle_rise |  | at most 150 ns | 47.85 | 27.17 | 37.15 | 31.5 | 30.75 | 44.6 | met |
+| settle_fall |  | at most 150 ns | 39.02 | 26.45 | 37.74 | 25.78 | 23.98 | 33.58 | met |
+| track_low |  | -15 to 15 mV | 0.2541 | -0.7411 | 0.1005 | -0.3017 | -0.2678 | -0.0198 | met |
+| track_high |  | -15 to 15 mV | -0.0324 | -0.9131 | -0.3616 | -0.3661 | -0.459 | -0.3999 | met |
+| x_floor |  | at least 0.2 V | 0.5044 | 0.4195 | 0.4684 | 0.4521 | 0.473 | 0.4521 | met |
+| x_dip |  | at most 50 mV | 24.52 | 36.55 | 30.54 | 29.79 | 39.49 | 22.58 | met |
+| linearity |  | at most 0.3 mV | 0.06791 | 0.05326 | 0.1175 | 0.1952 | 0.1046 | 0.03421 | met |
 | linearity_mismatch |  | at most 0.3 mV | not run | not run | not run | not run | not run | not run | not run |
-| ibias_trim | 27 C | at most 4 % | 0.882 | 0.81 | 0.8154 | 0.9883 | 1.901 | 0.6373 | met |
+| ibias_trim | 27 C | at most 4 % | 0.881 | 0.81 | 0.8154 | 0.9884 | 1.901 | 0.6374 | met |
 | ibias_trim_temp (stretch) | 0 C | at most 8 % | 6.517 | 7.347 | **8.004** missed | **9.099** missed | **10.01** missed | 7.807 | missed at 3 of 6, gates nothing |
 | ibias_trim_temp (stretch) | 70 C | at most 8 % | **12.13** missed | **13.24** missed | **9.99** missed | **11.38** missed | **10.4** missed | **10.28** missed | missed at 6 of 6, gates nothing |
 | ibias_trim_mismatch |  | at most 4 % | not run | not run | not run | not run | not run | not run | not run |
-| startup | tramp = 100n | at most 10 us | 1.253 | 1.466 | 1.185 | 1.001 | 1.124 | 1.114 | met |
+| pd_idd | tlow = 20u | at most 2 uA | 0.0007243 | 0.1989 | 0.6922 | 0.0007371 | 0.003993 | 0.003455 | met |
+| pd_idd | tlow = 1m | at most 2 uA | 0.0002021 | 0.1988 | 0.6921 | 0.0001918 | 0.003571 | 0.003175 | met |
+| wake | tlow = 10n | at most 2 us | 0.5557 | 0.7435 | 0.7798 | 0.7217 | 0.7617 | 0.5155 | met |
+| wake | tlow = 20u | at most 2 us | 0.7756 | 0.6839 | 0.5635 | 0.5443 | 0.9129 | 0.8452 | met |
+| wake | tlow = 1m | at most 2 us | 0.746 | 0.682 | 0.5326 | 0.5402 | 0.8758 | 0.7992 | met |
+| wake_vbp_undershoot | tlow = 10n | at most 100 mV | 0 | 0 | 0 | 0 | 0 | 6.495 | met |
+| wake_vbp_undershoot | tlow = 20u | at most 100 mV | 6.955 | 0 | 0.051 | 0 | 0.0005 | 43.75 | met |
+| wake_vbp_undershoot | tlow = 1m | at most 100 mV | 6.893 | 0 | 0.065 | 0.0013 | 0.002 | 43.96 | met |
+| wake_idd_peak | tlow = 10n | at most 1 mA | 0.3657 | 0.6115 | 0.4071 | 0.5328 | 0.5915 | 0.4404 | met |
+| wake_idd_peak | tlow = 20u | at most 1 mA | 0.3657 | 0.6115 | 0.4071 | 0.5328 | 0.5915 | 0.4404 | met |
+| wake_idd_peak | tlow = 1m | at most 1 mA | 0.3657 | 0.6115 | 0.4071 | 0.5328 | 0.5915 | 0.4404 | met |
+| startup | tramp = 100n | at most 10 us | 0.6907 | 1.665 | 1.327 | 1.147 | 1.507 | 0.6437 | met |
 
 Every row that gates the sign-off is met at every crossing corner. The run has no figure for
 linearity_mismatch and ibias_trim_mismatch, so those rows were not run.

@@ -191,6 +191,94 @@ gives the same. Circuits on the way there gave 0.25 to 0.62 mV at worst with nom
 when the extracted netlist changes. A larger sample would still see some parts above 0.3 mV at
 fs_hot.
 
+## Reference overshoot at every wake
+
+The first cut of the power-down kept the start-up kick of 1/1 um. At the first wake at tt it pulled
+vg 0.24 V below its operating value before vn rose far enough to release it, so ibias overshot to
+twice its value, vbp fell 195 mV below its operating value and the supply current peaked at 1.05 mA.
+A kick of 0.42/4 um, about a tenth as strong, brought these to 125 mV and 0.66 mA (wake bench,
+`signoff sim` one corner a run, 2026-12-26, on the working circuits before commit 5505fb9). The
+power-up start-up at a 100 ns ramp then took up to 1.58 us at ss_hot, against 1.32 us with the
+stronger kick (startup bench at the five corners, 2026-12-26, commit 5505fb9). With the fixed-gate
+chain below it takes 1.37 us at ss_hot (sign-off run of 2026-12-26 at commit ce7fc8c).
+
+## vbpc above its operating value when iref returned
+
+Held low while en was low and released when en rose, vbpc was pulled up by its own diode with no
+current to balance it, and had crept to 1.23 V, 0.21 V above its operating value at tt, by the time
+iref returned. The unit's drain followed it up into triode, so vbp had to fall further to carry the
+sinks' current. A pfet in series with the vbpc diode, with its gate on vbp, now keeps the diode off
+until vbp falls, so vbpc rises from low once iref is back. The undershoot of vbp at tt fell from 125
+mV to 79 mV. The switch drops a few millivolts with en high, and moved the tracking of out at 0.75 V
+at tt from -0.432 mV to -0.425 mV (wake bench, `signoff sim` one corner a run, 2026-12-26, on the
+working circuits before commit 5505fb9).
+
+## Start-up chain charged by en
+
+The first pull-up chain was cut at its top while en was low. When en rose, its channels charged
+through the gate capacitance of the four long devices and lifted vn by 0.2 to 0.27 V, and the start
+node took 0.3 us to reach the kick's threshold. Cut at its foot instead, the chain stayed charged
+while en was low and pulled the start node up at once, and at tt the wake fell from 1.11 us to 0.35
+us (wake bench, `signoff sim` one corner a run, 2026-12-26, on the working circuits before commit
+5505fb9). Its gates were still on vn, though, and when vn rose at every wake the charge on them was
+pushed onto the start node, which then stood above the supply until the junctions clamped it, at
+2.13 V at tt and 2.23 V at ff_cold_high with a 1.9 V supply. The chain's gates now sit at vss, so
+nothing couples into the start node, which peaks at 1.75 V at tt and 1.85 V at ff_cold_high. The
+chain then conducts with en high too, 0.16 to 0.39 uA into the sense device at the five corners
+(wake bench, `signoff sim` one corner a run, 2026-12-26, on the working circuits between commits
+718259f and 5e89af5).
+
+## Leakage of the power-down switches
+
+With the switches in place, the power-down current at fs_hot was 3.9 uA against 2 uA. The vbpc
+diode's switch, a 10/0.35 um pfet_01v8_lvt with Vgs = 0, leaked 1.66 uA, and the three trim
+inverters whose input is high leaked 0.54 uA each through their 1/0.35 um pfet_01v8_lvt (one
+operating point at fs_hot with en low, device currents read, 2026-12-26, before commit 5505fb9).
+Stage 2's 250 um load leaked only 0.47 uA at its 1 um channel. The switch became 20/1 um, and every
+inverter and the chain's cut device use standard-threshold devices of 0.5 um channel, which brought
+the power-down current at fs_hot to 0.61 uA (wake bench, `signoff sim` one corner a run, 2026-12-26,
+on the working circuits before commit 5505fb9). The switch is now 60/1 um (see "Rows with en high
+moved by the vbpc diode's switch"), and the power-down current at fs_hot is 0.69 uA.
+
+## Kick released too early after a short power-down
+
+A low-threshold sense device turned the kick off as soon as vn rose. After a power-down of only 10
+ns, vn had not fallen far, so the kick was released while the core ran at about 1.2 uA, and the core
+crawled up to its operating point on its own loop gain. The wake at fs_hot took 1.53 us and at
+ss_hot 1.20 us. A standard-threshold sense device of 0.42/1 um holds the kick until vn is further
+up. The wake after 10 ns fell to 1.02 us at fs_hot, while after 20 us the undershoot of vbp at
+ff_cold grew from 19 mV to 49 mV and the peak supply current from 0.51 to 0.65 mA, both within their
+limits (wake bench, `signoff sim` one corner a run, 2026-12-26, on the working circuits before
+commit 5505fb9).
+
+## Supply spike when en falls
+
+The first switches were short and strong, and moved the charge of vg, vbp and the vbpc decoupling
+capacitor within a nanosecond or two when en fell. The supply current reached 0.83 mA at tt, 0.94 mA
+at ff_cold_high and 1.04 mA there at code 31, while the peak after en rose was measured only from
+the rise. The switches on vg, vbp and vbpc now have 0.5 um channels and take tens of nanoseconds,
+and the peak is measured from en falling to the end of the run. It is at most 0.59 mA at the five
+corners (wake bench, `signoff sim` one corner a run, 2026-12-26, on the working circuits between
+commits 718259f and 5e89af5).
+
+## Wake taken before the bias was back
+
+After en was low for 10 ns, out was back within 0.3 mV at fs_hot after 1.02 us while ibias was still
+15 % low, and ibias came within 5 % only after about 1.5 us. The wake time is now the later of out
+within 0.3 mV and ibias within 5 % of their values before en fell. With the circuit as it lands it
+is at most 0.81 us after 10 ns and 0.91 us after 20 us at the five corners and three of the crossing
+corners (wake bench, `signoff sim` one corner a run, 2026-12-26, on the working circuits between
+commits 718259f and 5e89af5).
+
+## Rows with en high moved by the vbpc diode's switch
+
+The 20/1 um switch in series with the vbpc diode dropped 14 mV at tt and 19 mV at fs_hot and added
+gate area on vbp. Against the circuit before power-down, the rising slew at tt fell from 30.90 to
+30.62 V/us, the unity-gain frequency at ff_cold from 36.77 to 36.54 MHz, and the tracking at 0.75 V
+at tt moved from -0.436 to -0.413 mV (step and loop benches at commits 18705d3 and 5505fb9,
+2026-12-26). Every row stayed met. The switch is now 60/1 um and drops 3.6 to 6.2 mV at the five
+corners (operating points with en high, 2026-12-26, circuit of commit 5e89af5).
+
 ## Open: trimmed current over temperature
 
 The stretch row for the trimmed current at 0 C and 70 C is missed, 13.6 % at ff_cold and 70 C in the
@@ -419,3 +507,22 @@ transistors' large-signal recovery at the end of the slew, which depends on the 
 and refilling, the bias network's recovery and the knee of the degenerated pair, within 15 % at
 every corner once an overshoot lobe of a few tenths of a mV sets the settling time. The row stays
 in the pending list with these figures after the eight recorded attempts of this section.
+
+### With the power-down
+
+The power-down added a switch in series with the vbpc diode, whose gate is vbp, and the devices
+that it added moved the bias network's recovery after each step. The model bench then gives
+(`signoff run signoff/batrim.toml` in a clean clone, 2026-12-26, commit 5e89af5):
+
+| Corner | Worse edge error | Rising settling, model / transistors | Falling settling, model / transistors | Rising overshoot, model / transistors | Falling overshoot, model / transistors |
+|---|---|---|---|---|---|
+| tt | 15.5 % | 38.6 / 38.2 ns | 28.6 / 33.8 ns | 6.93 / 3.27 mV | 0.014 / 3.18 mV |
+| ss_hot | 25.4 % | 44.6 / 42.1 ns | 37.9 / 30.2 ns | 3.76 / 0.522 mV | 0 / 0.126 mV |
+| sf_cold | 32.8 % | 51.1 / 51.3 ns | 42.3 / 31.8 ns | 2.95 / 0.363 mV | 0 / 0.299 mV |
+| ff_cold | 22.5 % | 37.6 / 30.7 ns | 25.4 / 27.4 ns | 11.1 / 7.8 mV | 0.65 / 8.31 mV |
+| fs_hot | 13.1 % | 33.7 / 30.4 ns | 23.6 / 27.2 ns | 15.7 / 12.5 mV | 0.79 / 5.23 mV |
+
+The transistors' falling edge at sf_cold dips 0.299 mV below its final value, just inside the
+0.3 mV band, where it dipped 0.32 mV before. Its settling time therefore reads 31.8 ns instead of
+37.8 ns, and the model's 42.3 ns is now 32.8 % late there. The other corners moved by less than
+0.9 ns. The row stays in the pending list with these figures.
