@@ -13,10 +13,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DATASHEET = ROOT / "doc" / "datasheet.md"
+sys.path.insert(0, str(ROOT / "doc"))
+
+from rows_table import CORNERS, DATASHEET, RowsTableError, insert  # noqa: E402
+
 BEGIN = "<!-- average: begin -->"
 END = "<!-- average: end -->"
-CORNERS = ("tt", "ss_hot", "sf_cold", "ff_cold", "fs_hot")
 RATES_KSPS = (1, 4, 10, 100)
 WAKE_LIMIT_US = 2.0
 WINDOW_US = 0.15
@@ -117,15 +119,6 @@ def wrap(text, width=100):
     return lines + [line] if line else lines
 
 
-def insert(text, lines, path):
-    old = text.splitlines()
-    begin = [index for index, line in enumerate(old) if line.strip() == BEGIN]
-    end = [index for index, line in enumerate(old) if line.strip() == END]
-    if len(begin) != 1 or len(end) != 1 or begin[0] > end[0]:
-        raise AverageError(f"{path} needs exactly one {BEGIN} line followed by one {END} line")
-    return "\n".join(old[: begin[0] + 1] + lines + old[end[0]:]) + "\n"
-
-
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Write the average supply current table into doc/datasheet.md.")
     parser.add_argument("folder", type=Path, help="finished run folder, build/signoff/NAME")
@@ -141,8 +134,8 @@ def main(argv=None):
         by_corner = {corner: corner_figures(runs, corner) for corner in CORNERS}
         if not args.datasheet.is_file():
             raise AverageError(f"{args.datasheet} is missing")
-        text = insert(args.datasheet.read_text(), block(by_corner, args.run), args.datasheet)
-    except AverageError as problem:
+        text = insert(args.datasheet.read_text(), block(by_corner, args.run), args.datasheet, BEGIN, END)
+    except (AverageError, RowsTableError) as problem:
         print(f"average_current: {problem}", file=sys.stderr)
         return 1
     args.datasheet.write_text(text)

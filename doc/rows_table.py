@@ -397,11 +397,12 @@ def block_text(runs, run):
     ]
 
 
-def insert(text, lines, path):
-    begin = [index for index, line in enumerate(text.splitlines()) if line.strip() == BEGIN]
-    end = [index for index, line in enumerate(text.splitlines()) if line.strip() == END]
+def insert(text, lines, path, first=BEGIN, last=END):
+    """The text with the lines between its one pair of marker lines replaced."""
+    begin = [index for index, line in enumerate(text.splitlines()) if line.strip() == first]
+    end = [index for index, line in enumerate(text.splitlines()) if line.strip() == last]
     if len(begin) != 1 or len(end) != 1 or begin[0] > end[0]:
-        raise RowsTableError(f"{path} needs exactly one {BEGIN} line followed by one {END} line")
+        raise RowsTableError(f"{path} needs exactly one {first} line followed by one {last} line")
     old = text.splitlines()
     return "\n".join(old[: begin[0] + 1] + lines + old[end[0]:]) + "\n"
 
