@@ -335,10 +335,9 @@ vbpc diode, so nothing is added to the signal path and stage 1 and stage 2 are u
 drops 3.6 to 6.2 mV with en high, so the rows with en high differ slightly from those of the buffer
 without power-down, and every one is met.
 
-When en rises, the start-up circuit, whose pull-up chain stayed charged while en was low, turns the
-reference on at once. The cascodes already conduct when iref returns, because vbpc was held low and
-the vbpc diode conducts only once vbp has fallen, so vbp does not collapse when the sinks pull it
-down.
+When en rises, the start-up circuit turns the reference on. The cascodes already conduct when iref
+returns, because vbpc was held low and the vbpc diode conducts only once vbp has fallen, so vbp
+does not collapse when the sinks pull it down.
 
 The converter must not sample while en is low or while the buffer wakes, because out floats while
 en is low and the Miller capacitor couples the fall of x onto it. The host opens its sampling
