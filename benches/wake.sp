@@ -34,6 +34,11 @@ vhold hold 0 0.15
 vhg hg 0 pwl(0 0 {tfall + 2n} 0 {tfall + 3n} {vdd} {trise} {vdd} {trise + 1n} 0)
 xhold out hg hold 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The step limit follows tlow, so after a long power-down the wake would be read on coarse
+* steps. The corners of this 10 ns clock from en's rise are breakpoints, which hold the step there.
+vstep step 0 pulse(0 1 {trise} 1n 1n 4n 10n)
+rstep step 0 1meg
+
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
@@ -94,8 +99,13 @@ else
       * awake once out is within 0.3 mV and ibias within 5 % of their values before en fell
       let band = abs(v(out) - out_pre) - 0.3m
       meas tran t_out when band=0 cross=last from=$&t_en
-      let outside_ibias = (abs(ibias_ua - ibias_pre) gt 0.05 * ibias_pre) * (time gt t_en)
-      let t_ibias = vecmax(time * outside_ibias)
+      let band_ibias = abs(ibias_ua - ibias_pre) - 0.05 * ibias_pre
+      let outside_ibias = (band_ibias gt 0) * (time gt t_en)
+      let t_ibias = t_en
+      if vecmax(outside_ibias) > 0
+        meas tran t_ibias_in when band_ibias=0 cross=last from=$&t_en
+        let t_ibias = t_ibias_in
+      end
       let t_awake = t_out
       if t_ibias > t_out
         let t_awake = t_ibias
