@@ -34,9 +34,10 @@ vhold hold 0 0.15
 vhg hg 0 pwl(0 0 {tfall + 2n} 0 {tfall + 3n} {vdd} {trise} {vdd} {trise + 1n} 0)
 xhold out hg hold 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The step limit follows tlow, so after a long power-down the wake would be read on coarse
-* steps. The corners of this 10 ns clock from en's rise are breakpoints, which hold the step there.
-vstep step 0 pulse(0 1 {trise} 1n 1n 4n 10n)
+* Beyond 20 us low the step limit follows tlow, so the wake would be read on coarse steps. The
+* corners of this clock from en's rise are breakpoints, 50 ns apart, which hold the step there.
+.param tclock={tlow > 20u ? trise : 2 * tstop}
+vstep step 0 pulse(0 1 {tclock} 50n 50n 0 100n)
 rstep step 0 1meg
 
 .tran {tmax} {tstop} 0 {tmax}
