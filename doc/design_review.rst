@@ -387,9 +387,8 @@ Review of the power-down plan
 -----------------------------
 
 The plan for the en pin was read against the specification and the netlists, with en falling and
-rising worked through the circuit, before the power-down was built. Figures come from the sign-off
-run of 2026-12-26 at commit ce7fc8c in a clean clone (``signoff run`` of both configurations),
-unless a line names another run.
+rising worked through the circuit, before the power-down was built. Figures come from the CI run
+of 2026-12-26 at commit 0e0dc8e (``make test`` in a clean clone), unless a line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -428,7 +427,7 @@ unless a line names another run.
        and 1 ms: the fall of vbp at most 14.9 mV (ff_cold, 1 ms), the peak supply current at most
        0.60 mA (fs_hot). At the trimmed code 11.9 mV and 0.51 mA. At the crossing corners
        44.0 mV at ff_cold_high and 0.61 mA at ff_hot (``make crossings``, 2026-12-26, commit
-       5e89af5).
+       14cdcf2).
    * - P3
      - A clamp on x with its inverter adds devices and a port to a drawn cell, so LVS fails and every
        deck stops unless the layout is redrawn in the same landing.
@@ -498,7 +497,7 @@ another run.
      - Moderate
      - The wake time is the later of out within 0.3 mV and ibias within 5 % of their values
        before en fell.
-     - Row wake: at most 0.81 us (ss_hot, 10 ns low), 0.79 us after 20 us and 0.72 us after
+     - Row wake: at most 0.82 us (ss_hot, 10 ns low), 0.80 us after 20 us and 0.80 us after
        1 ms.
    * - R5
      - A supply spike of 0.83 mA at tt and 1.04 mA at ff_cold_high and code 31 about 1 ns after en

@@ -24,8 +24,8 @@ converter's designer.
 
 ## Results
 
-Figures from the sign-off run of 2026-12-26 at commit ce7fc8c (`signoff run signoff/batrim.toml`
-and `signoff run signoff/core.toml` in a clean clone, after `make gds`), with stage 1 and stage 2
+Figures from the CI run of 2026-12-26 at commit 0e0dc8e (`.ci/run`, which runs `make test`, in a
+clean clone with an empty HOME and the locked limits beside it), with stage 1 and stage 2
 drawn by layout/core.py and extracted by Magic, and the reference and the bias still schematic.
 Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at the nominal trim
 code 13, unless the row says otherwise. The source column tells where each figure comes from.
@@ -57,7 +57,7 @@ code 13, unless the row says otherwise. The source column tells where each figur
 | gm2 of stage 2 alone | at least 2.4 mS | 4.56 mS | sf_cold | extracted stage 2 |
 | Phase margin of the model | at least 55 deg | 61.5 deg | fs_hot | model |
 | Supply current with en low | at most 2 uA | 0.69 uA | fs_hot | extracted core |
-| Wake after en rises | at most 2 us | 0.81 us | ss_hot, en low for 10 ns | extracted core |
+| Wake after en rises | at most 2 us | 0.82 us | ss_hot, en low for 10 ns | extracted core |
 | Fall of vbp below its value before power-down | at most 100 mV | 14.9 mV | ff_cold, en low for 1 ms | extracted core |
 | Peak supply current from en falling | at most 1 mA | 0.60 mA | fs_hot, en low for 10 ns | extracted core |
 
@@ -66,19 +66,18 @@ from the transistors' by 32.8 % at sf_cold, 25.4 % at ss_hot, 22.5 % at ff_cold 
 (13.1 % at fs_hot), while its phase margin sits 2.1 to 2.4 deg below theirs. The row stands in
 signoff/pending, and the design failures record why. At the code that the trim procedure picks at
 each corner, the same buffer gives at least 27.6 MHz, 61.6 deg, 26.3 V/us, at most 43.4 ns and a
-bend of 0.140 mV, and with en low at most 0.69 uA and a wake of at most 0.66 us (rows trimmed_*).
+bend of 0.140 mV, and with en low at most 0.69 uA and a wake of at most 0.67 us (rows trimmed_*).
 The rows on stage 1 and stage 2 alone come from signoff/core.toml, which also finds both cells clean
 in DRC (Magic and KLayout) and matching in LVS. The estimated wire loads on iref, vbp, vbpc, x and
 out, the nets between blocks, stay in ip/batrim_amp.spice until the level above is drawn. The
 datasheet gives every row with its minimum, typical and maximum, and the characterisation figures.
 
-That run took 18 min of wall time on 8 cores for both configurations, its first minutes beside
-another simulation run (the spec check of signoff/batrim.toml took 882 s and its five planted
-faults 189 s), and ended in SIGNOFF OPEN for signoff/batrim.toml and SIGNOFF PASS for
-signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the schematic"; the decks
-of that run hold the extracted stage 1 and stage 2, with their parasitic capacitances, in each run
-folder's cells.spice. CI (.ci/run) runs the same two configurations through `make test` in a clean
-clone with an empty HOME.
+That CI run took 16 min 52 s of wall time on 8 cores with nothing else running (`make test` 1011 s,
+of which the spec check of signoff/batrim.toml took 822 s and its five planted faults 172 s), within
+the 25 minutes that CI aims at, and ended in SIGNOFF OPEN for signoff/batrim.toml and SIGNOFF PASS
+for signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the schematic"; the
+decks of that run hold the extracted stage 1 and stage 2, with their parasitic capacitances, in each
+run folder's cells.spice.
 
 `signoff run --release` was last run on the CI clone at commit 4369239, before the power-down. It
 ended in SIGNOFF PASS for signoff/core.toml (last line `SIGNOFF PASS core: 6 passed; not applicable:

@@ -22,7 +22,7 @@ temperature or sets a bench parameter.
 
 ## Results
 
-The figures come from `make crossings` run on 2026-12-26 at commit 5e89af5. This page is generated
+The figures come from `make crossings` run on 2026-12-26 at commit 14cdcf2. This page is generated
 from that run's values.csv files by doc/crossings.py. A missed figure is printed in bold. Stretch
 rows are printed too, but they gate nothing.
 
@@ -45,13 +45,13 @@ rows are printed too, but they gate nothing.
 | ibias_trim_temp (stretch) | 70 C | at most 8 % | **12.13** missed | **13.24** missed | **9.99** missed | **11.38** missed | **10.4** missed | **10.28** missed | missed at 6 of 6, gates nothing |
 | ibias_trim_mismatch |  | at most 4 % | not run | not run | not run | not run | not run | not run | not run |
 | pd_idd | tlow = 20u | at most 2 uA | 0.0007243 | 0.1989 | 0.6922 | 0.0007371 | 0.003993 | 0.003455 | met |
-| pd_idd | tlow = 1m | at most 2 uA | 0.0002021 | 0.1988 | 0.6921 | 0.0001918 | 0.003571 | 0.003175 | met |
-| wake | tlow = 10n | at most 2 us | 0.5557 | 0.7435 | 0.7798 | 0.7217 | 0.7617 | 0.5155 | met |
-| wake | tlow = 20u | at most 2 us | 0.7756 | 0.6839 | 0.5635 | 0.5443 | 0.9129 | 0.8452 | met |
-| wake | tlow = 1m | at most 2 us | 0.746 | 0.682 | 0.5326 | 0.5402 | 0.8758 | 0.7992 | met |
-| wake_vbp_undershoot | tlow = 10n | at most 100 mV | 0 | 0 | 0 | 0 | 0 | 6.495 | met |
-| wake_vbp_undershoot | tlow = 20u | at most 100 mV | 6.955 | 0 | 0.051 | 0 | 0.0005 | 43.75 | met |
-| wake_vbp_undershoot | tlow = 1m | at most 100 mV | 6.893 | 0 | 0.065 | 0.0013 | 0.002 | 43.96 | met |
+| pd_idd | tlow = 1m | at most 2 uA | 0.0002022 | 0.1988 | 0.6921 | 0.0001918 | 0.003571 | 0.003175 | met |
+| wake | tlow = 10n | at most 2 us | 0.5631 | 0.7526 | 0.7897 | 0.7274 | 0.7638 | 0.5123 | met |
+| wake | tlow = 20u | at most 2 us | 0.7721 | 0.6899 | 0.566 | 0.5477 | 0.9151 | 0.851 | met |
+| wake | tlow = 1m | at most 2 us | 0.772 | 0.69 | 0.565 | 0.548 | 0.914 | 0.851 | met |
+| wake_vbp_undershoot | tlow = 10n | at most 100 mV | 0 | 0 | 0 | 0 | 0 | 6.427 | met |
+| wake_vbp_undershoot | tlow = 20u | at most 100 mV | 6.889 | 0 | 0.05 | 0 | 0.0005 | 43.68 | met |
+| wake_vbp_undershoot | tlow = 1m | at most 100 mV | 6.888 | 0 | 0.049 | 0.0009 | 0.0011 | 43.94 | met |
 | wake_idd_peak | tlow = 10n | at most 1 mA | 0.3657 | 0.6115 | 0.4071 | 0.5328 | 0.5915 | 0.4404 | met |
 | wake_idd_peak | tlow = 20u | at most 1 mA | 0.3657 | 0.6115 | 0.4071 | 0.5328 | 0.5915 | 0.4404 | met |
 | wake_idd_peak | tlow = 1m | at most 1 mA | 0.3657 | 0.6115 | 0.4071 | 0.5328 | 0.5915 | 0.4404 | met |

@@ -146,7 +146,7 @@ extracted stage 1 and stage 2.
 <!-- rows: begin -->
 <!-- written by doc/rows_table.py from the run folders named below; rerun it, never edit the table -->
 
-Table 1. Electrical characteristics, sign-off run of 2026-12-26 at commit ce7fc8c in a clean clone (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
+Table 1. Electrical characteristics, CI run of 2026-12-26 at commit 0e0dc8e (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
 
 | Parameter | Min | Typ | Max | With mismatch | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -183,19 +183,19 @@ Table 1. Electrical characteristics, sign-off run of 2026-12-26 at commit ce7fc8
 | Bend of the follower at the trimmed code | 0.0333 | 0.0390 | 0.140 | — | at most 0.3 | mV | met | extracted core |
 | Acquisition error at the end of each 150 ns window, trimmed code | 0.0017 | 0.0021 | 0.0057 | — | at most 0.3 | mV | met | extracted core |
 | Supply current with en low, trimmed code | 0.000773 | 0.00233 | 0.692 | — | at most 2 | uA | met | extracted core |
-| Wake after 20 us with en low, trimmed code | 0.459 | 0.618 | 0.661 | — | at most 2 | us | met | extracted core |
+| Wake after 20 us with en low, trimmed code | 0.459 | 0.627 | 0.670 | — | at most 2 | us | met | extracted core |
 | Fall of vbp below its value before power-down, trimmed code | 0 | 4.65 | 11.9 | — | at most 100 | mV | met | extracted core |
 | Peak supply current from en falling until the end of the wake, trimmed code | 0.442 | 0.474 | 0.512 | — | at most 1 | mA | met | extracted core |
 | Bias current error after trim at 27 C, with mismatch | — | — | — | 1.83 (fs_hot sample 10 of 10) | at most 4 | % | met | schematic |
 | Phase margin of the Verilog-A model's loop into 3 pF | 61.5 | 64.7 | 67.6 | — | at least 55 | deg | met | model |
 | Supply current with en low, over the last 5 us of the power-down, tlow = 20u | 0.000732 | 0.00233 | 0.692 | — | at most 2 | uA | met | extracted core |
 | Supply current with en low, over the last 5 us of the power-down, tlow = 1m | 0.000192 | 0.00191 | 0.692 | — | at most 2 | uA | met | extracted core |
-| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 10n | 0.466 | 0.637 | 0.809 | — | at most 2 | us | met | extracted core |
-| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 20u | 0.565 | 0.618 | 0.794 | — | at most 2 | us | met | extracted core |
-| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 1m | 0.559 | 0.579 | 0.722 | — | at most 2 | us | met | extracted core |
+| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 10n | 0.473 | 0.638 | 0.815 | — | at most 2 | us | met | extracted core |
+| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 20u | 0.565 | 0.627 | 0.797 | — | at most 2 | us | met | extracted core |
+| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 1m | 0.559 | 0.629 | 0.798 | — | at most 2 | us | met | extracted core |
 | Fall of vbp below its value before power-down, after en rises, tlow = 10n | 0 | 0 | 0 | — | at most 100 | mV | met | extracted core |
 | Fall of vbp below its value before power-down, after en rises, tlow = 20u | 0 | 4.65 | 14.7 | — | at most 100 | mV | met | extracted core |
-| Fall of vbp below its value before power-down, after en rises, tlow = 1m | 0 | 4.75 | 14.9 | — | at most 100 | mV | met | extracted core |
+| Fall of vbp below its value before power-down, after en rises, tlow = 1m | 0 | 4.79 | 14.9 | — | at most 100 | mV | met | extracted core |
 | Peak supply current from en falling until the end of the wake, tlow = 10n | 0.387 | 0.474 | 0.598 | — | at most 1 | mA | met | extracted core |
 | Peak supply current from en falling until the end of the wake, tlow = 20u | 0.387 | 0.474 | 0.598 | — | at most 1 | mA | met | extracted core |
 | Peak supply current from en falling until the end of the wake, tlow = 1m | 0.387 | 0.474 | 0.598 | — | at most 1 | mA | met | extracted core |
@@ -303,7 +303,7 @@ extracted from the layout of that commit. The specification limits only the typi
 | fs_hot | 479 uA | 14.8 uA |
 
 At the code that the trim procedure picks at 27 C and 1.8 V, the trimmed bench gives the following
-supply current at each corner (sign-off run of 2026-12-26 at commit ce7fc8c in a clean clone, the idle deck run by the trimmed bench with that
+supply current at each corner (CI run of 2026-12-26 at commit 0e0dc8e, the idle deck run by the trimmed bench with that
 code).
 
 | Corner | Trim code | Supply current |
@@ -351,8 +351,8 @@ before en fell and out and ibias are back at the end. en is held low for 10 ns, 
 at code 13 and, for 20 us, at the trimmed code. The power-down current is averaged over the last
 5 us with en low. Table 1 gives the power-down current, the wake time, the fall of vbp below its
 operating value after en rises and the peak supply current from en falling to the end of the run.
-At the six crossing corners (`make crossings`, 2026-12-26, commit 5e89af5) the power-down current is
-at most 0.69 uA, the wake at most 0.91 us, the fall of vbp at most 44 mV and the peak supply current
+At the six crossing corners (`make crossings`, 2026-12-26, commit 14cdcf2) the power-down current is
+at most 0.69 uA, the wake at most 0.92 us, the fall of vbp at most 44 mV and the peak supply current
 at most 0.61 mA.
 
 The average supply current below follows from the figures of the wake testbench at each corner,
@@ -361,7 +361,7 @@ when the host powers the buffer up for one acquisition a sample.
 <!-- average: begin -->
 <!-- written by doc/average_current.py from the run named below; rerun it, never edit the table -->
 
-Table 2. Average supply current against sample rate, from the wake bench of the sign-off run of 2026-12-26 at commit ce7fc8c in a clean clone.
+Table 2. Average supply current against sample rate, from the wake bench of the CI run of 2026-12-26 at commit 0e0dc8e.
 
 | Sample rate | Time with en high | Average supply current, tt | Largest over the corners |
 |---|---|---|---|
@@ -372,7 +372,7 @@ Table 2. Average supply current against sample rate, from the wake bench of the 
 
 en is high for the 2 us wake time and one 150 ns window in every period. The charge of each wake is
 the measured one, from en at half supply until the buffer is awake, and the supply current with en
-high covers the rest of the wait and the window. At tt these are 0.125 nC, 330.9 uA and a power-down
+high covers the rest of the wait and the window. At tt these are 0.129 nC, 330.9 uA and a power-down
 current of 0.0023 uA. The wake bench holds ibias at 0.9 V, so its 10 uA is included, although in use
 ibias is tied to vdd and carries nothing.
 <!-- average: end -->
@@ -399,9 +399,9 @@ current, a charge tp i1, with tp from a half's transconductance read from stage 
 input alone. What is left is folded into the second pole as a charge tf ics at x, a capacitance tf
 gm2 that follows stage 2's current. Gm1 and tf are set so that the model's loop crosses unity, and
 its small-signal step overshoots, as a loop of the measured stages with stage 1's phase does, so
-Gm1 is 1.7 to 3.0 % below stage 1's low-frequency transconductance (sign-off run of 2026-12-26 at commit ce7fc8c in a clean clone).
+Gm1 is 1.7 to 3.0 % below stage 1's low-frequency transconductance (CI run of 2026-12-26 at commit 0e0dc8e).
 
-The model bench of the sign-off run of 2026-12-26 at commit ce7fc8c in a clean clone compares the model with the
+The model bench of the CI run of 2026-12-26 at commit 0e0dc8e compares the model with the
 transistors (stage 1 and stage 2 extracted) at the five corners, at code 13. Settling is to 0.3 mV
 of the final value on the step between 0.15 V and 0.75 V. The unity-gain frequency and phase
 margin of the model come from the model_loop bench, and the transistors' from the loop bench.

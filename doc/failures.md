@@ -270,6 +270,18 @@ is at most 0.81 us after 10 ns and 0.91 us after 20 us at the five corners and t
 corners (wake bench, `signoff sim` one corner a run, 2026-12-26, on the working circuits between
 commits 718259f and 5e89af5).
 
+## Wake read on coarse steps after a long power-down
+
+The wake bench's step limit grows with the time en is low, so that 1 ms low does not take a
+hundred thousand steps, and after 1 ms it was 500 ns. The return of ibias was read as the last
+sample outside its band, so the wake after 1 ms read 0.579 us at tt against 0.618 us after 20 us.
+A 10 ns clock from en's rise held the step there through its breakpoints, and the return of ibias
+is now interpolated as that of out is. At tt the wake after 1 ms then read 0.628 us and after 20 us
+0.627 us (wake bench at tt and ff_cold, `signoff sim` one corner a run, 2026-12-26, commit
+14cdcf2). That clock made every wake run six times slower, so it now runs only after more than
+20 us low, when the step limit is above 10 ns, with its breakpoints 50 ns apart. The wake after
+1 ms at tt reads 0.629 us (commit 0e0dc8e).
+
 ## Rows with en high moved by the vbpc diode's switch
 
 The 20/1 um switch in series with the vbpc diode dropped 14 mV at tt and 19 mV at fs_hot and added
