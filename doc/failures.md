@@ -301,240 +301,46 @@ yet. The row is a stretch goal and gates nothing.
 
 ## Open: model settling against the transistors
 
-The two-pole model misses the settling-time agreement of the specification at ss_hot and ff_cold.
-Its parameters come from the stages at each corner, and stage 1's transconductance loses 12 to 17
-deg at the unity-gain frequency to the mirror's doublet and the tail node, which a scalar Gm1
-drops. Three ways of holding that lag were first run on the model bench's parameter and step runs
-at the five corners (working tree at 3c34195, 2026-12-25), before vbpc was held to vdd:
+The Verilog-A model misses the specification's settling-time agreement of 15 %. In the CI run of
+2026-12-26 at commit 0e0dc8e its settling time departs from the transistors' by 32.8 % at sf_cold,
+25.4 % at ss_hot, 22.5 % at ff_cold and 15.5 % at tt, and by 13.1 % at fs_hot, where the row is
+met.
 
-1. No fold. The model's phase margin sits 12 to 15 deg above the transistors', every edge settles
-   without overshoot, and the worse edge is 19.7 % off at ss_hot (16.3 % at tt, 16.7 % at
-   ff_cold).
-2. The whole lag folded into the second pole by a larger C1, so that the model's loop loses exactly
-   the phase that stage 1 loses at w_u. The phase margins then agree within 0.8 deg at every corner
-   and the falling edges within 11 %, but the model overshoots the rising edge by 18 to 31 mV
-   where the transistors overshoot 0.5 to 6 mV, and the rising edge is 42.4 % off at fs_hot and
-   39.0 % at ff_cold.
-3. Half the lag folded. tt, ff_cold and fs_hot come within 14 %, but ss_hot and sf_cold fall to
-   27.7 % and 31.4 %, so no single share of the fold fits every corner.
+The model's parameters come from the stages at each corner, and none from the transistors'
+closed-loop step. Stage 1's transconductance loses 11 to 17 deg at the unity-gain frequency to the
+mirror's doublet, the pair and the tail node, which a scalar Gm1 drops. A two-pole model can hold
+that lag only by folding it into its second pole or by carrying it as charges at x that follow
+stage 1's current. Once the fold was sized by the small-signal step of a loop that carries stage 1's
+measured phase (attempt 4 below and every one after it), the model's loop came within 0.1 MHz of
+the transistors' unity-gain frequency and within 3.3 deg of their phase margin.
 
-The cause of the second attempt's overshoot was found on the folded model at tt. With stage 2's
-measured curve replaced by a straight line of the same gm2, the rising overshoot falls from 18 mV
-to 4.6 mV. On the rising step x dips about 30 mV, which lowers gm2 by a third or more, and every
-pole of the two-pole Miller model moves with gm2, so a lag folded as a fixed C1 grows while the
-model recovers from slewing. In the transistors the lag comes from the mirror in stage 1 and does
-not follow gm2. A derivative of the input inside the tanh argument was tried once at tt, and its
-transient did not finish within six minutes.
+The settling time is set elsewhere. It is the moment out enters the 0.3 mV band, and at the end of
+the slew that is decided by a recovery lobe of a few tenths of a mV. In the transistors the lobe
+carries the memory of the slew. The mirror's diode node sags on the falling step and refills over 15
+to 20 ns, vbp and vbpc are kicked by the tail node and by out and recover over tens of ns, and the
+knee of the degenerated pair shapes the last part of the slew. With vbp and vbpc held by ideal
+sources, the transistors' tail of 0.1 mV at ff_cold and up to 0.46 mV at ss_hot goes. A two-pole
+model with a memoryless, statically biased stage 1 has no state for any of these, so it misses the
+lobes. At the transistors' 27 to 51 ns of settling, 15 % is 4 to 8 ns, while a change of 0.02 mV in
+one lobe moved their falling settling at sf_cold by 6 ns. Every further state would take the model
+beyond the two poles and the tanh-limited stage 1 that the specification asks for.
 
-The fourth attempt is the model now. The fold is a charge tf ics at x, a capacitance tf gm2 that
-shrinks with gm2, so the folded lag keeps its time constant while x dips. Its size is no longer
-set by the phase margin. The bench builds a reference loop from the model's own network and stage
-1's measured transconductance with its phase, then sets Gm1 so that the model's loop crosses unity
-where the reference does and tf so that the model's small-signal step overshoots as much as the
-reference's, both found on the same frequency axis. Before vbpc was held, this reference's overshoot (0.75 % at tt, 2.5 % at ff_cold)
-matched that of a 20 mV step on the transistors within 0.1 %, in runs outside the bench on the
-working tree at e02b61d. In the CI run of 2026-12-25
-at commit 9b5eb81 the model comes within 1.6 % at tt, 10.2 % at sf_cold and 3.5 % at fs_hot, and
-misses at ss_hot (16.0 %) and ff_cold (18.2 %). At both it overshoots the rising edge more than the
-transistors do (1.1 against 0.15 mV, and 11.0 against 4.6 mV), so a lobe of its recovery stays
-above 0.3 mV for 5 to 7 ns longer. Its phase margin sits 2.4 to 3.3 deg above the transistors',
-because the margin and the step of a two-pole loop can't both follow a loop that carries stage 1's
-lag. The fitted tf is 0.21 to 0.29 ns. Runs outside the bench with tf set by hand to 0.17 to 0.20 ns brought every
-corner within 12 %, but no measurement of the stages has been found that gives that value, and a
-value chosen against the transistors' own step would no longer be a model of the stages. The row
-stands in the pending list with these figures.
+Eight attempts are recorded. signoff/batrim.limits.toml declares the row out of reach and names one
+record file for each of three different attempts, with its model, its commit, its runs and its
+figures at the five corners.
 
-The fifth attempt adds the tail node's charge to stage 1's current. In the transistors the tail
-node follows the lower of the two inputs. On the falling edge it drops with inp and its charge goes
-through the conducting half into x, and on the rising edge it rises with out and its charge is
-taken from the tail current. The model now has a current ct u d(vt)/dt into x, where u is the same
-tanh that sets stage 1's current and vt = (vp + vn)/2 - vd u/2 is a smooth lower input. The term
-is silent at balance, so Gm1 and tf are fitted as before. The bench measures ct on stage 1 alone,
-with x held at its settled level and the higher input 0.6 V above the lower, as the imaginary part
-of the current into x over omega at 1 MHz while the lower input is driven (inn for ct_rise, inp for
-ct_fall). The model bench was run with `signoff sim signoff/batrim.toml model --corner X --samples
-0` on 2026-12-26, at commit d154337 without the term and at commit 4eef9b7 with it.
+| Attempt | Model | Worst error | Run | Record |
+|---|---|---|---|---|
+| 1 | No fold | 19.7 % at ss_hot | working tree at 3c34195, 2026-12-25 | doc/model_settle/fold_charge.md |
+| 2 | Whole lag folded by a larger C1 | 42.4 % at fs_hot | working tree at 3c34195, 2026-12-25, and CI run at f9b9a61 | doc/model_settle/fold_charge.md |
+| 3 | Half the lag folded | 31.4 % at sf_cold | working tree at 3c34195, 2026-12-25 | doc/model_settle/fold_charge.md |
+| 4 | Fold as a charge tf ics at x | 18.2 % at ff_cold | CI run at 9b5eb81 | doc/model_settle/fold_charge.md |
+| 5 | Tail node's charge ct | 19.8 % at ss_hot | model bench at 4eef9b7, 2026-12-26 | doc/model_settle/tail_charge.md |
+| 6 | Mirror's lag tm | 23.5 % at ff_cold | model bench at e1b2e7e, 2026-12-26 | doc/model_settle/stage_lags.md |
+| 7 | Tail node's rise dvon | 24.1 % at ff_cold | model bench at c15bf2d, 2026-12-26 | doc/model_settle/stage_lags.md |
+| 8 | Pair's lag tp beside tm | 20.5 % at ff_cold | model bench at 2d93a40, 2026-12-26 | doc/model_settle/stage_lags.md |
 
-| Corner | ct_rise | ct_fall | Worse edge error | Rising settling, model / transistors | Falling settling, model / transistors | Rising overshoot, model / transistors | Falling overshoot, model / transistors |
-|---|---|---|---|---|---|---|---|
-| ff_cold, without | | | 18.2 % | 35.8 / 30.3 ns | 30.1 / 27.6 ns | 11.0 / 4.62 mV | 2.43 / 13.9 mV |
-| ff_cold, with | 97.8 fF | 80.8 fF | 6.4 % | 32.2 / 30.3 ns | 29.1 / 27.6 ns | 7.42 / 4.62 mV | 2.46 / 13.9 mV |
-| ss_hot, without | | | 16.0 % | 47.7 / 41.1 ns | 43.7 / 45.2 ns | 1.07 / 0.15 mV | 0.003 / 3.08 mV |
-| ss_hot, with | 100.9 fF | 85.4 fF | 19.8 % | 49.2 / 41.1 ns | 42.2 / 45.2 ns | 0.59 / 0.15 mV | 0.003 / 3.08 mV |
-
-The term meets the row at ff_cold and misses it by more at ss_hot. The bench's step decks, rerun
-outside the bench with their waveforms written, show that it mends the start of the falling edge.
-The model now crosses 20 % of the falling step within 0.1 ns of the transistors at both corners,
-where it was 1.0 to 1.5 ns late with ct set to 1e-30 F. On the rising edge it slows the model's slew
-(20 % to 80 %) below the transistors' instead, to 37.5 against 41.1 V/us at ff_cold and 23.6
-against 25.5 V/us at ss_hot, where with ct set to 1e-30 F the model was within 2.4 % of them. At ss_hot
-the model's rising overshoot of 0.59 mV, against 0.15 mV in the transistors, then stays above
-0.3 mV until 49 ns, which sets the error. Across the rising edge's states (inn from 0.15 to
-0.35 V with inp at 0.75 V) the measured ct_rise stays within 5 % of its value at the start, so
-the slower slew is not an artefact of where ct is read. A sharper knee of stage 1's current,
-tanh(z + 0.14 z^3) fitted to stage 1's own DC sweep at ss_hot, was tried once outside the tree and
-moved the rising settling only from 49.2 to 48.6 ns. The transistors' larger falling overshoot
-comes from the mirror's diode node, which the model does not carry. tt, sf_cold and fs_hot were
-not run with the term, and the whole CI was not run. The model's loop, now the bench model_loop,
-gives 28.3 MHz and 71.7 deg at tt, as before, and 41.2 deg at ff_cold on a copy with the Cc halved
-patch applied (`signoff sim signoff/batrim.toml model_loop`, 2026-12-26, commit 4eef9b7).
-
-### After the re-balance of stage 1 and stage 2
-
-Commit 0aded71 re-balanced the circuit: stage 1 has a 32/1.0 mirror with a bleed of about a
-quarter of a half's current into both mirror sides, so the diode node no longer empties on the
-falling step, and a 60/2 tail, and stage 2's common-source device is twice as wide. The model bench
-was then run at the five corners, and every corner overshoots more on the rising edge, in the
-model and in the transistors alike.
-
-The bench now also measures the mirror's pole on stage 1 alone. A copy of stage 1, with its diode
-node brought out as a port, is held at the follower's operating point with x held, a current is
-driven into the diode node, and the current into x gives the mirror's transfer M. The pole is f /
-Im(M0 / M), read at the model loop's unity-gain frequency, which the fold makes equal to the
-crossing of a loop built from the measured stages. The same pole read from stage 1 driven at each
-input alone, as 2 (A - B) / (A - B)0 - 1, drops the tail node but counts the pair's own lag twice,
-so it reads 31 to 46 % lower. The bench prints both, and the pole stays at least 4.1 times the
-unity-gain frequency.
-
-| Corner | Mirror pole | Over the model's unity-gain frequency | Read from the two inputs' drives |
-|---|---|---|---|
-| tt | 124.6 MHz | 4.45 | 78.6 MHz |
-| ss_hot | 111.3 MHz | 4.81 | 69.9 MHz |
-| sf_cold | 106.2 MHz | 4.70 | 73.7 MHz |
-| ff_cold | 144.3 MHz | 4.13 | 89.3 MHz |
-| fs_hot | 153.4 MHz | 4.43 | 83.3 MHz |
-
-Stage 1 was then run alone at fs_hot, outside the bench, with x held and the model's inputs of a
-rising and a falling step (inp stepping in 1 ns, inn ramping at 45 V/us), and its current into x
-compared with the model's stage 1 on the same inputs. On the rising edge the mirror holds back the
-current at the start, 20.6 of 42.5 uA at the end of the input edge, so the model's stage 1 as at
-0aded71 delivered 36 fC more in the first 2 ns and the transistors made the charge up late in the
-slew. This is the
-pattern of the closed-loop waveforms, where the transistors lag in mid-slew and catch up at its end.
-
-Three terms were then tried in the model, each measured on stage 1 alone at the run's corner and
-each run with `signoff sim signoff/batrim.toml model --corner X --samples 0 --out
-build/signoff/NAME_X` on 2026-12-26. The fold is refitted in every run on what stage 1's measured
-lag leaves.
-
-1. The mirror's lag, commit e1b2e7e, runs a1_X. The diode side carries half of stage 1's current,
-   so a charge tm i1 / 2 reaches x late, with tm = 1 / (2 pi fm) from the mirror pole fm above. The
-   fold tf falls from 0.16 to 0.17 ns to between 0.07 and 0.09 ns. This term is kept.
-2. The tail node's rise as the pair switches, commit c15bf2d, runs a2_X. A slow sweep of stage 1
-   alone along each edge, with the tail node brought out, fits the tail node as a + b vt + c u^2
-   within 0.4 mV rms at fs_hot (8.7 mV without the u^2 term), and the smooth lower input gains
-   dvon u^2 with dvon = c / b, 0.077 to 0.098 V on the rising edge and 0.082 to 0.124 V on the
-   falling edge. The term lengthened the worse edge at every corner and was taken out at 909b4c1.
-3. The pair's own lag, commit 2d93a40, runs a3_X. A half's transconductance with the tail node
-   dropped out, (B - A) / (1 + M) from the two inputs' drives and the mirror's transfer, lags 3.0
-   to 6.5 deg at the crossing. Stage 1's whole current is delayed by tp = tan(lag) / w, 0.37 to
-   0.52 ns, and the fold shrinks to 27 to 37 ps, so Gm1 now sits 1.1 to 1.8 % below stage 1's
-   low-frequency transconductance. This term is kept. The model's loop at tt gives 65.2 deg against
-   66.5 deg of the transistors' loop (`signoff sim signoff/batrim.toml model_loop --corner tt` and
-   `loop --corner tt`, 2026-12-26, commit 2d93a40).
-
-| Corner | Run | Worse edge error | Rising settling, model / transistors | Falling settling, model / transistors | Rising overshoot, model / transistors | Falling overshoot, model / transistors |
-|---|---|---|---|---|---|---|
-| tt | 0aded71 | 6.3 % | 43.9 / 41.4 ns | 37.1 / 36.2 ns | 5.15 / 4.59 mV | 0.98 / 2.14 mV |
-| tt | a1 | 4.0 % | 42.2 / 41.4 ns | 34.8 / 36.2 ns | 5.80 / 4.59 mV | 0.58 / 2.14 mV |
-| tt | a2 | 4.3 % | 41.9 / 41.4 ns | 34.6 / 36.2 ns | 6.64 / 4.59 mV | 0.64 / 2.14 mV |
-| tt | a3 | 9.9 % | 41.1 / 41.4 ns | 32.6 / 36.2 ns | 6.43 / 4.59 mV | 0.36 / 2.14 mV |
-| ss_hot | 0aded71 | 14.0 % | 51.2 / 49.4 ns | 35.3 / 41.0 ns | 2.82 / 2.42 mV | 0.17 / 0.47 mV |
-| ss_hot | a1 | 13.5 % | 49.3 / 49.4 ns | 35.5 / 41.0 ns | 3.38 / 2.42 mV | 0.08 / 0.47 mV |
-| ss_hot | a2 | 14.6 % | 49.0 / 49.4 ns | 35.0 / 41.0 ns | 3.96 / 2.42 mV | 0.09 / 0.47 mV |
-| ss_hot | a3 | 13.1 % | 48.1 / 49.4 ns | 35.6 / 41.0 ns | 3.92 / 2.42 mV | 0.04 / 0.47 mV |
-| sf_cold | 0aded71 | 7.8 % | 57.4 / 58.0 ns | 41.6 / 45.1 ns | 1.97 / 1.07 mV | 0.04 / 0.45 mV |
-| sf_cold | a1 | 8.0 % | 55.4 / 58.0 ns | 41.5 / 45.1 ns | 2.46 / 1.07 mV | 0.01 / 0.45 mV |
-| sf_cold | a2 | 8.8 % | 55.2 / 58.0 ns | 41.1 / 45.1 ns | 2.92 / 1.07 mV | 0.01 / 0.45 mV |
-| sf_cold | a3 | 8.0 % | 54.6 / 58.0 ns | 41.5 / 45.1 ns | 2.79 / 1.07 mV | 0.005 / 0.45 mV |
-| ff_cold | 0aded71 | 27.8 % | 41.8 / 32.7 ns | 30.5 / 28.8 ns | 8.45 / 8.08 mV | 3.06 / 5.26 mV |
-| ff_cold | a1 | 23.5 % | 40.4 / 32.7 ns | 29.0 / 28.8 ns | 9.08 / 8.08 mV | 2.03 / 5.26 mV |
-| ff_cold | a2 | 24.1 % | 40.6 / 32.7 ns | 28.8 / 28.8 ns | 10.27 / 8.08 mV | 2.25 / 5.26 mV |
-| ff_cold | a3 | 20.5 % | 39.4 / 32.7 ns | 27.9 / 28.8 ns | 9.80 / 8.08 mV | 1.35 / 5.26 mV |
-| fs_hot | 0aded71 | 19.3 % | 39.1 / 32.7 ns | 28.6 / 28.7 ns | 11.96 / 12.76 mV | 4.48 / 3.75 mV |
-| fs_hot | a1 | 14.3 % | 37.4 / 32.7 ns | 27.3 / 28.7 ns | 12.72 / 12.76 mV | 3.16 / 3.75 mV |
-| fs_hot | a2 | 14.5 % | 37.5 / 32.7 ns | 27.1 / 28.7 ns | 13.91 / 12.76 mV | 3.47 / 3.75 mV |
-| fs_hot | a3 | 9.5 % | 35.9 / 32.7 ns | 26.0 / 28.7 ns | 14.03 / 12.76 mV | 1.95 / 3.75 mV |
-
-The rows marked 0aded71 were rerun at that commit at fs_hot, and at 2482b79, which adds printed
-figures only, at tt and ff_cold, with the same figures. At ss_hot and sf_cold they are the earlier
-runs at 0aded71, not rerun. In every run the larger overshoot is on the rising edge in both the
-model and the transistors.
-
-The row is now missed at ff_cold alone, on the rising edge, and ss_hot keeps a margin of 1.9 %.
-Two findings bear on what is left.
-
-- The transistors' bias network recovers slowly from the step. Their output carries a tail of
-  0.1 mV at ff_cold and up to 0.46 mV at ss_hot, in the direction of the overshoot on both edges,
-  that decays over tens of ns. With vbp and vbpc held by ideal sources at their operating values,
-  on a copy of the transistors' step deck outside the bench, the tails go, and the transistors
-  settle in 31.95 and 28.28 ns at ff_cold (32.74 and 28.81 ns with the bias) and in 46.20 and
-  36.57 ns at ss_hot (49.37 and 41.01 ns). The model's stages are biased statically, so the model
-  can't carry this. It accounts for most of the falling-edge error at ss_hot, but not for the miss
-  at ff_cold, where the held bias makes the transistors' rising edge faster still.
-- At ff_cold the model still slews more slowly than the transistors in the last third of the
-  rising slew, 17 mV behind at 16 ns, and its lobe after the slew undershoots by 0.45 mV against
-  0.27 mV of the transistors with the bias held, which sets its 39.4 ns.
-
-Three more terms were run on the model's step alone at the five corners, outside the bench, with
-every other parameter from the bench's own block runs. They are not among the recorded attempts.
-A sharper knee of stage 1's current, tanh(z + k z^3) fitted to the same static sweep, fits it
-within 0.6 % at fs_hot against 4.2 % for the plain tanh (k of 0.09 to 0.15 rising and 0.21
-falling). It raises the rising overshoot, moves the rising settling at ff_cold by less than 0.3 ns
-and, with the pair's lag, takes the falling edge at ss_hot to 16.8 %. Gm1 made to follow the
-common-mode level, which the sweep puts 5 to 10 % lower at 0.75 V and 3 to 4 % higher at 0.15 V
-than at the operating point (at fs_hot 3 to 4 % lower at both ends), brings ff_cold to 18.5 % with
-the pair's lag but takes the falling edge at ss_hot and sf_cold to 18.0 and 15.4 %. A mirror charge
-that follows the diode's logarithmic law lengthens the falling error at ss_hot to 15.2 % with the
-pair's lag.
-
-The planted fault cc_halved was then rewritten for the new stage 2. On a copy with it applied the
-transistors' loop gives 42.5 deg and the model's 43.0 deg at ff_cold (`signoff sim` of loop and
-model_loop, 2026-12-26, commit 8640913).
-
-### On the final circuit
-
-The circuit that lands differs from 0aded71 in a 31/1.2 mirror with a bleed of an eighth to a
-sixth of a half's current, a 2.2 kohm nulling resistor and a 6 % smaller Miller capacitor (Design
-failures above). The mirror pole measured on it is 85 to 124 MHz, 3.16 to 3.66 times the unity-gain
-frequency (ff_cold the lowest), and stage 1 lags 11.1 to 15.4 deg at the crossing. With the model
-of commit 2d93a40 the bench gives (`signoff sim signoff/batrim.toml model --corner X --samples 0`,
-2026-12-26, commit b6ed529):
-
-| Corner | Worse edge error | Rising settling, model / transistors | Falling settling, model / transistors | Rising overshoot, model / transistors | Falling overshoot, model / transistors |
-|---|---|---|---|---|---|
-| tt | 16.1 % | 38.5 / 38.3 ns | 28.5 / 33.9 ns | 7.05 / 3.44 mV | 0.01 / 3.19 mV |
-| ss_hot | 25.9 % | 44.5 / 43.0 ns | 37.8 / 30.0 ns | 3.85 / 0.62 mV | 0 / 0.14 mV |
-| sf_cold | 11.4 % | 51.0 / 52.3 ns | 42.1 / 37.8 ns | 3.03 / 0.41 mV | 0 / 0.32 mV |
-| ff_cold | 22.5 % | 37.5 / 30.6 ns | 25.4 / 27.3 ns | 11.2 / 8.03 mV | 0.66 / 8.35 mV |
-| fs_hot | 13.7 % | 33.7 / 30.3 ns | 23.6 / 27.3 ns | 15.9 / 12.8 mV | 0.81 / 5.25 mV |
-
-The row is missed at tt, ss_hot and ff_cold. The nulling resistor that damps the transistors' loop
-now ends their falling edge sharply, 30.0 ns at ss_hot where the model takes 37.8 ns, and at
-ff_cold the transistors' two overshoots are within 0.3 mV of each other, so the lean of the model's
-overshoots there follows the rising edge alone. With the 1.13 kohm resistor of 0aded71 four
-corners were met, but that circuit overshot 18.5 mV on the rising edge at fs_hot and had 2 % of
-rising slew margin at sf_cold. A two-pole model with a memoryless stage 1 does not hold the
-transistors' large-signal recovery at the end of the slew, which depends on the mirror's emptying
-and refilling, the bias network's recovery and the knee of the degenerated pair, within 15 % at
-every corner once an overshoot lobe of a few tenths of a mV sets the settling time. The row stays
-in the pending list with these figures after the eight recorded attempts of this section.
-
-### With the power-down
-
-The power-down added a switch in series with the vbpc diode, whose gate is vbp, and the devices
-that it added moved the bias network's recovery after each step. The model bench then gives
-(`signoff run signoff/batrim.toml` in a clean clone, 2026-12-26, commit 5e89af5):
-
-| Corner | Worse edge error | Rising settling, model / transistors | Falling settling, model / transistors | Rising overshoot, model / transistors | Falling overshoot, model / transistors |
-|---|---|---|---|---|---|
-| tt | 15.5 % | 38.6 / 38.2 ns | 28.6 / 33.8 ns | 6.93 / 3.27 mV | 0.014 / 3.18 mV |
-| ss_hot | 25.4 % | 44.6 / 42.1 ns | 37.9 / 30.2 ns | 3.76 / 0.522 mV | 0 / 0.126 mV |
-| sf_cold | 32.8 % | 51.1 / 51.3 ns | 42.3 / 31.8 ns | 2.95 / 0.363 mV | 0 / 0.299 mV |
-| ff_cold | 22.5 % | 37.6 / 30.7 ns | 25.4 / 27.4 ns | 11.1 / 7.8 mV | 0.65 / 8.31 mV |
-| fs_hot | 13.1 % | 33.7 / 30.4 ns | 23.6 / 27.2 ns | 15.7 / 12.5 mV | 0.79 / 5.23 mV |
-
-The transistors' falling edge at sf_cold dips 0.299 mV below its final value, just inside the
-0.3 mV band, where it dipped 0.32 mV before. Its settling time therefore reads 31.8 ns instead of
-37.8 ns, and the model's 42.3 ns is now 32.8 % late there. The other corners moved by less than
-0.9 ns. The row stays in the pending list with these figures.
+Attempts 1 to 5 ran on circuits before the re-balance of stage 1 and stage 2, and attempts 6
+to 8 on the re-balanced circuit of commit 0aded71. The model of attempt 8 is the model in the tree.
+On the final circuit it misses by 25.9 % at ss_hot (commit b6ed529), and with the power-down by
+32.8 % at sf_cold, the figures above. The row stays in the pending list with these figures.
