@@ -464,7 +464,7 @@ another run.
      - Severity
      - Fix
      - Test or run
-   * - R1
+   * - W1
      - The planted fault holds the start-up at power-up too, and at sf_cold the part is dead before
        en falls, so the bench refuses it at its first check and the guards against a part that
        dies at the wake are not reached there.
@@ -474,7 +474,7 @@ another run.
        leakage at power-up, works before en falls and stays off after en rises, so there the bench
        refuses it because ibias is not back.
      - Fault ``startup_held``, as in P1.
-   * - R2
+   * - W2
      - The start node rose above the supply at every wake, 2.13 V at tt and 2.23 V at ff_cold_high
        with a 1.9 V supply, as the charge on the pull-up chain's gates was pushed onto it when vn
        rose.
@@ -483,7 +483,7 @@ another run.
        0.16 to 0.39 uA with en high.
      - Wake bench with start saved: 1.75 V at tt, 1.85 V at ff_cold_high (``signoff sim`` one
        corner a run, 2026-12-26, circuit of commit 5e89af5).
-   * - R3
+   * - W3
      - The reference overshoots at every wake and the rows run at code 13 only. At ff_cold_high
        the fall of vbp was 84.8 mV at code 13, 90.8 mV at code 25 and 97.2 mV at code 31.
      - Moderate
@@ -492,21 +492,21 @@ another run.
      - Row trimmed_wake_vbp_undershoot: 11.9 mV at ff_cold. At ff_cold_high the fall of vbp is
        48.5 mV at code 25 and 52.3 mV at code 31 (``signoff sim benches/crossings.toml wake --at
        code=25,31``, 2026-12-26, circuit of commit 5e89af5).
-   * - R4
+   * - W4
      - After 10 ns low, the wake at fs_hot read 1.02 us while ibias was still 15 % low.
      - Moderate
      - The wake time is the later of out within 0.3 mV and ibias within 5 % of their values
        before en fell.
      - Row wake: at most 0.82 us (ss_hot, 10 ns low), 0.80 us after 20 us and 0.80 us after
        1 ms.
-   * - R5
+   * - W5
      - A supply spike of 0.83 mA at tt and 1.04 mA at ff_cold_high and code 31 about 1 ns after en
        falls, where nothing measured it.
      - Minor
      - The switches on vg, vbp and vbpc have 0.5 um channels, and the peak is measured from en
        falling.
      - Row wake_idd_peak: at most 0.60 mA (fs_hot).
-   * - R6
+   * - W6
      - The rows with en high moved slightly, because the switch in the vbpc diode's branch dropped
        14 mV at tt.
      - Minor
@@ -514,21 +514,21 @@ another run.
      - Unity-gain frequency at sf_cold 23.9 MHz and rising slew at sf_cold 21.4 V/us, against
        24.0 MHz and 21.4 V/us in the CI run of 2026-12-26 at commit 4369239. Every row with en
        high is met.
-   * - R7
+   * - W7
      - The power-down current is an average of trapezoidal ringing about 60 times larger, and a
        negative average would pass because the figure is taken as printed.
      - Minor
      - The wake bench refuses a negative average. The average at fs_hot agreed with an operating
        point with en low (0.611 uA each, the reviewer's run at commit 5505fb9).
      - Row pd_idd.
-   * - R8
+   * - W8
      - Comments that did not match what the devices do, and a start-up figure of the plan that is
        now out of date.
      - Minor
      - Comments rewritten. The start-up row gives the figure of the circuit that lands.
      - Read of ip/batrim_ref.py and ip/batrim_bias.spice. Row startup: 1.37 us at worst (ss_hot,
        100 ns ramp).
-   * - R9
+   * - W9
      - The wake bench drove en from an ideal source.
      - Minor
      - en is driven by a kit inverter with 1 ns edges at its input.
