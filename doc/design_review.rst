@@ -533,3 +533,61 @@ another run.
      - Minor
      - en is driven by a kit inverter with 1 ns edges at its input.
      - benches/wake.sp.
+
+Review of the fourth landing
+----------------------------
+
+The tree at commit 92e45c4, with the power-down, was read: the four leaf netlists, the
+configurations, the CI script and the pending list. The step deck was rerun at the five corners
+with vbp, vbpc, the tail node and the diode node saved. Figures come from those runs, unless a
+line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - Stage 2's load shares its gate line vbp with stage 1's tail. The tail node follows the
+       input's common mode and swings 0.6 V at every full-scale step, and through the tail's
+       gate-drain capacitance it moves vbp by 1.4 to 2.0 mV, which the 250 uA load turns into a
+       current step at out. 50 ns after the rising edge out still lies 0.33 mV (sf_cold), 0.16 mV
+       (ss_hot) and 0.09 mV (tt) from its final value, decaying over about 30 ns. The falling dip
+       at sf_cold sits at 0.299 mV, on the band's edge, so the settling time jumps by 6 ns for
+       0.02 mV.
+     - Serious
+     - Stage 2's load gets its own gate line, vbp2, from its own diode in batrim_bias, so the
+       tail's kick stays common mode in stage 1. A 600 um2 decap on vbp halved the tail but slowed
+       its decay. On a diagnostic copy with the load's gate held by an ideal source at vbp's
+       operating value, out lies within 0.022 mV of its final value 70 ns after either edge at
+       every corner, against 0.106 mV with the shared line.
+     - Rows tail_rise and tail_fall of the step bench at every corner (out's distance from its
+       final value 70 ns after each edge, at most 0.05 mV), with stage 2's load on vbp2, its own
+       bias line.
+   * - Q2
+     - The output cascode's gate-drain capacitance couples out's swing into vbpc, which moves 5 to
+       6.5 mV at every step.
+     - Minor
+     - None. The load's current moves only by its output conductance times that, about 0.2 uA,
+       which puts microvolts on out.
+     - Rows tail_rise and tail_fall of the step bench at every corner, as in Q1.
+   * - Q3
+     - The follower's output noise is 266 uV rms at tt and 324 uV rms at fs_hot (``make
+       characterise`` at commit 5e89af5), 0.45 to 0.55 LSB of the 10-bit converter. With its
+       quantisation noise the signal-to-noise ratio is about 56.6 dB, or 9.1 effective bits. The
+       specification sets no limit on it.
+     - Moderate, outside the specification
+     - None within the 350 uA supply limit. A Miller follower's output noise is a multiple of
+       kT/Cc, so it is set by Cc and the current behind it.
+     - Datasheet, "Characterisation" (output noise of the noise bench at the five corners).
+   * - Q4
+     - benches/model.py holds 829 lines. It both measures the stages and compares the model with
+       the transistors.
+     - Minor
+     - The stage measurements that make the model's parameters are split from the comparison, so
+       that the extraction reads as a list of block simulations.
+     - The model bench's figures unchanged at tt.
