@@ -591,3 +591,59 @@ line names another run.
      - The stage measurements that make the model's parameters are split from the comparison, so
        that the extraction reads as a list of block simulations.
      - The model bench's figures unchanged at tt.
+
+Review of the plan for vbp2, the drawn reference and bias, and the macro
+------------------------------------------------------------------------
+
+The plan for three changes (stage 2's load on its own bias line vbp2, the reference and the bias
+drawn as leaves, and the macro assembled from the four drawn leaves) was read by a reviewer who had
+only the specification and the plan, and was worked through by hand. Each finding was checked
+against the netlists at commit 92e45c4 and the CI run of 2026-12-26 at commit 0e0dc8e, whose
+circuit is the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With vbp and vbp2 from two diodes, their mismatch no longer cancels in I2/(2 I1). At cap low
+       2 I1/Cc reaches 57 V/us, and 3.7 pF slewing at that rate takes 210 uA of the 250 uA load,
+       so a few percent of mismatch eats much of the margin that keeps the common-source device on
+       during the rising step.
+     - Moderate
+     - vbp2's diode is sized for matching, and the bias block's own row compares the current that
+       vbp2 sets in a copy of stage 2's load with the current that vbp sets in a copy of stage 1's
+       tail. The new branch adds about 10 uA to the 324 uA measured at tt, 334 uA against the
+       350 uA limit.
+     - Row x_dip_mismatch (x_dip with the fixed-seed mismatch samples at the cap-low corner).
+   * - R2
+     - Extraction gives capacitance only and the kit's mismatch does not depend on placement, so a
+       trim group drawn as one block at the array's end reads the same as a common-centroid one in
+       every simulated row. Codes 8 and 24 also differ only in t4.
+     - Moderate
+     - The reference's own row weighs every binary group, the error of I(c)/I(0) against
+       (20 + c)/20 at the codes 1, 2, 4, 8, 16 and 31.
+     - Open, until the reference and the bias are drawn. Their layout scripts' tests read the
+       drawn units back from the GDS and hold each matched group's centroid within one unit pitch.
+   * - R3
+     - With inn tied to out inside a follower macro, the loop bench can't run on the drawn wiring.
+       Once the estimated wire loads leave ip/batrim_amp.spice, every row of signoff/batrim.toml
+       runs with no load on the nets between blocks, and each femtofarad on x counts about 5.3
+       times in p2 at ff_cold.
+     - Moderate
+     - The macro cell is batrim_amp with inn as a pin, batrim stays a schematic wrapper, and
+       signoff/batrim.toml lists batrim_amp with its layout, so every row runs on the whole
+       extracted macro.
+     - Open, until the macro is drawn. Its tests are the loop and step rows on the extracted
+       macro.
+   * - R4
+     - Unless vbp2 is pulled to vdd with vbp, the 250 uA load is not off while en is low, and a
+       0.1 V dip of vbp2 at wake would double the load's current.
+     - Minor
+     - vbp2 is pulled to vdd with vbp while en is low.
+     - Row wake_vbp2_undershoot.
