@@ -13,9 +13,9 @@ rin in inp 1k
 * copy 1: x shorted for AC, the short-circuit current of stage 1
 xref1 vdd 0 t0 t1 t2 t3 t4 iref1 ibias1 en batrim_ref
 vibias1 ibias1 0 0.9
-xbias1 vdd 0 iref1 vbp1 vbpc1 en batrim_bias
-xstage1a vdd 0 inp inn1 vbp1 x1 batrim_stage1
-xstage2a vdd 0 x1 out1 vbp1 vbpc1 batrim_stage2
+xbias1 vdd 0 iref1 vbpa1 vbpb1 vbpc1 en batrim_bias
+xstage1a vdd 0 inp inn1 vbpa1 x1 batrim_stage1
+xstage2a vdd 0 x1 out1 vbpb1 vbpc1 batrim_stage2
 cload1 out1 0 3p
 lloop1 out1 inn1 1e6
 cloop1 inn1 0 1
@@ -25,9 +25,9 @@ cshort1 xac1 0 1
 * copy 2: out shorted for AC, stage 2's current against its input
 xref2 vdd 0 t0 t1 t2 t3 t4 iref2 ibias2 en batrim_ref
 vibias2 ibias2 0 0.9
-xbias2 vdd 0 iref2 vbp2 vbpc2 en batrim_bias
-xstage1b vdd 0 inp inn2 vbp2 x2 batrim_stage1
-xstage2b vdd 0 x2 out2 vbp2 vbpc2 batrim_stage2
+xbias2 vdd 0 iref2 vbpa2 vbpb2 vbpc2 en batrim_bias
+xstage1b vdd 0 inp inn2 vbpa2 x2 batrim_stage1
+xstage2b vdd 0 x2 out2 vbpb2 vbpc2 batrim_stage2
 lloop2 out2 inn2 1e6
 cloop2 inn2 0 1
 vsense2 out2 outac2 0

@@ -404,9 +404,9 @@ def stage_copy(tag, stage1_inputs, stage2_input, loads=None, probe=False):
     lines = [
         f"xref{tag} vdd 0 t0 t1 t2 t3 t4 iref{tag} ibias{tag} en batrim_ref",
         f"vibias{tag} ibias{tag} 0 0.9",
-        f"xbias{tag} vdd 0 iref{tag} vbp{tag} vbpc{tag} en batrim_bias",
+        f"xbias{tag} vdd 0 iref{tag} vbp{tag} vbp2{tag} vbpc{tag} en batrim_bias",
         f"xs1{tag} vdd 0 {stage1_inputs} vbp{tag} x{tag} {stage1}",
-        f"xs2{tag} vdd 0 {stage2_input} out{tag} vbp{tag} vbpc{tag} batrim_stage2",
+        f"xs2{tag} vdd 0 {stage2_input} out{tag} vbp2{tag} vbpc{tag} batrim_stage2",
     ]
     for node, value in (loads or {}).items():
         lines.append(f"cwire_{node}{tag} {node}{tag} 0 {value}")

@@ -43,6 +43,10 @@ let fall_error = abs(v(out) - fall_final)
 meas tran rise_settled when rise_error=0.3m cross=last from=5u to=7u
 meas tran fall_settled when fall_error=0.3m cross=last from=8u to=10u
 
+* tail after linear settling, out's distance from its final value 70 ns after each edge
+meas tran rise_late find v(out) at=5.07u
+meas tran fall_late find v(out) at=8.07u
+
 * stage 2 headroom on the rising step, and the overshoot of each edge
 meas tran x_min_rise min xdut.xamp.x from=5u to=6u
 meas tran x_settled_high find xdut.xamp.x at=7.99u
@@ -75,6 +79,10 @@ else
   let overshoot_rise_mv = (out_max_rise - rise_final) * 1e3
   let overshoot_fall_mv = (fall_final - out_min_fall) * 1e3
   echo "x_dip_mv = $&x_dip_mv"
+  let tail_rise_mv = abs(rise_late - rise_final) * 1e3
+  let tail_fall_mv = abs(fall_late - fall_final) * 1e3
+  echo "tail_rise_mv = $&tail_rise_mv"
+  echo "tail_fall_mv = $&tail_fall_mv"
   echo "overshoot_rise_mv = $&overshoot_rise_mv"
   echo "overshoot_fall_mv = $&overshoot_fall_mv"
   let pair_vsd_low_v = source_low - x_low

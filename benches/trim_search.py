@@ -38,7 +38,7 @@ def deck(header, netlist, temp, vdd, final_codes=range(trim.CODES)):
         f"vibias ibias 0 dc {IBIAS_VOLTS}",
         *expand("en_high.spi", None, []),
         "xref vdd 0 t0 t1 t2 t3 t4 iref ibias en batrim_ref",
-        "xbias vdd 0 iref vbp vbpc en batrim_bias",
+        "xbias vdd 0 iref vbp vbp2 vbpc en batrim_bias",
         ".control",
         "set num_threads=1",
         f"option temp={READ_TEMP}",

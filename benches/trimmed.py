@@ -20,11 +20,14 @@ from batrim.spice import LEVELS, expand, read_figures, run_ngspice  # noqa: E402
 
 FIGURES = {
     "loop": ("ugf_mhz", "pm_deg"),
-    "step": ("sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns", "track_low_mv", "track_high_mv"),
+    "step": (
+        "sr_rise_vus", "sr_fall_vus", "settle_rise_ns", "settle_fall_ns", "track_low_mv", "track_high_mv",
+        "tail_rise_mv", "tail_fall_mv",
+    ),
     "acquire": ("err_mv",),
     "linearity": ("inl_mv",),
     "idle": ("idd_ua",),
-    "wake": ("wake_us", "vbp_undershoot_mv", "idd_peak_ma", "pd_idd_ua"),
+    "wake": ("wake_us", "vbp_undershoot_mv", "vbp2_undershoot_mv", "idd_peak_ma", "pd_idd_ua"),
 }
 
 

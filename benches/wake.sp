@@ -44,12 +44,13 @@ rstep step 0 1meg
 
 .control
 set num_threads=1
-save vdd#branch vibias#branch en_host out inp xdut.xamp.vbp
+save vdd#branch vibias#branch en_host out inp xdut.xamp.vbp xdut.xamp.vbp2
 run
 
 let ibias_ua = vibias#branch * 1e6
 let idd_ua = -vdd#branch * 1e6
 let vbp = v(xdut.xamp.vbp)
+let vbp2 = v(xdut.xamp.vbp2)
 let t_pre = t_fall - 1u
 let stop = time[length(time) - 1]
 let tail = stop - 1u
@@ -59,6 +60,7 @@ meas tran out_pre avg v(out) from=$&t_pre to=$&t_fall
 meas tran inp_pre avg v(inp) from=$&t_pre to=$&t_fall
 meas tran ibias_pre avg ibias_ua from=$&t_pre to=$&t_fall
 meas tran vbp_pre avg vbp from=$&t_pre to=$&t_fall
+meas tran vbp2_pre avg vbp2 from=$&t_pre to=$&t_fall
 meas tran idd_on avg idd_ua from=$&t_pre to=$&t_fall
 
 * en low
@@ -73,6 +75,7 @@ let en_half = 0.5 * supply
 let t_look = t_rise - 1n
 meas tran t_en when v(en_host)=$&en_half rise=1 td=$&t_look
 meas tran vbp_low min vbp from=$&t_en to=$&stop
+meas tran vbp2_low min vbp2 from=$&t_en to=$&stop
 meas tran idd_peak max idd_ua from=$&t_fall to=$&stop
 meas tran ibias_end avg ibias_ua from=$&tail to=$&stop
 meas tran out_end avg v(out) from=$&tail to=$&stop
@@ -85,6 +88,8 @@ echo "ibias_pre_ua = $&ibias_pre"
 echo "ibias_back_pct = $&ibias_back_pct"
 echo "vbp_pre_v = $&vbp_pre"
 echo "vbp_min_v = $&vbp_low"
+echo "vbp2_pre_v = $&vbp2_pre"
+echo "vbp2_min_v = $&vbp2_low"
 
 * A dead part holds the load where the switch left it and draws nothing, so nothing is printed
 * unless the buffer worked before en fell and its bias is back at the end.
@@ -130,6 +135,11 @@ else
         let undershoot_mv = 0
       end
       echo "vbp_undershoot_mv = $&undershoot_mv"
+      let undershoot2_mv = (vbp2_pre - vbp2_low) * 1e3
+      if undershoot2_mv < 0
+        let undershoot2_mv = 0
+      end
+      echo "vbp2_undershoot_mv = $&undershoot2_mv"
       let idd_peak_ma = idd_peak * 1e-3
       echo "idd_peak_ma = $&idd_peak_ma"
       if t_low >= 5u

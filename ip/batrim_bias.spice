@@ -1,4 +1,4 @@
-.subckt batrim_bias vdd vss iref vbp vbpc en
+.subckt batrim_bias vdd vss iref vbp vbp2 vbpc en
 
 * cascoded nfet mirror from iref
 xrd iref gate vss sky130_fd_pr__res_high_po w=1 l=60 $ cascode drop, about 0.2 v
@@ -15,6 +15,13 @@ xsinkp2 sinkp gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 p
 xsinkp3 sinkp gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkp4 sinkp gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* 10 ua into vbp2, the same four sinks as vbp's
+xcp2 vbp2 iref sinkp2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsinkp2a sinkp2 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkp2b sinkp2 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkp2c sinkp2 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkp2d sinkp2 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * 2.5 ua into vbpc
 xcc vbpc iref sinkc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkc sinkc gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,6 +29,16 @@ xsinkc sinkc gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 * one unit with its cascode
 xunit drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the unit itself
 xcasc vbp vbpc drain vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ wider against dibl
+
+* Stage 2's load has its own diode, so the tail's kick on vbp at every step stays in stage 1.
+* It is the load's own unit at the load's current, which the 25 load units copy by count at every
+* corner. The two diodes spread the load's current over the tail's by 3.9 % sigma at tt (40
+* mismatch samples), each about half of it, so a second unit here would cost 10 ua and, by the
+* same split, narrow the spread only to about 3.4 %.
+xunit2 drain2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcasc2 vbp2 vbpc drain2 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* vbpc diode
 xcbias vbpc vbpc cbsrc vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit drain 0.2 v down
 xcbiasen cbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ off until vbp falls, so vbpc rises from low once iref is back, 4 to 6 mv drop
 
@@ -35,6 +52,7 @@ xcdec vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=6 m=2 ad=7.25 as=7.25 
 xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard vt against leakage
 xeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffvbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vbp to vdd in tens of ns, a small supply spike
+xoffvbp2 vbp2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the 250 ua load off with the tail
 xoffvbpc vbpc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vbpc low, so the cascodes conduct when iref returns, slow against the spike from xcdec
 xoffgate gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off at once, not by leakage
 

@@ -1,4 +1,4 @@
-.subckt batrim_stage2 vdd vss x out vbp vbpc
+.subckt batrim_stage2 vdd vss x out vbp2 vbpc
 
 * common-source device
 * 64 fingers of 8.5 um. The width holds x about 37 mv lower than 272 um would at fs_hot, which
@@ -7,7 +7,7 @@ xn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=544 l=0.35 nf=64 ad=78.88 as=81.3
 
 * cascoded current-source load
 * 25 units, 250 ua load, nearly ten times the tail for the rising step
-xp src vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.54 ps=267.54
+xp src vbp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.54 ps=267.54
 * 25 cascode units
 xpc out vbpc src vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=0.5 nf=25 ad=37.7 as=37.7 pd=267.54 ps=267.54
 

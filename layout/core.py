@@ -431,7 +431,7 @@ def stage2():
     cap_w, cap_l = found["xcc"]["w"], found["xcc"]["l"]
     rows = {
         "xn": with_dummies(alternate("vss", "out", sizes["xn"][0]), "x", "vss", *sizes["xn"][1:]),
-        "xp": with_dummies(alternate("vdd", "src", sizes["xp"][0]), "vbp", "vdd", *sizes["xp"][1:]),
+        "xp": with_dummies(alternate("vdd", "src", sizes["xp"][0]), "vbp2", "vdd", *sizes["xp"][1:]),
         "xpc": with_dummies(alternate("src", "out", sizes["xpc"][0]), "vbpc", "vdd", *sizes["xpc"][1:]),
     }
     half_span = snap(max(span(islands) for islands in rows.values()) / 2)
@@ -451,13 +451,13 @@ def stage2():
     xn.wire(n_tracks)
     well_bottom = xn.track(len(n_tracks) - 1) + 1.2
 
-    # cascode row, gates down on vbpc, and the load row above it, gates up on vbp
+    # cascode row, gates down on vbpc, and the load row above it, gates up on vbp2
     xpc = row("xpc", well_bottom + RING + 0.9, False)
     xpc.wire(c_tracks)
     vbpc_track = xpc.bar_track(-well_outer, well_inner)
     xp = row("xp", xpc.track(len(c_tracks) - 1) + 2.7 + sizes["xp"][1], True)
     xp.wire(p_tracks)
-    vbp_track = xp.bar_track(-well_outer, well_inner)
+    vbp2_track = xp.bar_track(-well_outer, well_inner)
     well_top = xp.y(0.575) + 0.6 + RING
     layout.ring(-well_outer, well_bottom, well_outer, well_top, True)
     for placed, tracks in ((xpc, c_tracks), (xp, p_tracks)):
@@ -511,7 +511,7 @@ def stage2():
     layout.label("m1", "vss", 0, RING / 2)
     layout.label("m1", "vdd", 0, well_top - RING / 2)
     layout.label("m2", "x", -well_outer + 0.3, x_track)
-    layout.label("m2", "vbp", -well_outer + 0.3, vbp_track)
+    layout.label("m2", "vbp2", -well_outer + 0.3, vbp2_track)
     layout.label("m2", "vbpc", -well_outer + 0.3, vbpc_track)
     return layout.cell
 

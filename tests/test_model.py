@@ -442,7 +442,7 @@ def test_read_complex_refuses_a_real_vector(tmp_path):
 
 
 def test_wire_loads_come_from_the_amplifier_level():
-    assert set(model.wire_loads()) == {"iref", "vbp", "vbpc", "x", "out"}
+    assert set(model.wire_loads()) == {"iref", "vbp", "vbp2", "vbpc", "x", "out"}
 
 
 def test_both_step_decks_share_stimulus_and_measures():

@@ -23,7 +23,7 @@ vtest ibias 0 pwl(0 0.9 50u 0.9 50.1u 0.3 60u 0.3 60.1u 1.2 70u 1.2 70.1u 0.9 11
 
 xref vdd 0 t0 t1 t2 t3 t4 iref ibias en batrim_ref
 vref iref irefin 0
-xbias vdd 0 irefin vbp vbpc en batrim_bias
+xbias vdd 0 irefin vbp vbp2 vbpc en batrim_bias
 
 * bias consumers, 4 units plain and 22 units cascoded
 xload4 load4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

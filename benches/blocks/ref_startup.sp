@@ -11,7 +11,7 @@ bt4 t4 0 v=v(vdd)*{b4}
 vtest ibias 0 0.9
 
 xref vdd 0 t0 t1 t2 t3 t4 iref ibias en batrim_ref
-xbias vdd 0 iref vbp vbpc en batrim_bias
+xbias vdd 0 iref vbp vbp2 vbpc en batrim_bias
 
 .save i(vtest) v(vdd)
 .save @m.xref.xpull1.msky130_fd_pr__pfet_01v8_lvt[id]
