@@ -13,7 +13,7 @@ production through five static pins. The datasheet, doc/datasheet.md, is the ref
 converter's designer.
 
 ```
- t0..t4 --> batrim_ref --iref--> batrim_bias --vbp, vbpc---------------+
+ t0..t4 --> batrim_ref --iref--> batrim_bias --vbp, vbp2, vbpc---------+
                |                                                       |
                +--> ibias (tester copy)      +---------------+   +---------------+
  mux --1 kohm--> inp ----------------------->| batrim_stage1 |-x>| batrim_stage2 |--> out --> 3 pF

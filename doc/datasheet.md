@@ -16,7 +16,7 @@ both track 1/R of the same resistor type.
 ## Block diagram
 
 ```
- t0..t4 --> batrim_ref --iref--> batrim_bias --vbp, vbpc---------------+
+ t0..t4 --> batrim_ref --iref--> batrim_bias --vbp, vbp2, vbpc---------+
                |                                                       |
                +--> ibias (tester copy)      +---------------+   +---------------+
  mux --1 kohm--> inp ----------------------->| batrim_stage1 |-x>| batrim_stage2 |--> out --> 3 pF
@@ -28,9 +28,9 @@ both track 1/R of the same resistor type.
 | Block | Contents |
 |---|---|
 | batrim_ref | nfet beta multiplier with a res_high_po resistor and 33 core units a side, a start-up circuit whose kick turns itself off, and two trimmed output mirrors of 20 fixed units and binary groups of 1 to 16 units. iref feeds batrim_bias and ibias is a 1:1 copy for the tester. While en is low, switches hold the core's gates off and the start-up circuit from firing. |
-| batrim_bias | cascoded nfet mirrors from iref that set the pfet source gate voltage vbp and the cascode gate voltage vbpc. While en is low, vbp is pulled to vdd and vbpc is held low. |
+| batrim_bias | cascoded nfet mirrors from iref that set the pfet source gate voltages vbp (stage 1's tail and bleeds) and vbp2 (stage 2's load), each from its own diode, and the cascode gate voltage vbpc. While en is low, vbp and vbp2 are pulled to vdd and vbpc is held low. |
 | batrim_stage1 | pfet tail of 29 uA from vbp, pfet_01v8_lvt pair of 36/1.67 um with 0.85 kohm of res_high_po from each source to the tail, an nfet current-mirror load of 31/1.2 um, and two matched pfet bleeds from vbp of about 2 uA into both mirror sides. Its output is x. |
-| batrim_stage2 | common-source nfet of 544/0.35 um with a cascoded 250 uA pfet load, a 0.53 pF MIM Miller capacitor with its bottom plate on out, and a 2.2 kohm nulling resistor |
+| batrim_stage2 | common-source nfet of 544/0.35 um with a cascoded 250 uA pfet load from vbp2, a 0.53 pF MIM Miller capacitor with its bottom plate on out, and a 2.2 kohm nulling resistor |
 
 The inverting input inn is tied to out inside batrim, so the buffer is a follower. Stage 1 and
 stage 2 are drawn and are simulated as extracted by Magic (capacitance only). The reference and the
@@ -328,7 +328,7 @@ The drawn cells have the following areas, the bounding boxes of their top cells 
 ## Power-down
 
 While en is low, the reference holds its pfet gates at vdd and its nfet gates and start-up circuit
-low, and the bias pulls vbp to vdd and holds vbpc low. Every bias current is then off, stage 1's
+low, and the bias pulls vbp and vbp2 to vdd and holds vbpc low. Every bias current is then off, stage 1's
 tail and stage 2's load carry only leakage, out floats and ibias sources nothing. The trim pins stay
 driven. The switches sit on gate nodes in the reference and the bias, with one in series with the
 vbpc diode, so nothing is added to the signal path and stage 1 and stage 2 are unchanged. That one
@@ -337,7 +337,7 @@ without power-down, and every one is met.
 
 When en rises, the start-up circuit turns the reference on. The cascodes already conduct when iref
 returns, because vbpc was held low and the vbpc diode conducts only once vbp has fallen, so vbp
-does not collapse when the sinks pull it down.
+and vbp2 do not collapse when the sinks pull them down.
 
 The converter must not sample while en is low or while the buffer wakes, because out floats while
 en is low and the Miller capacitor couples the fall of x onto it. The host opens its sampling
@@ -349,9 +349,10 @@ once out stays within 0.3 mV and ibias within 5 % of the values they held before
 wake time is counted from en at half supply. No figure is taken unless the buffer followed inp
 before en fell and out and ibias are back at the end. en is held low for 10 ns, 20 us and 1 ms,
 at code 13 and, for 20 us, at the trimmed code. The power-down current is averaged over the last
-5 us with en low. Table 1 gives the power-down current, the wake time, the fall of vbp below its
-operating value after en rises and the peak supply current from en falling to the end of the run.
-At the six crossing corners (`make crossings`, 2026-12-26, commit 14cdcf2) the power-down current is
+5 us with en low. Table 1 gives the power-down current, the wake time, the falls of vbp and vbp2
+below their operating values after en rises and the peak supply current from en falling to the end
+of the run.
+At the six crossing corners, before vbp2 (`make crossings`, 2026-12-26, commit 14cdcf2), the power-down current is
 at most 0.69 uA, the wake at most 0.92 us, the fall of vbp at most 44 mV and the peak supply current
 at most 0.61 mA.
 

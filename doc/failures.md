@@ -291,6 +291,45 @@ at tt moved from -0.436 to -0.413 mV (step and loop benches at commits 18705d3 a
 2026-12-26). Every row stayed met. The switch is now 60/1 um and drops 3.6 to 6.2 mV at the five
 corners (operating points with en high, 2026-12-26, circuit of commit 5e89af5).
 
+## Output load kicked by stage 1's tail
+
+Stage 1's tail node follows the input's common mode and swings 0.6 V at every full-scale step. Its
+gate-drain capacitance moved vbp by 1.4 to 2.0 mV, and while vbp also biased stage 2's 250 uA load
+the kick became a current step at out, which the loop removed only as fast as vbp recovered. out
+then lay up to 0.106 mV from its final value 70 ns after the rising edge, where linear settling is
+long over, and the falling dip at sf_cold sat at 0.299 mV, on the edge of the 0.3 mV band. A
+600 um2 decap on vbp halved the tail and slowed its decay, so it was not used. Stage 2's load now
+has its own line, vbp2, from its own diode in the bias block, and the kick stays on vbp, where the
+tail and the two matched bleeds share it as common mode. The step bench prints out's distance from
+its final value 70 ns after each edge, and the rows tail_rise and tail_fall hold it to 0.05 mV at
+every corner.
+
+| Corner | Rising, shared vbp | Rising, vbp2 | Falling, shared vbp | Falling, vbp2 | Rising settling, shared / vbp2 | Falling settling, shared / vbp2 |
+|---|---|---|---|---|---|---|
+| tt | 0.0482 mV | 0.0068 mV | 0.0360 mV | 0.0052 mV | 38.2 / 36.6 ns | 33.8 / 32.1 ns |
+| ss_hot | 0.0773 mV | 0.0099 mV | 0.0567 mV | 0.0069 mV | 42.1 / 34.3 ns | 30.2 / 31.0 ns |
+| sf_cold | 0.1062 mV | 0.0106 mV | 0.0585 mV | 0.0057 mV | 51.3 / 43.6 ns | 31.8 / 31.8 ns |
+| ff_cold | 0.0282 mV | 0.0045 mV | 0.0212 mV | 0.0043 mV | 30.7 / 34.1 ns | 27.4 / 26.6 ns |
+| fs_hot | 0.0276 mV | 0.0036 mV | 0.0163 mV | 0.0141 mV | 30.4 / 31.9 ns | 27.2 / 26.0 ns |
+
+Both columns come from the step bench with the tail figures (`signoff sim signoff/batrim.toml step
+--corner X`, 2026-12-26, the deck of commit 69eeb7a), on the circuit of commit ccc3b44 with the
+shared vbp and on that of commit 69eeb7a with vbp2. The falling dip at sf_cold is now 0.154 mV. At ff_cold and fs_hot the
+rising edge settles 1.5 to 3.4 ns later than before, because the kick had pulled the last lobe
+of the rising overshoot into the band there. The new branch adds 10 uA, and the supply current at
+tt is 333.9 uA (`signoff sim signoff/batrim.toml idle --corner tt`, commit 69eeb7a).
+
+With two diodes the mismatch of vbp's and vbp2's no longer cancels in the load's current over the
+tail's. On copies of the tail and the load biased by the bias block (40 mismatch samples at tt,
+operating points, commit 69eeb7a) that ratio spreads by 3.85 % sigma, against 1.23 % with the
+shared diode: 2.97 % between vbp2's diode and the load, 3.01 % between vbp's diode and the tail
+and 1.30 % between the two sets of sinks. A second unit on vbp2's diode, a 20/2 um diode on vbp
+and sinks of four times the area were each tried alone in the same deck and left the spread at
+3.9 to 4.5 % (30 samples each), because each diode gives about half of it. The dip of x with
+mismatch at fs_hot, where the margin is least, is 35.1 to 41.2 mV over the ten fixed-seed samples
+against 50 mV, and 24.9 to 31.0 mV at ff_cold (`signoff sim signoff/batrim.toml step --corner
+fs_hot,ff_cold --samples 10`, circuit of commit 69eeb7a). The row x_dip_mismatch holds fs_hot.
+
 ## Open: trimmed current over temperature
 
 The stretch row for the trimmed current at 0 C and 70 C is missed, 13.6 % at ff_cold and 70 C in the
