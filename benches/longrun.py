@@ -16,10 +16,9 @@ import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT))
 
-import model  # noqa: E402
+from batrim import verilog_model  # noqa: E402
 from batrim.spice import run_ngspice  # noqa: E402
 
 CONFIG = "signoff/batrim.toml"
@@ -85,8 +84,8 @@ def read_parameters(text):
         line = text[failed.start():].splitlines()[0]
         raise LongrunError(f"the model bench run failed: {line}")
     try:
-        found = model.read_figures(text, PARAMETERS)
-    except model.BenchError as problem:
+        found = verilog_model.read_figures(text, PARAMETERS)
+    except verilog_model.BenchError as problem:
         raise LongrunError(f"model parameters: {problem}") from None
     return {name: found[name] for name in PARAMETERS}
 
@@ -95,10 +94,10 @@ def deck(osdi, values, count=SAMPLES):
     stop_ns = FIRST_EDGE_NS + count * SAMPLE_NS
     lines = [
         "BATRIM model, long multiplexed acquisition",
-        *model.model_dut(osdi, values),
+        *verilog_model.model_dut(osdi, values),
         ".include channels.spi",
         "rin in inp 1k",
-        f"cload out 0 {model.LOAD:g}",
+        f"cload out 0 {verilog_model.LOAD:g}",
         ".options reltol=1e-4",
         ".control",
         "set num_threads=1",
@@ -192,7 +191,7 @@ def run_corner(folder):
 
     scratch = SCRATCH / folder.name
     scratch.mkdir(parents=True, exist_ok=True)
-    osdi = model.compile_model(scratch)
+    osdi = verilog_model.compile_model(scratch)
     levels = channel_levels()
     (scratch / "channels.spi").write_text(pwl_source(levels))
     text = run_ngspice(scratch, "longrun.sp", deck(osdi, values))
@@ -215,7 +214,7 @@ def main():
     for folder in folders:
         try:
             figures = run_corner(folder)
-        except (LongrunError, model.BenchError, RuntimeError, OSError) as problem:
+        except (LongrunError, verilog_model.BenchError, RuntimeError, OSError) as problem:
             print(f"longrun failed at {folder.name}: {problem}", file=sys.stderr)
             failed.append(folder.name)
             continue

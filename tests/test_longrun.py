@@ -108,8 +108,8 @@ def test_parameters_read_in_card_order():
     values = longrun.read_parameters(PARAMETER_LOG)
     assert tuple(values) == longrun.PARAMETERS
     assert values["gm1"] == 0.000145005 and values["rz"] == 920.115
-    assert "c1=2.46173e-12" in longrun.model.model_card(values)
-    assert "tf=3.1e-11" in longrun.model.model_card(values)
+    assert "c1=2.46173e-12" in longrun.verilog_model.model_card(values)
+    assert "tf=3.1e-11" in longrun.verilog_model.model_card(values)
 
 
 @pytest.mark.parametrize("name", ["gm1", "slope2", "rz", "tf"])
