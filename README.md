@@ -168,7 +168,7 @@ settling time of the model against the transistors. .ci/run installs what is mis
 | layout/ | core.py, the gdstk script that draws stage 1 and stage 2 |
 | model/ | batrim_amp.va, the Verilog-A model of the amplifier |
 | benches/ | the whole-buffer benches (wake.sp for the power-down), the trim, trimmed and model command benches (model_loop is the model's loop alone), the long model record, the characterisation benches, and benches/blocks/ for each block |
-| batrim/ | the trim procedure (trim.py), the sizing tables (gmid.py), and the ngspice runner and figure reader that the command benches share (spice.py) |
+| batrim/ | the trim procedure (trim.py), the sizing tables (gmid.py), the ngspice runner and figure reader that the command benches share (spice.py), and the model's block decks (stage_decks.py), parameter derivation (model_params.py) and compilation (verilog_model.py), the last of which the long record shares |
 | signoff/ | the configurations (batrim.toml for the whole buffer, core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | Python tests, their cases, and the planted faults as patches |
-| doc/ | the datasheet with its plots and table generators (rows_table.py, average_current.py), the design review table, the design failures, the crossing run and the layout pictures with their scripts |
+| doc/ | the datasheet with its plots and table generators (rows_table.py, average_current.py), the design review table, the design failures with the records of the model's settling attempts (model_settle/), the crossing run and the layout pictures with their scripts |
