@@ -352,9 +352,9 @@ at code 13 and, for 20 us, at the trimmed code. The power-down current is averag
 5 us with en low. Table 1 gives the power-down current, the wake time, the falls of vbp and vbp2
 below their operating values after en rises and the peak supply current from en falling to the end
 of the run.
-At the six crossing corners, before vbp2 (`make crossings`, 2026-12-26, commit 14cdcf2), the power-down current is
-at most 0.69 uA, the wake at most 0.92 us, the fall of vbp at most 44 mV and the peak supply current
-at most 0.61 mA.
+At the six crossing corners (`make crossings`, 2026-12-26, commit 3590f93) the power-down current is
+at most 0.69 uA, the wake at most 0.92 us, the falls of vbp and vbp2 at most 57.5 and 56.5 mV and
+the peak supply current at most 0.63 mA.
 
 The average supply current below follows from the figures of the wake testbench at each corner,
 when the host powers the buffer up for one acquisition a sample.
