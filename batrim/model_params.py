@@ -163,6 +163,12 @@ def open_loop(p, load, freq):
     matrix = np.zeros((len(s), 3, 3), dtype=complex)
     matrix[:, 0, 0] = 1 / p["r1"] + s * p["c1"] + 1 / p["rz"]
     matrix[:, 0, 1] = -1 / p["rz"]
+
+    # the fold's charge tf ics, which follows out too through stage 2's threshold
+    tf = p.get("tf", 0.0)
+    matrix[:, 0, 0] += s * tf * p["gm2"]
+    matrix[:, 0, 2] = s * tf / p["r2"]
+
     matrix[:, 1, 0] = -1 / p["rz"]
     matrix[:, 1, 1] = 1 / p["rz"] + s * p["cc"]
     matrix[:, 1, 2] = -s * p["cc"]
@@ -227,7 +233,7 @@ def fold_stage1(p, freq, gm1, load, tm=0.0, tp=0.0):
 
     The reference loop is the model's own network driven by stage 1's measured
     transconductance, phase included. Gm1 is set so that the model's loop crosses
-    unity where the reference does, and tf (a capacitance tf gm2 at x) so that the
+    unity where the reference does, and tf (a charge tf ics at x) so that the
     model's small-signal step overshoots as much as the reference's. The model's
     loop carries the mirror's lag tm and the pair's tp, so the fold takes only what
     is left.
@@ -238,7 +244,7 @@ def fold_stage1(p, freq, gm1, load, tm=0.0, tp=0.0):
     ugf = reference_crossing(p, freq, gm1, load)
 
     def shaped(tf):
-        q = {**p, "c1": p["c1"] + tf * p["gm2"], "tm": tm, "tp": tp}
+        q = {**p, "tf": tf, "tm": tm, "tp": tp}
         for _ in range(30):
             found, _ = loop_margin(q, load)
             q["gm1"] *= ugf / found
@@ -346,7 +352,7 @@ def derive(directory, op):
     tm = 1 / (2 * math.pi * lags["mirror"])
     tp = lags["pair"]
     fold = fold_stage1(p, freq, gm1, LOAD, tm, tp)
-    folded = {**p, "gm1": fold["gm1"], "c1": p["c1"] + fold["tf"] * p["gm2"], "tm": tm, "tp": tp}
+    folded = {**p, "gm1": fold["gm1"], "tf": fold["tf"], "tm": tm, "tp": tp}
     ugf = loop_margin(folded, LOAD)[0]
     values = {
         "gm1": fold["gm1"],

@@ -36,7 +36,7 @@ module batrim_amp(inp, inn, out);
     parameter real tp = 0 from [0:inf);
     parameter real tf = 0 from [0:inf);
 
-    real vd, imax, ct, u, i1, vt, ics;
+    real vd, imax, ct, u, i1, vt, u2, gm2, vgs2, ics;
 
     analog begin
         // stage 1: tanh-limited transconductance, its limit taken for each sign
@@ -59,8 +59,14 @@ module batrim_amp(inp, inn, out);
         I(x) <+ -ct * ddt(vt) * u;
 
         // stage 2: common-source current against vx, load limited to i2
-        ics = is2 * pow(ln(1 + exp((V(x) - vt2) / slope2)), 2);
-        I(out) <+ ics - i2 + (V(out) - vo0) / r2 + c2 * ddt(V(out));
+        // The output conductance 1/r2 is a threshold that falls as out rises, as the short
+        // device's DIBL does, so the measured curve slides along vx with out and gm2 stays the
+        // same where ics balances i2. A separate conductance would move gm2 by 13 % over the range.
+        u2 = (vx0 - vt2) / slope2;
+        gm2 = 2 * is2 * ln(1 + exp(u2)) / (1 + exp(-u2)) / slope2;
+        vgs2 = V(x) + (V(out) - vo0) / (r2 * gm2);
+        ics = is2 * pow(ln(1 + exp((vgs2 - vt2) / slope2)), 2);
+        I(out) <+ ics - i2 + c2 * ddt(V(out));
 
         // the fold: a charge tf ics at x, a capacitance tf gm2, so the folded lag keeps
         // its time constant tf when gm2 moves with vx

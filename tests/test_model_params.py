@@ -281,6 +281,26 @@ def test_open_loop_carries_the_stage1_lags_as_a_zero(tm, tp):
     assert math.degrees(np.angle(without[1] / with_lag[1])) == pytest.approx(expected, abs=0.01)
 
 
+def test_open_loop_carries_the_fold_as_a_charge_of_stage2_current():
+    # the fold is tf d(ics)/dt at x, and ics moves with vx by gm2 and with out by 1 / r2
+    tf, hz = 0.2e-9, 30e6
+    s = 2j * math.pi * hz
+    p = STAGES
+    # nodal equations of x, mid and out, written out, with vd = 1
+    fold_x, fold_out = s * tf * p["gm2"], s * tf / p["r2"]
+    nodes = np.array([
+        [1 / p["r1"] + s * p["c1"] + 1 / p["rz"] + fold_x, -1 / p["rz"], fold_out],
+        [-1 / p["rz"], 1 / p["rz"] + s * p["cc"], -s * p["cc"]],
+        [p["gm2"], -s * p["cc"], 1 / p["r2"] + s * (p["c2"] + model_params.LOAD + p["cc"])],
+    ])
+    expected = np.linalg.solve(nodes, [-p["gm1"], 0, 0])[2]
+    found = model_params.open_loop({**p, "tf": tf}, model_params.LOAD, np.array([hz]))[0]
+    assert found == pytest.approx(expected, rel=1e-9)
+    # without the out term, as a plain capacitance tf gm2 at x, the loop differs
+    plain = model_params.open_loop({**p, "c1": p["c1"] + tf * p["gm2"]}, model_params.LOAD, np.array([hz]))[0]
+    assert abs(plain / found - 1) > 1e-4
+
+
 def test_fold_takes_only_the_lag_that_the_mirror_term_leaves():
     gm1 = admittances(STAGES, FREQ, doublet_hz=60e6)[0]
     whole = model_params.fold_stage1(STAGES, FREQ, gm1, model_params.LOAD)
@@ -288,7 +308,7 @@ def test_fold_takes_only_the_lag_that_the_mirror_term_leaves():
     rest = model_params.fold_stage1(STAGES, FREQ, gm1, model_params.LOAD, tm)
     assert 0 < rest["tf"] < whole["tf"]
     assert rest["overshoot_fold_pct"] == pytest.approx(rest["overshoot_ref_pct"], abs=0.01)
-    folded = {**STAGES, "gm1": rest["gm1"], "c1": STAGES["c1"] + rest["tf"] * STAGES["gm2"], "tm": tm}
+    folded = {**STAGES, "gm1": rest["gm1"], "tf": rest["tf"], "tm": tm}
     s = 2j * np.pi * model_params.MARGIN_HZ
     reference = model_params.open_loop(STAGES, model_params.LOAD, model_params.MARGIN_HZ) * 0.5 * (1 + 1 / (1 + s / (2 * np.pi * 60e6)))
     assert model_params.loop_margin(folded, model_params.LOAD)[0] == pytest.approx(
@@ -326,7 +346,7 @@ def test_fold_gives_the_model_the_stages_overshoot_and_crossing():
     assert fold["tf"] > 1e-11
     assert fold["overshoot_fold_pct"] == pytest.approx(fold["overshoot_ref_pct"], abs=0.01)
     assert fold["overshoot_ref_pct"] > 0.1
-    folded = {**STAGES, "gm1": fold["gm1"], "c1": STAGES["c1"] + fold["tf"] * STAGES["gm2"]}
+    folded = {**STAGES, "gm1": fold["gm1"], "tf": fold["tf"]}
     # the reference loop on the bench's own axis, with stage 1's doublet written out
     s = 2j * np.pi * model_params.MARGIN_HZ
     doublet = 0.5 * (1 + 1 / (1 + s / (2 * np.pi * 60e6)))
@@ -337,7 +357,7 @@ def test_fold_gives_the_model_the_stages_overshoot_and_crossing():
     assert model_params.loop_margin(folded, model_params.LOAD)[1] < model_params.loop_margin(STAGES, model_params.LOAD)[1]
     halved = {**STAGES, "cc": STAGES["cc"] / 2}
     fold_h = model_params.fold_stage1(halved, FREQ, gm1, model_params.LOAD)
-    folded_h = {**halved, "gm1": fold_h["gm1"], "c1": halved["c1"] + fold_h["tf"] * halved["gm2"]}
+    folded_h = {**halved, "gm1": fold_h["gm1"], "tf": fold_h["tf"]}
     assert model_params.loop_margin(folded_h, model_params.LOAD)[1] < 55
 
 
