@@ -387,10 +387,12 @@ Vos)/Imax) into R1 and C1 at x, with Imax taken for each sign. The tail node fol
 input, so stage 1 also carries the tail's charge, a current ct u d(vt)/dt into x, where u is the
 same tanh, vt a smooth lower input and ct measured for each edge on stage 1 alone with the pair
 switched (ct_rise and ct_fall). The term is silent at balance. Stage 2 sinks the common-source
-current is2 ln(1 + exp((vx - vt2)/slope2))^2 against a load current i2, into R2 and C2 at out, and
-Cc in series with Rz joins x and out. The model bench (`signoff sim signoff/batrim.toml model
---corner CORNER`) measures every parameter from the stages at the corner and prints each by the name
-that the `.model` card takes. The model_loop bench runs the same parameter decks and then only the
+current is2 ln(1 + exp((vgs2 - vt2)/slope2))^2 against a load current i2, into C2 at out. Its
+output conductance 1/R2 enters as a threshold that moves with out, vgs2 = vx + (vout - vo0)/(R2
+gm2), so the curve keeps its slope gm2 where it carries i2 over the whole output range, as the
+common-source device does. Cc in series with Rz joins x and out. The model bench (`signoff sim
+signoff/batrim.toml model --corner CORNER`) measures every parameter from the stages at the corner
+and prints each by the name that the `.model` card takes. The model_loop bench runs the same parameter decks and then only the
 model's loop, and prints its unity-gain frequency and phase margin. Stage 1's phase lag at the
 unity-gain frequency is carried in three parts. The mirror delays the half of stage 1's current
 that its diode side carries, a charge tm i1 / 2 at x, with tm from the mirror's pole, which the
