@@ -566,15 +566,17 @@ line names another run.
        operating value, out lies within 0.022 mV of its final value 70 ns after either edge at
        every corner, against 0.106 mV with the shared line.
      - Rows tail_rise and tail_fall of the step bench at every corner (out's distance from its
-       final value 70 ns after each edge, at most 0.05 mV), with stage 2's load on vbp2, its own
-       bias line.
+       final value 70 ns after each edge, at most 0.05 mV): at most 0.0141 mV (fs_hot, falling)
+       with vbp2, against 0.106 mV (sf_cold, rising) with the shared line (``signoff sim`` of
+       step at the five corners, 2026-12-26, circuits of commits 69eeb7a and ccc3b44).
    * - Q2
      - The output cascode's gate-drain capacitance couples out's swing into vbpc, which moves 5 to
        6.5 mV at every step.
      - Minor
      - None. The load's current moves only by its output conductance times that, about 0.2 uA,
        which puts microvolts on out.
-     - Rows tail_rise and tail_fall of the step bench at every corner, as in Q1.
+     - Rows tail_rise and tail_fall of the step bench at every corner, as in Q1. vbpc still
+       takes the kick, and the tail rows are met.
    * - Q3
      - The follower's output noise is 266 uV rms at tt and 324 uV rms at fs_hot (``make
        characterise`` at commit 5e89af5), 0.45 to 0.55 LSB of the 10-bit converter. With its
@@ -590,7 +592,10 @@ line names another run.
      - Minor
      - The stage measurements that make the model's parameters are split from the comparison, so
        that the extraction reads as a list of block simulations.
-     - The model bench's figures unchanged at tt.
+     - The model bench's printed figures at tt are identical before and after the split
+       (``signoff sim signoff/batrim.toml model --corner tt``, 2026-12-26, commits ccc3b44 and
+       25bb272). The comparison is now 175 lines in benches/model.py, and the block decks and
+       parameter derivation are in batrim/.
 
 Review of the plan for vbp2, the drawn reference and bias, and the macro
 ------------------------------------------------------------------------
@@ -616,11 +621,16 @@ circuit is the same.
        so a few percent of mismatch eats much of the margin that keeps the common-source device on
        during the rising step.
      - Moderate
-     - vbp2's diode is sized for matching, and the bias block's own row compares the current that
-       vbp2 sets in a copy of stage 2's load with the current that vbp sets in a copy of stage 1's
-       tail. The new branch adds about 10 uA to the 324 uA measured at tt, 334 uA against the
-       350 uA limit.
-     - Row x_dip_mismatch (x_dip with the fixed-seed mismatch samples at the cap-low corner).
+     - vbp2's diode is the load's own 10/1 um unit at the load unit's 10 uA, so the 25 load units
+       copy it by count at every corner. On copies of the tail and the load, the two diodes spread
+       the load's current over the tail's by 3.85 % sigma at tt (40 mismatch samples), against
+       1.23 % with one diode, each diode about half of it. A second unit on vbp2's diode, a longer
+       diode on vbp and larger sinks, each tried alone, left it at 3.9 to 4.5 %, and a second unit
+       costs 10 uA. The bias block's own row on that ratio comes with its layout. The supply
+       current at tt is 333.9 uA.
+     - Row x_dip_mismatch at fs_hot, the cap-low corner with the deeper dip: 35.1 to 41.2 mV over
+       ten samples. At ff_cold the same samples give 24.9 to 31.0 mV (``signoff sim`` of step,
+       2026-12-26, circuit of commit 69eeb7a).
    * - R2
      - Extraction gives capacitance only and the kit's mismatch does not depend on placement, so a
        trim group drawn as one block at the array's end reads the same as a common-centroid one in
@@ -646,4 +656,5 @@ circuit is the same.
        0.1 V dip of vbp2 at wake would double the load's current.
      - Minor
      - vbp2 is pulled to vdd with vbp while en is low.
-     - Row wake_vbp2_undershoot.
+     - Row wake_vbp2_undershoot: at most 19.8 mV at the five corners (ff_cold, 1 ms low), and
+       56.5 mV at the crossing corner ff_cold_high (``make crossings`` at commit 3590f93).
