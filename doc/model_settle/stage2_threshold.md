@@ -125,3 +125,30 @@ its own, with an exponential law and the pole tm at rest, overshot the falling e
 and missed at four corners. The transistors' 31.8 ns at sf_cold also rests on a falling dip of
 0.299 mV, within 1 uV of the band, and on the bias network's slow tail (vbpc still 4.4 mV low
 60 ns after the edge), which moves with any change of the bias lines.
+
+## On the circuit with vbp2
+
+Stage 2's load was then moved to its own bias line vbp2, which takes the slow tail of vbp's recovery
+off out. The model bench was run at the five corners on that circuit with the model of attempt 8
+(`signoff sim signoff/batrim.toml model --corner tt,ss_hot,sf_cold,ff_cold,fs_hot --samples 0`,
+2026-12-26, commit 7ac1114) and with this model (the same command, commit 193a18a).
+
+| Corner | Model | Worse edge error | Rising settling, model / transistors | Falling settling, model / transistors | Rising overshoot, model / transistors | Falling overshoot, model / transistors |
+|---|---|---|---|---|---|---|
+| tt | attempt 8 | 11.1 % | 38.6 / 36.6 ns | 28.5 / 32.1 ns | 6.99 / 2.61 mV | 0.016 / 3.19 mV |
+| tt | threshold | 2.7 % | 37.4 / 36.6 ns | 31.2 / 32.1 ns | 4.02 / 2.61 mV | 0.37 / 3.19 mV |
+| ss_hot | attempt 8 | 30.2 % | 44.6 / 34.3 ns | 37.9 / 31.0 ns | 3.78 / 0.092 mV | 0 / 0 mV |
+| ss_hot | threshold | 21.7 % | 41.7 / 34.3 ns | 35.0 / 31.0 ns | 1.34 / 0.092 mV | 0.007 / 0 mV |
+| sf_cold | attempt 8 | 32.8 % | 51.1 / 43.6 ns | 42.3 / 31.8 ns | 2.96 / 0.029 mV | 0 / 0.154 mV |
+| sf_cold | threshold | 23.0 % | 47.0 / 43.6 ns | 39.1 / 31.8 ns | 0.65 / 0.029 mV | 0.008 / 0.154 mV |
+| ff_cold | attempt 8 | 10.4 % | 37.6 / 34.1 ns | 25.5 / 26.6 ns | 11.2 / 7.03 mV | 0.67 / 8.41 mV |
+| ff_cold | threshold | 10.4 % | 30.5 / 34.1 ns | 26.8 / 26.6 ns | 7.91 / 7.03 mV | 1.67 / 8.41 mV |
+| fs_hot | attempt 8 | 9.2 % | 33.7 / 31.9 ns | 23.6 / 26.0 ns | 15.8 / 11.7 mV | 0.82 / 5.35 mV |
+| fs_hot | threshold | 4.9 % | 30.7 / 31.9 ns | 24.7 / 26.0 ns | 13.4 / 11.7 mV | 1.84 / 5.35 mV |
+
+With vbp2 the transistors' rising edge settles 7.8 ns sooner at ss_hot and 7.7 ns sooner at sf_cold,
+and it barely overshoots there, while the model's rising edge is unchanged. The row is now missed at
+ss_hot on the rising edge (21.7 %), where the model's lobe of 1.34 mV ends 7.4 ns after the
+transistors' edge, and at sf_cold on the falling edge (23.0 %). At ff_cold the error moved from
+2.2 % to 10.4 % because the transistors' rising edge settles 3.4 ns later with vbp2.
+
