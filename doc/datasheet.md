@@ -3,7 +3,7 @@
 BATRIM is a unity-gain buffer on SKY130 for a 1.8 V supply that drives the 3 pF sampling capacitor
 of a 10-bit SAR converter spanning 0.6 V. It settles a step between 0.15 V and 0.75 V, driven
 through 1 kohm, to 0.3 mV of its final value within a 150 ns acquisition window, and it draws about
-324 uA at the typical corner. Its bias comes from its own constant-gm reference, whose current is
+334 uA at the typical corner. Its bias comes from its own constant-gm reference, whose current is
 trimmed in production through five static pins. Between acquisitions the host can power it down
 through en, and it then draws under 2 uA.
 
