@@ -225,7 +225,7 @@ These figures hold no limit of the specification.
 
 The open-loop DC gain of the amplifier and the end-to-end gain error of the follower from 0.15 V to
 0.75 V come from `make characterise` (`signoff sim benches/characterise.toml loop` and `linearity`
-at the five corners, 2026-12-26, commit 5e89af5), at code 13. The bend of the follower, its
+at the five corners, 2026-12-26, commit eca9553), at code 13. The bend of the follower, its
 integral nonlinearity, is in Table 1.
 
 | Corner | DC gain | Follower gain error |
@@ -241,19 +241,19 @@ input-referred density. ngspice has no periodic noise analysis and its devices a
 transient, so the noise sampled on the 3 pF capacitor is not simulated. The kit's res_high_po
 resistors do make noise in .noise, exactly 4kTR in a lone strip at every corner. The figures come
 from `make characterise` (`signoff sim benches/characterise.toml noise` and `psrr` at the five
-corners, 2026-12-26, commit 5e89af5), at code 13.
+corners, 2026-12-26, commit eca9553), at code 13.
 
 | Corner | Input noise at 1 kHz | Input noise at 1 MHz | Output noise, 1 Hz to 1 GHz | PSRR at DC | PSRR at 1 MHz |
 |---|---|---|---|---|---|
-| tt | 137 nV/rtHz | 32.2 nV/rtHz | 266 uV rms | 90.7 dB | 62.5 dB |
-| ss_hot | 145 nV/rtHz | 36.9 nV/rtHz | 277 uV rms | 86.9 dB | 61.6 dB |
-| sf_cold | 125 nV/rtHz | 31.4 nV/rtHz | 231 uV rms | 83.6 dB | 61.8 dB |
-| ff_cold | 134 nV/rtHz | 28.6 nV/rtHz | 264 uV rms | 96.2 dB | 63.5 dB |
-| fs_hot | 166 nV/rtHz | 34.9 nV/rtHz | 324 uV rms | 108.8 dB | 63.1 dB |
+| tt | 137 nV/rtHz | 32.2 nV/rtHz | 271 uV rms | 90.7 dB | 62.8 dB |
+| ss_hot | 145 nV/rtHz | 36.9 nV/rtHz | 283 uV rms | 86.9 dB | 61.9 dB |
+| sf_cold | 125 nV/rtHz | 31.4 nV/rtHz | 239 uV rms | 83.6 dB | 62.0 dB |
+| ff_cold | 134 nV/rtHz | 28.6 nV/rtHz | 268 uV rms | 96.2 dB | 63.7 dB |
+| fs_hot | 166 nV/rtHz | 34.9 nV/rtHz | 327 uV rms | 108.8 dB | 63.3 dB |
 
 The 1 kHz figure is flicker noise of the pair and the mirror. The white floor of about 32 nV/rtHz,
 to which the bleeds into the mirror add, extends over the closed loop's bandwidth, so the
-integrated output noise is about 0.45 of the converter's 0.586 mV LSB, far above the kT/C noise of
+integrated output noise is about 0.46 of the converter's 0.586 mV LSB, far above the kT/C noise of
 3 pF (37 uV rms). The converter's own sampling bandwidth, which sets how much of it is sampled, is not part of this estimate. PSRR is the
 rejection from vdd to out with the trim pins following the supply; DC is read at 10 Hz.
 
@@ -278,29 +278,30 @@ tenths of a mV after each edge is the bias network recovering from the step.
 At 27 C and the corner's supply, the trim procedure picks code 13 at tt, 21 at sf_cold and 5 at
 fs_hot, the corners of least and most reference current, and ibias lands within 0.8 % of 10 uA at
 each (`signoff sim benches/characterise.toml trim --corner tt,sf_cold,fs_hot --samples 0`,
-2026-12-26, commit 5e89af5).
+2026-12-26, commit eca9553).
 
 ![Input offset of 30 mismatch samples at tt](plot_offset.png)
 
-The input offset of 30 mismatch samples at tt has a mean of 0.26 mV and a standard deviation of
-3.34 mV (`signoff sim benches/characterise.toml offset --corner tt --samples 30`, 2026-12-26,
-commit 5e89af5).
+The input offset of 30 mismatch samples at tt has a mean of -0.41 mV and a standard deviation of
+2.84 mV (`signoff sim benches/characterise.toml offset --corner tt --samples 30`, 2026-12-26,
+commit eca9553). The devices added for vbp2 redraw the fixed-seed samples, so these samples differ
+from those before it (mean 0.26 mV, standard deviation 3.34 mV).
 
 The plots are drawn by doc/plots.py (`make plots`) from the runs of `make characterise` named in
 their captions.
 
 The supply current at code 13, with ibias tied to vdd and inp at 0.45 V, follows the untrimmed
 reference current. It was simulated by `make characterise` (`signoff sim
-benches/characterise.toml supply` at the five corners, 2026-12-26, commit 5e89af5), with the core
+benches/characterise.toml supply` at the five corners, 2026-12-26, commit eca9553), with the core
 extracted from the layout of that commit. The specification limits only the typical figure.
 
 | Corner | Supply current | Reference current |
 |---|---|---|
-| tt | 324 uA | 10.0 uA |
-| ss_hot | 299 uA | 9.25 uA |
-| sf_cold | 242 uA | 7.52 uA |
-| ff_cold | 380 uA | 11.8 uA |
-| fs_hot | 479 uA | 14.8 uA |
+| tt | 334 uA | 10.0 uA |
+| ss_hot | 308 uA | 9.25 uA |
+| sf_cold | 249 uA | 7.52 uA |
+| ff_cold | 392 uA | 11.8 uA |
+| fs_hot | 494 uA | 14.8 uA |
 
 At the code that the trim procedure picks at 27 C and 1.8 V, the trimmed bench gives the following
 supply current at each corner (CI run of 2026-12-26 at commit 0e0dc8e, the idle deck run by the trimmed bench with that
