@@ -52,3 +52,37 @@ def test_every_bench_ties_en_through_the_include_except_the_wake_bench():
         assert set(pins) == {"en"}, deck
         assert re.search(r"^\.include (\.\./)?(trim_pins|en_high)\.spi\s*$", text, re.MULTILINE), deck
         assert not re.search(r"^\w+\s+en\s", text, re.MULTILINE), f"{deck} drives en itself"
+
+
+DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)", re.MULTILINE)
+
+
+def gates(cell):
+    """Gate net of each MOS device of a leaf, by instance name."""
+    text = (ROOT / "ip" / f"{cell}.spice").read_text()
+    return {name: gate for name, _, gate, _, _, model in DEVICE.findall(text) if "fet" in model}
+
+
+def test_stage_2_load_has_a_bias_line_of_its_own():
+    """Stage 1's tail kicks vbp at every step, so stage 2's load must hang on vbp2 alone."""
+    cells = ports()
+    assert "vbp2" in cells["batrim_stage2"] and "vbp" not in cells["batrim_stage2"]
+    assert "vbp" in cells["batrim_stage1"] and "vbp2" not in cells["batrim_stage1"]
+    assert {"vbp", "vbp2"} <= set(cells["batrim_bias"])
+    assert gates("batrim_stage2")["xp"] == "vbp2"
+    assert gates("batrim_stage1")["xtail"] == "vbp"
+
+
+def test_both_bias_lines_have_their_own_diode_and_pull_up():
+    text = (ROOT / "ip" / "batrim_bias.spice").read_text()
+    devices = DEVICE.findall(text)
+    cascoded = {(source, drain) for _, drain, _, source, _, _ in devices}
+    for line in ("vbp", "vbp2"):
+        # a unit whose cascode closes the loop back onto its own gate line
+        diodes = [
+            name for name, drain, gate, source, _, _ in devices
+            if gate == line and source == "vdd" and (drain, line) in cascoded
+        ]
+        pull_ups = [name for name, drain, gate, source, _, _ in devices if drain == line and gate == "en" and source == "vdd"]
+        assert len(diodes) == 1, (line, diodes)
+        assert len(pull_ups) == 1, (line, pull_ups)
