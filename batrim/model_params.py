@@ -27,6 +27,7 @@ STEP_GRID_HZ = 0.5e6
 STEP_TIMES = np.linspace(0, 80e-9, 401)
 
 OP_FIGURES = ("iref_a_ua", "iref_b_ua", "vx0", "vo0", "vinp0", "imax_rise", "imax_fall")
+MIRROR_FIGURES = ("iref_m_ua", "vdiode0", "vdiode_rise", "vdiode_fall")
 
 
 def read_complex(path):
@@ -309,6 +310,89 @@ def fit_stage2(vx, current, vx0, i_op, gm2, slopes=np.linspace(0.02, 0.3, 281)):
     return {"is2": scale, "vt2": vt, "slope2": slope, "fit_err_pct": error * 100}
 
 
+def mirror_law(sag_rise, sag_fall, imax_rise, imax_fall):
+    """The current id0 of the mirror's logarithmic law from the diode node's two sags.
+
+    The diode side carries half of stage 1's current i1, so it gains imax_rise / 2 on the
+    rising edge's inputs and loses imax_fall / 2 on the falling edge's. Its node is taken to
+    move as ln(1 + i1 / (2 id0)), so the ratio of the two sags fixes id0, which must exceed
+    imax_fall / 2 for the falling edge's diode current to stay positive.
+    """
+    gain, loss = imax_rise / 2, imax_fall / 2
+    if not (gain > 0 and loss > 0):
+        raise BenchError("stage 1's limits for the mirror's law are not positive")
+    if not (sag_rise > 0 > sag_fall):
+        raise BenchError(f"the diode node moves {sag_rise * 1e3:.4g} mV on the rising inputs and "
+                         f"{sag_fall * 1e3:.4g} mV on the falling ones, not up and down")
+    ratio = sag_rise / -sag_fall
+
+    # the ratio runs from 0 with id0 at imax_fall / 2 to gain / loss with id0 without bound
+    def law_ratio(id0):
+        return math.log1p(gain / id0) / -math.log1p(-loss / id0)
+
+    if not ratio < gain / loss:
+        raise BenchError(f"the diode node's sags stand in the ratio {ratio:.4g}, at or above the "
+                         f"linear law's {gain / loss:.4g}, which no logarithmic law gives")
+    low, high = loss, 2 * loss
+    while law_ratio(high) < ratio:
+        high *= 2
+    for _ in range(100):
+        middle = (low + high) / 2
+        if middle == low or middle == high:
+            break
+        if law_ratio(middle) < ratio:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def read_sweep(path):
+    """A wrdata file of two DC vectors on one sweep: vd and stage 1's current i1 out of x."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise BenchError(f"{path}: {problem}") from None
+    if data.shape[1] != 4 or len(data) < 20:
+        raise BenchError(f"{path}: expected the sweep and value columns of vd and i1")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: the sweep holds a value that is not finite")
+    vd, current = data[:, 1], data[:, 3]
+    order = np.argsort(vd)
+    return vd[order], current[order]
+
+
+def knee_law(z, knee):
+    return np.tanh(z + knee * z**3)
+
+
+def stage1_knee(vd, current, gm1, vos, imax, edge, knees=np.linspace(-0.04, 1.0, 2081)):
+    """The knee k that brings the model's static current imax tanh(z + k z^3), z = gm1 (vd + vos) / imax,
+    closest to stage 1's swept current on one edge's side of zero.
+
+    gm1, vos and imax are the model's own, so only the knee is fitted. The sweep's current at
+    the far end must match imax from the operating point runs. Positive i1 pulls x down, as
+    the rising edge does.
+    """
+    sign = {"rise": 1, "fall": -1}[edge]
+    side = sign * (vd + vos) > 0
+    if side.sum() < 20:
+        raise BenchError(f"stage 1's {edge} sweep holds too few points on its side of zero")
+    end = sign * current[side][np.argmax(sign * vd[side])]
+    if not abs(end / imax - 1) < 0.02:
+        raise BenchError(f"stage 1's {edge} sweep ends at {end * 1e6:.4g} uA against its limit of {imax * 1e6:.4g} uA")
+    z = gm1 * sign * (vd[side] + vos) / imax
+    y = sign * current[side] / imax
+    errors = [float(np.sqrt(np.mean((knee_law(z, knee) - y) ** 2))) for knee in knees]
+    best = int(np.argmin(errors))
+    if best in (0, len(knees) - 1):
+        raise BenchError(f"stage 1's {edge} knee lies at the end of the range searched")
+    knee = float(knees[best])
+    if not 1 + 3 * knee * z.max() ** 2 > 0:
+        raise BenchError(f"stage 1's {edge} knee {knee:.4g} turns the law back within the sweep")
+    return {"knee": knee, "fit_err_pct": 100 * errors[best]}
+
+
 def measure(directory, header, netlist):
     """Every model parameter from the block decks at this corner."""
     text = spice.run_ngspice(directory, "params.sp", params_deck(header, netlist))
@@ -316,8 +400,8 @@ def measure(directory, header, netlist):
     probe = Path(directory) / "stage1_probe.spice"
     probe.write_text(probe_cell(Path(netlist).read_text()))
     text = spice.run_ngspice(directory, "mirror.sp", mirror_deck(header, netlist, probe, op))
-    op.update(read_figures(text, ("iref_m_ua",)))
-    text = spice.run_ngspice(directory, "sweep.sp", sweep_deck(header, netlist, op["vo0"]))
+    op.update(read_figures(text, MIRROR_FIGURES))
+    text = spice.run_ngspice(directory, "sweep.sp", sweep_deck(header, netlist, op["vx0"], op["vo0"]))
     op.update(read_figures(text, ("iref_s_ua",)))
     return derive(directory, op)
 
@@ -347,6 +431,9 @@ def derive(directory, op):
 
     tail = tail_charges(directory)
 
+    sag_rise, sag_fall = op["vdiode_rise"] - op["vdiode0"], op["vdiode_fall"] - op["vdiode0"]
+    id0 = mirror_law(sag_rise, sag_fall, op["imax_rise"], op["imax_fall"])
+
     lag = -stage1_phase_deg(freq, gm1, loop_margin(p, LOAD)[0])
     lags = stage1_lags(directory, freq, gm1, reference_crossing(p, freq, gm1, LOAD))
     tm = 1 / (2 * math.pi * lags["mirror"])
@@ -354,11 +441,14 @@ def derive(directory, op):
     fold = fold_stage1(p, freq, gm1, LOAD, tm, tp)
     folded = {**p, "gm1": fold["gm1"], "tf": fold["tf"], "tm": tm, "tp": tp}
     ugf = loop_margin(folded, LOAD)[0]
+    vos = op["vo0"] - op["vinp0"]
+    knees = {edge: stage1_knee(*read_sweep(directory / f"stage1_{edge}.txt"), fold["gm1"], vos, op[f"imax_{edge}"], edge)
+             for edge in ("rise", "fall")}
     values = {
         "gm1": fold["gm1"],
         "imax_rise": op["imax_rise"],
         "imax_fall": op["imax_fall"],
-        "vos": op["vo0"] - op["vinp0"],
+        "vos": vos,
         "r1": p["r1"],
         "c1": p["c1"],
         "vx0": op["vx0"],
@@ -376,6 +466,9 @@ def derive(directory, op):
         "tf": fold["tf"],
         "tm": tm,
         "tp": tp,
+        "id0": id0,
+        "knee_rise": knees["rise"]["knee"],
+        "knee_fall": knees["fall"]["knee"],
     }
     if not (values["imax_rise"] > 0 and values["imax_fall"] > 0 and values["i2"] > 0):
         raise BenchError("a stage limit from the DC runs is not positive")
@@ -390,5 +483,9 @@ def derive(directory, op):
         "overshoot_ref_pct": fold["overshoot_ref_pct"],
         "overshoot_fold_pct": fold["overshoot_fold_pct"],
         "stage2_fit_err_pct": curve["fit_err_pct"],
+        "diode_sag_rise_mv": sag_rise * 1e3,
+        "diode_sag_fall_mv": sag_fall * 1e3,
+        "knee_rise_fit_err_pct": knees["rise"]["fit_err_pct"],
+        "knee_fall_fit_err_pct": knees["fall"]["fit_err_pct"],
     }
     return values, extra

@@ -18,6 +18,12 @@ TOP_HZ = 5e9
 # the tail's charge is read far below the mirror pole
 TAIL_HZ = 1e6
 
+# the step's input levels, and stage 1's sweep along each edge's inputs
+EDGE_LOW = 0.15
+EDGE_HIGH = 0.75
+KNEE_PAST = 0.05
+KNEE_STEP = 0.002
+
 # the node of stage 1 that the mirror's pole is read through
 PROBE_CELL = "batrim_stage1"
 PROBE_NODE = "diode"
@@ -185,26 +191,45 @@ def params_deck(header, netlist, code=NOMINAL_CODE):
     return "\n".join(lines) + "\n"
 
 
-def sweep_deck(header, netlist, vo0, code=NOMINAL_CODE):
-    """Stage 2's current against a swept x with out held at its level, copy b alone.
+def sweep_deck(header, netlist, vx0, vo0, code=NOMINAL_CODE):
+    """Stage 1's current into a held x along each edge's inputs, and stage 2's current against a
+    swept x with out held at its level, copy b alone.
 
-    The sweep is a slow transient in a deck of its own, because with the follower copy's large
-    inductor and capacitors in the same transient it took minutes at some corners.
+    Stage 1 is swept with the upper input of each edge held and the other input running from just
+    past it to the lower one, the path its inputs take while out slews. Stage 2's sweep is a slow
+    transient in a deck of its own, because with the follower copy's large inductor and capacitors
+    in the same transient it took minutes at some corners.
     """
     lines = [
-        "BATRIM stage 2 sweep for the model",
+        "BATRIM stage sweeps for the model",
         f".include {header}",
         f".include {netlist}",
         "vdd vdd 0 {vdd}",
         *trim_lines(code),
         *stage_copy("b", "inpb innb", "xsweep"),
-        "vinpb inpb 0 0.75",
-        "vinnb innb 0 0.15",
-        "vholdx xb 0 0.5",
+        f"vinpb inpb 0 dc {EDGE_HIGH:g}",
+        f"vinnb innb 0 dc {EDGE_LOW:g}",
+        f"vholdx xb 0 {vx0:.6g}",
         "vsweep xsweep 0 pwl(0 0 10u 1.2)",
         f"vholdo outb 0 {vo0:.6g}",
         ".control",
         "set num_threads=1",
+        "",
+        "* stage 1, inp held at the rising edge's top, inn from above it to the bottom",
+        f"dc vinnb {EDGE_LOW:g} {EDGE_HIGH + KNEE_PAST:g} {KNEE_STEP:g}",
+        "let vd = v(inpb) - v(innb)",
+        "let i1 = -i(vholdx)",
+        "wrdata stage1_rise.txt vd i1",
+        "",
+        "* stage 1, inp held at the falling edge's bottom, inn from below it to the top",
+        f"alter vinpb dc = {EDGE_LOW:g}",
+        f"dc vinnb {EDGE_LOW - KNEE_PAST:g} {EDGE_HIGH:g} {KNEE_STEP:g}",
+        "let vd = v(inpb) - v(innb)",
+        "let i1 = -i(vholdx)",
+        "wrdata stage1_fall.txt vd i1",
+        f"alter vinpb dc = {EDGE_HIGH:g}",
+        "",
+        "* stage 2",
         "tran 10n 10u",
         "let ics = -i(vholdo)",
         "wrdata stage2_sweep.txt v(xsweep) ics",
@@ -218,7 +243,8 @@ def sweep_deck(header, netlist, vo0, code=NOMINAL_CODE):
 
 
 def mirror_deck(header, netlist, probe, op, code=NOMINAL_CODE):
-    """Stage 1 at the follower's operating point into a held x, a current driven into its diode node."""
+    """Stage 1 at the follower's operating point into a held x, a current driven into its diode
+    node, and the diode node's level there and with each edge's inputs."""
     lines = [
         "BATRIM stage 1 mirror",
         f".include {header}",
@@ -228,8 +254,8 @@ def mirror_deck(header, netlist, probe, op, code=NOMINAL_CODE):
         *trim_lines(code),
         "",
         *stage_copy("m", "inpm innm", "xm", probe=True),
-        f"vinpm inpm 0 {op['vinp0']:.6g}",
-        f"vinnm innm 0 {op['vo0']:.6g}",
+        f"vinpm inpm 0 dc {op['vinp0']:.6g}",
+        f"vinnm innm 0 dc {op['vo0']:.6g}",
         "vsensem xm xhm 0",
         f"vholdxm xhm 0 {op['vx0']:.6g}",
         f"vholdom outm 0 {op['vo0']:.6g}",
@@ -240,9 +266,23 @@ def mirror_deck(header, netlist, probe, op, code=NOMINAL_CODE):
         "op",
         "let iref_m_ua = i(vibiasm) * 1e6",
         'echo "iref_m_ua = $&iref_m_ua"',
+        f"let vdiode0 = v({PROBE_NODE}m)",
+        'echo "vdiode0 = $&vdiode0"',
         f"ac dec 40 {LOW_HZ / 10:g} {TOP_HZ:g}",
         "let mirror = -i(vsensem)",
         "wrdata mirror.txt mirror",
+        "",
+        "* the diode node with the inputs of each edge, x still held",
+        f"alter vinpm dc = {EDGE_HIGH:g}",
+        f"alter vinnm dc = {EDGE_LOW:g}",
+        "op",
+        f"let vdiode_rise = v({PROBE_NODE}m)",
+        'echo "vdiode_rise = $&vdiode_rise"',
+        f"alter vinpm dc = {EDGE_LOW:g}",
+        f"alter vinnm dc = {EDGE_HIGH:g}",
+        "op",
+        f"let vdiode_fall = v({PROBE_NODE}m)",
+        'echo "vdiode_fall = $&vdiode_fall"',
         ".endc",
         ".end",
     ]

@@ -27,7 +27,7 @@ RUNS = ROOT / "build" / "signoff" / "batrim.sim.model" / "spec" / "model"
 SCRATCH = ROOT / "build" / "longrun"
 
 PARAMETERS = ("gm1", "imax_rise", "imax_fall", "vos", "r1", "c1", "vx0", "ct_rise", "ct_fall", "is2", "vt2",
-              "slope2", "i2", "r2", "c2", "vo0", "cc", "rz", "tm", "tp", "tf")
+              "slope2", "i2", "r2", "c2", "vo0", "cc", "rz", "tm", "tp", "tf", "id0", "knee_rise", "knee_fall")
 
 # channel levels
 SAMPLES = 1000

@@ -16,6 +16,8 @@ module batrim_amp(inp, inn, out);
     parameter real vx0 = 0.5;
     parameter real ct_rise = 90f from (0:inf);
     parameter real ct_fall = 90f from (0:inf);
+    parameter real knee_rise = 0 from (-0.05:inf);
+    parameter real knee_fall = 0 from (-0.05:inf);
 
     // stage 2
     parameter real is2 = 1m from (0:inf);
@@ -36,21 +38,28 @@ module batrim_amp(inp, inn, out);
     parameter real tp = 0 from [0:inf);
     parameter real tf = 0 from [0:inf);
 
-    real vd, imax, ct, u, i1, vt, u2, gm2, vgs2, ics;
+    // the diode side's current scale in the mirror's logarithmic law
+    parameter real id0 = 20u from (0:inf);
+
+    real vd, imax, knee, z, ct, u, i1, vt, u2, gm2, vgs2, ics;
 
     analog begin
-        // stage 1: tanh-limited transconductance, its limit taken for each sign
+        // stage 1: transconductance limited by tanh, its limit and knee taken for each sign
+        // Both switch with the sign of vd where z is zero, so i1 and its slope stay continuous.
         vd = V(inp, inn) + vos;
         imax = (vd > 0) ? imax_rise : imax_fall;
-        u = tanh(gm1 * vd / imax);
+        knee = (vd > 0) ? knee_rise : knee_fall;
+        z = gm1 * vd / imax;
+        u = tanh(z + knee * z * z * z);
         i1 = imax * u;
         I(x) <+ i1 + (V(x) - vx0) / r1 + c1 * ddt(V(x));
 
-        // lags of stage 1, to first order: the diode side carries half of i1, whose charge
-        // tm i1 / 2 reaches x late, and the pair delays all of i1 by tp
+        // lags of stage 1: the diode side carries half of i1, and its node holds the charge
+        // tm id0 ln(1 + i1 / (2 id0)), which reaches x late and is tm i1 / 2 for a small i1;
+        // the pair delays all of i1 by tp
         // On a 1 ns input edge this current briefly outruns i1, so stage 1 pushes the wrong way
         // for a fraction of a ns. The charge held back is still the delay's, and no pole is added.
-        I(x) <+ -ddt((0.5 * tm + tp) * i1);
+        I(x) <+ -ddt(tm * id0 * ln(1 + i1 / (2 * id0)) + tp * i1);
 
         // tail charge, shared by the same tanh
         // ct switches with the sign of vd where u is zero, so the term stays continuous

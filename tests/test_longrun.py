@@ -32,6 +32,9 @@ rz = 920.115
 tm = 1.27e-09
 tp = 4.4e-10
 tf = 3.1e-11
+id0 = 1.71e-05
+knee_rise = 0.12
+knee_fall = 0.23
 gm1_measured = 0.000145005
 gm2 = 0.00524857
 """
@@ -112,7 +115,7 @@ def test_parameters_read_in_card_order():
     assert "tf=3.1e-11" in longrun.verilog_model.model_card(values)
 
 
-@pytest.mark.parametrize("name", ["gm1", "slope2", "rz", "tf"])
+@pytest.mark.parametrize("name", ["gm1", "slope2", "rz", "tf", "id0", "knee_fall"])
 def test_missing_parameter_fails(name):
     text = re.sub(rf"(?m)^{name} = .*\n", "", PARAMETER_LOG)
     with pytest.raises(longrun.LongrunError, match=f"no figure {name}"):

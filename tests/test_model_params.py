@@ -387,3 +387,103 @@ def test_read_complex_refuses_a_real_vector(tmp_path):
     path.write_text("1e3 1.0\n2e3 2.0\n")
     with pytest.raises(model_params.BenchError):
         model_params.read_complex(path)
+
+
+def diode_sags(id0, imax_rise, imax_fall, slope=1 / 250e-6):
+    """The diode node's sags for a logarithmic law of current scale id0."""
+    rise = slope * id0 * math.log1p(imax_rise / (2 * id0))
+    fall = slope * id0 * math.log1p(-imax_fall / (2 * id0))
+    return rise, fall
+
+
+@pytest.mark.parametrize("id0, imax_rise, imax_fall", [(17e-6, 26e-6, 26e-6), (30e-6, 24e-6, 31e-6)])
+def test_mirror_law_of_a_known_diode(id0, imax_rise, imax_fall):
+    sags = diode_sags(id0, imax_rise, imax_fall)
+    assert model_params.mirror_law(*sags, imax_rise, imax_fall) == pytest.approx(id0, rel=1e-6)
+
+
+def test_mirror_law_takes_half_of_stage1_current():
+    # the diode side carries half of i1, so the full limits on the diode give another id0
+    sags = diode_sags(17e-6, 13e-6, 13e-6)
+    assert model_params.mirror_law(*sags, 26e-6, 26e-6) == pytest.approx(34e-6, rel=1e-6)
+
+
+def test_mirror_law_refuses_swapped_or_linear_sags():
+    rise, fall = diode_sags(17e-6, 26e-6, 26e-6)
+    for sags in ((-fall, -rise), (rise, rise), (-rise, fall), (rise, 0.0)):
+        with pytest.raises(model_params.BenchError):
+            model_params.mirror_law(*sags, 26e-6, 26e-6)
+    # a linear diode moves as far up as down, which a logarithmic law never does
+    with pytest.raises(model_params.BenchError):
+        model_params.mirror_law(0.05, -0.05, 26e-6, 26e-6)
+
+
+KNEE_STAGE = {"gm1": 122e-6, "vos": -0.43e-3, "imax": 21.6e-6}
+
+
+def stage1_sweep(edge, knee, gm1=122e-6, vos=-0.43e-3, imax=21.6e-6):
+    """Stage 1's current along one edge's sweep for the law tanh(z + k z^3), from 50 mV past zero.
+
+    The other side of zero carries a knee of its own, which the fit must leave out.
+    """
+    sign = {"rise": 1, "fall": -1}[edge]
+    vd = np.sort(sign * np.arange(-0.05, 0.6 + 1e-9, 0.002))
+    z = gm1 * (vd + vos) / imax
+    return vd, imax * np.tanh(z + np.where(sign * z > 0, knee, 0.4) * z**3)
+
+
+def write_sweep(path, vd, current):
+    np.savetxt(path, np.column_stack([vd, vd, vd, current]))
+
+
+# the law reaches its limit within the sweep only for a knee above about 0.05
+@pytest.mark.parametrize("edge, knee", [("rise", 0.08), ("rise", 0.23), ("fall", 0.12), ("fall", 0.25)])
+def test_stage1_knee_of_a_known_law(tmp_path, edge, knee):
+    path = tmp_path / f"stage1_{edge}.txt"
+    write_sweep(path, *stage1_sweep(edge, knee))
+    found = model_params.stage1_knee(*model_params.read_sweep(path), **KNEE_STAGE, edge=edge)
+    assert found["knee"] == pytest.approx(knee, abs=0.002)
+    assert found["fit_err_pct"] < 0.1
+
+
+def test_stage1_knee_follows_the_model_transconductance():
+    # a sweep steeper than the model's gm1 reads as a sharper knee, and one far shallower bends
+    # the law back, which is refused
+    vd, current = stage1_sweep("fall", 0.12, gm1=140e-6)
+    assert model_params.stage1_knee(vd, current, **KNEE_STAGE, edge="fall")["knee"] > 0.2
+    vd, current = stage1_sweep("fall", 0.12, gm1=81e-6)
+    with pytest.raises(model_params.BenchError):
+        model_params.stage1_knee(vd, current, **KNEE_STAGE, edge="fall")
+
+
+def test_stage1_knee_refuses_the_other_edge_or_a_doubled_limit():
+    vd, current = stage1_sweep("rise", 0.23)
+    with pytest.raises(model_params.BenchError):
+        model_params.stage1_knee(vd, current, **KNEE_STAGE, edge="fall")
+    with pytest.raises(model_params.BenchError):
+        model_params.stage1_knee(vd, -current, **KNEE_STAGE, edge="rise")
+    with pytest.raises(model_params.BenchError):
+        model_params.stage1_knee(vd, current, 122e-6, -0.43e-3, 43.2e-6, "rise")
+
+
+def test_stage1_knee_refuses_a_sweep_short_of_the_limit():
+    vd, current = stage1_sweep("rise", 0.23)
+    short = vd < 0.1
+    with pytest.raises(model_params.BenchError):
+        model_params.stage1_knee(vd[short], current[short], **KNEE_STAGE, edge="rise")
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "0.1 0.1 0.1 abc\n" * 30,
+    "0.1 0.1 0.1\n" * 30,
+    "0.1 0.1 0.1 nan\n" * 30,
+])
+def test_read_sweep_fails_on_a_missing_or_garbled_run(tmp_path, text):
+    path = tmp_path / "stage1_rise.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(model_params.BenchError):
+        model_params.read_sweep(path)

@@ -35,7 +35,7 @@ def test_mirror_deck_drives_the_diode_node_of_the_probe_copy():
     lines = stage_decks.mirror_deck("header.spice", "cells.spice", "probe.spice", op).splitlines()
     assert "xs1m vdd 0 inpm innm vbpm xm diodem batrim_stage1_probe" in lines
     assert "iinjectm 0 diodem dc 0 ac 1" in lines
-    assert "vholdxm xhm 0 0.529" in lines and "vinnm innm 0 0.4495" in lines
+    assert "vholdxm xhm 0 0.529" in lines and "vinnm innm 0 dc 0.4495" in lines
 
 
 def test_wire_loads_come_from_the_amplifier_level():
@@ -53,8 +53,28 @@ def test_params_deck_drives_the_lower_input_of_each_edge():
 
 
 def test_sweep_deck_holds_copy_b_alone_with_out_at_its_level():
-    text = stage_decks.sweep_deck("header.spice", "cells.spice", 0.4497)
+    text = stage_decks.sweep_deck("header.spice", "cells.spice", 0.5291, 0.4497)
     assert "vholdo outb 0 0.4497" in text
+    assert "vholdx xb 0 0.5291" in text
     assert "xs2b vdd 0 xsweep outb" in text
     assert "xs1a" not in text and "lloopa" not in text
     assert 'echo "iref_s_ua = $&iref_s_ua"' in text
+
+
+def test_sweep_deck_runs_stage1_along_each_edge():
+    lines = stage_decks.sweep_deck("header.spice", "cells.spice", 0.5291, 0.4497).splitlines()
+    assert "vinpb inpb 0 dc 0.75" in lines
+    rise, fall = lines.index("dc vinnb 0.15 0.8 0.002"), lines.index("dc vinnb 0.1 0.75 0.002")
+    assert rise < lines.index("wrdata stage1_rise.txt vd i1") < lines.index("alter vinpb dc = 0.15") < fall
+    assert fall < lines.index("wrdata stage1_fall.txt vd i1") < lines.index("alter vinpb dc = 0.75")
+    assert lines.count("let i1 = -i(vholdx)") == 2
+
+
+def test_mirror_deck_reads_the_diode_node_at_each_edge():
+    op = {"vinp0": 0.45, "vo0": 0.4495, "vx0": 0.529}
+    lines = stage_decks.mirror_deck("header.spice", "cells.spice", "probe.spice", op).splitlines()
+    rest, ac = lines.index("let vdiode0 = v(diodem)"), lines.index("wrdata mirror.txt mirror")
+    rise, fall = lines.index("let vdiode_rise = v(diodem)"), lines.index("let vdiode_fall = v(diodem)")
+    assert rest < ac < lines.index("alter vinpm dc = 0.75") < lines.index("alter vinnm dc = 0.15") < rise
+    assert rise < lines.index("alter vinpm dc = 0.15") < lines.index("alter vinnm dc = 0.75") < fall
+    assert lines.count("op") == 3
