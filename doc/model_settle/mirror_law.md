@@ -109,14 +109,14 @@ The model's loop (`signoff sim signoff/batrim.toml model_loop --corner tt,ss_hot
 all above 55 deg. Both laws reduce to the terms of the ninth attempt at small signal, so the loop
 does not see them, and the figures lie within 0.1 MHz and 0.1 deg of those in stage2_threshold.md.
 
-The worst corner moved from 23.0 % (sf_cold) to 19.2 % (ss_hot), and no corner that was within
-15 % left it, so the model of 20d2cc0 is kept. The row is still missed at ss_hot on the rising edge
-and at sf_cold on the falling edge, there by 0.5 percentage points. Both laws shorten the falling
-edge at every corner, by 1.5 to 2.4 ns. At sf_cold that is what was missing, and at tt, ff_cold and fs_hot the
-model's falling edge now ends 1.7 to 3.1 ns ahead of the transistors'. The rising edge, which the
-logarithmic charge makes 26 % lighter at the limit and the knee slightly faster, moved by 0.3 to
-1.1 ns only. It sets the worst corner because the vbp2 line shortened the transistors' rising edge
-and nothing in the model followed.
+The worst corner moved from 23.0 % (sf_cold) to 19.2 % (ss_hot), and no corner that was within 15 %
+left it, so the model of 20d2cc0 is kept. The row is still missed at ss_hot on the rising edge and
+at sf_cold on the falling edge, there by 0.5 percentage points. Both laws shorten the falling edge
+at every corner, by 1.5 to 2.4 ns. At sf_cold that is what was missing, and at tt, ff_cold and
+fs_hot the model's falling edge now ends 1.7 to 3.1 ns ahead of the transistors'. The rising edge,
+which the logarithmic charge makes 26 % lighter at the limit and the knee slightly faster, moved by
+0.3 to 1.1 ns only. It sets the worst corner because the vbp2 line shortened the transistors' rising
+edge and nothing in the model followed.
 
 ## What is left
 
@@ -134,11 +134,11 @@ edge's sweep, which lies at the common mode where that edge settles (0.15 V afte
 | fs_hot | 161.3 uS | -4.1 % | -4.3 % |
 
 Except at fs_hot, the transistors' loop therefore ends the falling edge with more gain than the
-model's and the rising edge with less, which matches the model's faster, overshooting end of the rising edge at
-sf_cold and ss_hot (0.42 and 1.19 mV against 0.029 and 0.092 mV) and its slower end of the falling
-edge at sf_cold. The slopes were read from the run folders of build/signoff/mirror_law (2026-12-26,
-commit 20d2cc0). The sweep holds x and out at their operating levels, so the slope at each end
-leaves out x's and out's own shift at that end.
+model's and the rising edge with less, which matches the model's faster, overshooting end of the
+rising edge at sf_cold and ss_hot (0.42 and 1.19 mV against 0.029 and 0.092 mV) and its slower end
+of the falling edge at sf_cold. The slopes were read from the run folders of
+build/signoff/mirror_law (2026-12-26, commit 20d2cc0). The sweep holds x and out at their operating
+levels, so the slope at each end leaves out x's and out's own shift at that end.
 
 A gm1 scaled by a quadratic in the inputs' common mode through these three points, limited to
 0.3 V either side of the operating point, with the knees refitted on the same sweeps, was run on
