@@ -384,8 +384,9 @@ The Verilog-A model has no en pin and models the buffer with en high.
 ## Model
 
 model/batrim_amp.va is a two-pole behavioural model of the amplifier for system simulation, with
-the pins inp, inn and out and no supply pins. Stage 1 is a current Imax tanh(Gm1 (vp - vn +
-Vos)/Imax) into R1 and C1 at x, with Imax taken for each sign. The tail node follows the lower
+the pins inp, inn and out and no supply pins. Stage 1 is a current Imax tanh(z + k z^3) into R1
+and C1 at x, with z = Gm1 (vp - vn + Vos)/Imax, and with Imax and the knee k taken for each sign,
+k fitted to stage 1's own DC sweep along each edge's inputs. The tail node follows the lower
 input, so stage 1 also carries the tail's charge, a current ct u d(vt)/dt into x, where u is the
 same tanh, vt a smooth lower input and ct measured for each edge on stage 1 alone with the pair
 switched (ct_rise and ct_fall). The term is silent at balance. Stage 2 sinks the common-source
@@ -397,8 +398,10 @@ signoff/batrim.toml model --corner CORNER`) measures every parameter from the st
 and prints each by the name that the `.model` card takes. The model_loop bench runs the same parameter decks and then only the
 model's loop, and prints its unity-gain frequency and phase margin. Stage 1's phase lag at the
 unity-gain frequency is carried in three parts. The mirror delays the half of stage 1's current
-that its diode side carries, a charge tm i1 / 2 at x, with tm from the mirror's pole, which the
-bench measures on stage 1 alone by a current into the diode node. The pair delays the whole
+that its diode side carries, a charge tm id0 ln(1 + i1 / (2 id0)) at x, which is tm i1 / 2 for a
+small i1. tm comes from the mirror's pole, which the bench measures on stage 1 alone by a current
+into the diode node, and id0 from the diode node's sags on the two edges' inputs, so the charge
+follows the diode's logarithmic law as its side empties on the falling edge. The pair delays the whole
 current, a charge tp i1, with tp from a half's transconductance read from stage 1 driven at each
 input alone. What is left is folded into the second pole as a charge tf ics at x, a capacitance tf
 gm2 that follows stage 2's current. Gm1 and tf are set so that the model's loop crosses unity, and

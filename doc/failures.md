@@ -341,10 +341,10 @@ yet. The row is a stretch goal and gates nothing.
 ## Open: model settling against the transistors
 
 The Verilog-A model misses the specification's settling-time agreement of 15 %. On the circuit
-with vbp2, with the model of attempt 9, its settling time departs from the transistors' by 23.0 %
-at sf_cold (falling edge) and 21.7 % at ss_hot (rising edge), and by 10.4 % at ff_cold, 4.9 % at
-fs_hot and 2.7 % at tt, where the row is met (`signoff sim signoff/batrim.toml model`, 2026-12-26,
-commit 193a18a). Before vbp2, in the CI run of 2026-12-26 at commit 0e0dc8e, the model of attempt 8
+with vbp2, with the model of attempt 10, its settling time departs from the transistors' by 19.2 %
+at ss_hot (rising edge) and 15.5 % at sf_cold (falling edge), and by 12.0 % at ff_cold, 11.9 % at
+fs_hot and 7.4 % at tt, where the row is met (`signoff sim signoff/batrim.toml model`, 2026-12-26,
+commit 20d2cc0). Before vbp2, in the CI run of 2026-12-26 at commit 0e0dc8e, the model of attempt 8
 missed by 32.8 % at sf_cold, 25.4 % at ss_hot, 22.5 % at ff_cold and 15.5 % at tt.
 
 The model's parameters come from the stages at each corner, and none from the transistors'
@@ -366,7 +366,7 @@ lobes. At the transistors' 27 to 51 ns of settling, 15 % is 4 to 8 ns, while a c
 one lobe moved their falling settling at sf_cold by 6 ns. Every further state would take the model
 beyond the two poles and the tanh-limited stage 1 that the specification asks for.
 
-Nine attempts are recorded. signoff/batrim.limits.toml declares the row out of reach and names one
+Ten attempts are recorded. signoff/batrim.limits.toml declares the row out of reach and names one
 record file for each of three different attempts, with its model, its commit, its runs and its
 figures at the five corners.
 
@@ -381,12 +381,19 @@ figures at the five corners.
 | 7 | Tail node's rise dvon | 24.1 % at ff_cold | model bench at c15bf2d, 2026-12-26 | doc/model_settle/stage_lags.md |
 | 8 | Pair's lag tp beside tm | 20.5 % at ff_cold | model bench at 2d93a40, 2026-12-26 | doc/model_settle/stage_lags.md |
 | 9 | Stage 2's output conductance as a threshold that moves with out | 23.0 % at sf_cold | model bench at 716068a, 2026-12-26 | doc/model_settle/stage2_threshold.md |
+| 10 | The mirror's charge on the diode's logarithmic law and stage 1's knee for each sign | 19.2 % at ss_hot | model bench at 20d2cc0, 2026-12-26 | doc/model_settle/mirror_law.md |
 
 Attempts 1 to 5 ran on circuits before the re-balance of stage 1 and stage 2, attempts 6 to 8 on
-the re-balanced circuit of commit 0aded71, and attempt 9 on the circuit with the power-down. The
-model of attempt 9 is the model in the tree. The lock names the records of attempts 4, 5 and 6 to 8
-as the three different attempts that put the row out of reach. Stage 2's load on its own bias line
-vbp2, the last change on the circuit side, took the slow tail of vbp off out and moved the
-transistors' edges, and the model of attempt 9 on that circuit gives the figures above
-(doc/model_settle/stage2_threshold.md, "On the circuit with vbp2"). The row stays in the pending
+the re-balanced circuit of commit 0aded71, attempt 9 on the circuit with the power-down and again
+with vbp2, and attempt 10 on the circuit with vbp2. The model of attempt 10 is the model in the
+tree. The lock names the records of attempts 4, 5 and 6 to 8 as the three different attempts that
+put the row out of reach. Stage 2's load on its own bias line vbp2, the last change on the circuit
+side, took the slow tail of vbp off out and made the transistors' rising edge 7.7 to 7.8 ns faster
+at sf_cold and ss_hot, where it now barely overshoots, while the model's rising edge stayed where it
+was (doc/model_settle/stage2_threshold.md, "On the circuit with vbp2"). Attempt 10 then brought
+the falling edge at sf_cold to within 0.5 points of the limit, and the rising edge at ss_hot, which
+ends 6.6 ns after the transistors' with a lobe of 1.19 mV against 0.09 mV, sets the worst figure.
+Stage 1's transconductance falls 5 to 11 % toward the top of the input range at the slow corners,
+which a gm1 that follows the common mode would carry, but on the model's step alone it still left
+ss_hot at 16.5 % (doc/model_settle/mirror_law.md, "What is left"). The row stays in the pending
 list with these figures.
