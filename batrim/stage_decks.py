@@ -22,7 +22,7 @@ TAIL_HZ = 1e6
 EDGE_LOW = 0.15
 EDGE_HIGH = 0.75
 KNEE_PAST = 0.05
-KNEE_STEP = 0.002
+KNEE_STEP = 0.01
 
 # the node of stage 1 that the mirror's pole is read through
 PROBE_CELL = "batrim_stage1"

@@ -64,7 +64,7 @@ def test_sweep_deck_holds_copy_b_alone_with_out_at_its_level():
 def test_sweep_deck_runs_stage1_along_each_edge():
     lines = stage_decks.sweep_deck("header.spice", "cells.spice", 0.5291, 0.4497).splitlines()
     assert "vinpb inpb 0 dc 0.75" in lines
-    rise, fall = lines.index("dc vinnb 0.15 0.8 0.002"), lines.index("dc vinnb 0.1 0.75 0.002")
+    rise, fall = lines.index("dc vinnb 0.15 0.8 0.01"), lines.index("dc vinnb 0.1 0.75 0.01")
     assert rise < lines.index("wrdata stage1_rise.txt vd i1") < lines.index("alter vinpb dc = 0.15") < fall
     assert fall < lines.index("wrdata stage1_fall.txt vd i1") < lines.index("alter vinpb dc = 0.75")
     assert lines.count("let i1 = -i(vholdx)") == 2

@@ -63,8 +63,12 @@ alone, and id0 is solved from it. A sag ratio at or above the linear law's, or s
 move up and down, fail the bench.
 
 The sweep deck runs stage 1 into the held x along each edge's inputs, with the upper input held
-(inp at 0.75 V on the rising edge, 0.15 V on the falling one) and inn swept in 2 mV steps from
-50 mV past it to the other level. Those are the inputs stage 1 sees while out slews. The knee k of
+(inp at 0.75 V on the rising edge, 0.15 V on the falling one) and inn swept in 10 mV steps from
+50 mV past it to the other level. The runs below swept in 2 mV steps, which made the model bench
+and its planted fault take minutes longer at every corner. The 10 mV steps give the same knees to
+the printed digit and the same settling figures at the five corners (`signoff sim
+signoff/batrim.toml model --corner tt,ss_hot,sf_cold,ff_cold,fs_hot --samples 0`, 2026-12-26, run
+on the tree after commit 4720a28 with the step changed). Those are the inputs stage 1 sees while out slews. The knee k of
 each sign is the one that brings the model's static curve, with its own gm1, vos and Imax, closest
 to the swept current in the RMS sense. The sweep's current at the far end must lie within 2 % of
 the limit that the operating-point run gives, and a knee that bends the law back within the sweep
