@@ -24,7 +24,7 @@ converter's designer.
 
 ## Results
 
-Figures from the CI run of 2026-12-26 at commit 0e0dc8e (`.ci/run`, which runs `make test`, in a
+Figures from the CI run of 2026-12-26 at commit b28a99e (`.ci/run`, which runs `make test`, in a
 clean clone with an empty HOME and the locked limits beside it), with stage 1 and stage 2
 drawn by layout/core.py and extracted by Magic, and the reference and the bias still schematic.
 Each is the worst over the corners tt, ss_hot, sf_cold, ff_cold and fs_hot at the nominal trim
@@ -33,51 +33,56 @@ code 13, unless the row says otherwise. The source column tells where each figur
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Unity-gain frequency into 3 pF | at least 20 MHz | 23.9 MHz | sf_cold | extracted core |
-| Phase margin | at least 55 deg | 63.5 deg | fs_hot | extracted core |
-| Slew rate, rising | at least 20 V/us | 21.4 V/us | sf_cold | extracted core |
-| Slew rate, falling | at least 20 V/us | 25.0 V/us | sf_cold | extracted core |
-| Settling to 0.3 mV, rising | at most 150 ns | 51.3 ns | sf_cold | extracted core |
-| Settling to 0.3 mV, falling | at most 150 ns | 33.8 ns | tt | extracted core |
-| Acquisition error at 150 ns, typical | at most 0.3 mV | 0.0021 mV | tt | extracted core |
-| Acquisition error at 150 ns | at most 0.3 mV | 0.0078 mV | fs_hot | extracted core |
+| Phase margin | at least 55 deg | 63.4 deg | fs_hot | extracted core |
+| Slew rate, rising | at least 20 V/us | 21.3 V/us | sf_cold | extracted core |
+| Slew rate, falling | at least 20 V/us | 25.2 V/us | sf_cold | extracted core |
+| Settling to 0.3 mV, rising | at most 150 ns | 43.6 ns | sf_cold | extracted core |
+| Settling to 0.3 mV, falling | at most 150 ns | 32.1 ns | tt | extracted core |
+| Acquisition error at 150 ns, typical | at most 0.3 mV | 0.0015 mV | tt | extracted core |
+| Acquisition error at 150 ns | at most 0.3 mV | 0.0089 mV | fs_hot | extracted core |
 | Bias current error after trim, 27 C | at most 4 % | 1.08 % | ff_cold | schematic |
 | Bias current error after trim, with mismatch | at most 4 % | 1.83 % | fs_hot, 10 samples | schematic |
 | Bias current error at 0 C and 70 C (stretch) | at most 8 % | 13.6 %, missed | ff_cold, 70 C | schematic |
-| Reference start-up | at most 10 us | 1.37 us | ss_hot, 100 ns ramp | extracted core |
-| Input offset, mean magnitude plus 3 sigma | at most 15 mV | 11.0 mV | fs_hot, 30 samples | extracted core |
-| Supply current | at most 350 uA | 324 uA | tt only | extracted core |
-| Model settling against transistors | at most 15 % | 32.8 %, missed | sf_cold | model against extracted core |
+| Reference start-up | at most 10 us | 1.36 us | ss_hot, 100 ns ramp | extracted core |
+| Input offset, mean magnitude plus 3 sigma | at most 15 mV | 9.55 mV | fs_hot, 30 samples | extracted core |
+| Supply current | at most 350 uA | 334 uA | tt only | extracted core |
+| Model settling against transistors | at most 15 % | 19.2 %, missed | ss_hot | model against extracted core |
 | Settled out against inp at 0.15 V | within 15 mV | -0.22 mV | sf_cold | extracted core |
 | Settled out against inp at 0.75 V | within 15 mV | -0.47 mV | ff_cold | extracted core |
-| Lowest x on a rising step | at least 0.2 V | 0.438 V | sf_cold | extracted core |
-| Dip of x below its settled value, rising step | at most 50 mV | 38.2 mV | fs_hot | extracted core |
+| Lowest x on a rising step | at least 0.2 V | 0.440 V | sf_cold | extracted core |
+| Dip of x below its settled value, rising step | at most 50 mV | 37.4 mV | fs_hot | extracted core |
+| Dip of x, with mismatch | at most 50 mV | 41.2 mV | fs_hot, sample 3 of 10 | extracted core |
+| out from its final value 70 ns after the rising edge | at most 0.05 mV | 0.0106 mV | sf_cold | extracted core |
+| out from its final value 70 ns after the falling edge | at most 0.05 mV | 0.0141 mV | fs_hot | extracted core |
 | Bend of the follower, 0.15 V to 0.75 V | at most 0.3 mV | 0.097 mV | sf_cold | extracted core |
-| Bend of the follower, with mismatch | at most 0.3 mV | 0.271 mV | fs_hot, sample 8 of 10 | extracted core |
+| Bend of the follower, with mismatch | at most 0.3 mV | 0.113 mV | fs_hot, sample 5 of 10 | extracted core |
 | Gm1 of stage 1 alone | at least 120 uS | 125 uS | sf_cold | extracted stage 1 |
 | gm2 of stage 2 alone | at least 2.4 mS | 4.56 mS | sf_cold | extracted stage 2 |
-| Phase margin of the model | at least 55 deg | 61.5 deg | fs_hot | model |
+| Phase margin of the model | at least 55 deg | 61.4 deg | fs_hot | model |
 | Supply current with en low | at most 2 uA | 0.69 uA | fs_hot | extracted core |
-| Wake after en rises | at most 2 us | 0.82 us | ss_hot, en low for 10 ns | extracted core |
-| Fall of vbp below its value before power-down | at most 100 mV | 14.9 mV | ff_cold, en low for 1 ms | extracted core |
-| Peak supply current from en falling | at most 1 mA | 0.60 mA | fs_hot, en low for 10 ns | extracted core |
+| Wake after en rises | at most 2 us | 0.81 us | ss_hot, en low for 10 ns | extracted core |
+| Fall of vbp below its value before power-down | at most 100 mV | 20.2 mV | ff_cold, en low for 1 ms | extracted core |
+| Fall of vbp2 below its value before power-down | at most 100 mV | 19.8 mV | ff_cold, en low for 1 ms | extracted core |
+| Peak supply current from en falling | at most 1 mA | 0.62 mA | ff_cold, en low for 10 ns | extracted core |
 
 The rows from the settled output down are the project's own. The model's settling time departs
-from the transistors' by 32.8 % at sf_cold, 25.4 % at ss_hot, 22.5 % at ff_cold and 15.5 % at tt
-(13.1 % at fs_hot), while its phase margin sits 2.1 to 2.4 deg below theirs. The row stands in
-signoff/pending, and the design failures record why. At the code that the trim procedure picks at
-each corner, the same buffer gives at least 27.6 MHz, 61.6 deg, 26.3 V/us, at most 43.4 ns and a
-bend of 0.140 mV, and with en low at most 0.69 uA and a wake of at most 0.67 us (rows trimmed_*).
-The rows on stage 1 and stage 2 alone come from signoff/core.toml, which also finds both cells clean
-in DRC (Magic and KLayout) and matching in LVS. The estimated wire loads on iref, vbp, vbpc, x and
-out, the nets between blocks, stay in ip/batrim_amp.spice until the level above is drawn. The
-datasheet gives every row with its minimum, typical and maximum, and the characterisation figures.
+from the transistors' by 19.2 % at ss_hot (rising edge) and 15.5 % at sf_cold (falling edge), and
+by 12.0 % at ff_cold, 11.9 % at fs_hot and 7.4 % at tt, while its phase margin sits 1.7 to 2.3 deg
+below theirs. The row stands in signoff/pending, out of reach after ten recorded attempts, and the
+design failures record why. At the code that the trim procedure picks at each corner, the same
+buffer gives at least 27.6 MHz, 61.5 deg, 26.2 V/us, at most 45.0 ns and a bend of 0.140 mV, and
+with en low at most 0.69 uA and a wake of at most 0.67 us (rows trimmed_*). The rows on stage 1
+and stage 2 alone come from signoff/core.toml, which also finds both cells clean in DRC (Magic and
+KLayout) and matching in LVS. The estimated wire loads on iref, vbp, vbp2, vbpc, x and out, the
+nets between blocks, stay in ip/batrim_amp.spice until the level above is drawn. The datasheet
+gives every row with its minimum, typical and maximum, and the characterisation figures.
 
-That CI run took 16 min 52 s of wall time on 8 cores with nothing else running (`make test` 1011 s,
-of which the spec check of signoff/batrim.toml took 822 s and its five planted faults 172 s), within
-the 25 minutes that CI aims at, and ended in SIGNOFF OPEN for signoff/batrim.toml and SIGNOFF PASS
-for signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the schematic"; the
-decks of that run hold the extracted stage 1 and stage 2, with their parasitic capacitances, in each
-run folder's cells.spice.
+That CI run took 23 min 0 s of wall time on 8 cores with nothing else running (`make test` 1378 s,
+of which the spec check of signoff/batrim.toml took 1093 s and its five planted faults 270 s),
+within the 30 minutes that CI aims at, and ended in SIGNOFF OPEN for signoff/batrim.toml and
+SIGNOFF PASS for signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the
+schematic"; the decks of that run hold the extracted stage 1 and stage 2, with their parasitic
+capacitances, in each run folder's cells.spice.
 
 `signoff run --release` was last run on the CI clone at commit 4369239, before the power-down. It
 ended in SIGNOFF PASS for signoff/core.toml (last line `SIGNOFF PASS core: 6 passed; not applicable:

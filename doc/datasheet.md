@@ -146,59 +146,68 @@ extracted stage 1 and stage 2.
 <!-- rows: begin -->
 <!-- written by doc/rows_table.py from the run folders named below; rerun it, never edit the table -->
 
-Table 1. Electrical characteristics, CI run of 2026-12-26 at commit 0e0dc8e (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
+Table 1. Electrical characteristics, CI run of 2026-12-26 at commit b28a99e (`signoff run signoff/batrim.toml` and `signoff run signoff/core.toml`).
 
 | Parameter | Min | Typ | Max | With mismatch | Limit | Unit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | Unity-gain frequency into 3 pF | 23.9 | 29.6 | 36.7 | — | at least 20 | MHz | met | extracted core |
-| Phase margin of the follower loop into 3 pF | 63.5 | 66.8 | 70.1 | — | at least 55 | deg | met | extracted core |
-| Slew rate, rising | 21.4 | 30.8 | 49.2 | — | at least 20 | V/us | met | extracted core |
-| Slew rate, falling | 25.0 | 35.5 | 55.5 | — | at least 20 | V/us | met | extracted core |
-| Settling to 0.3 mV of the final value, rising step | 30.4 | 38.2 | 51.3 | — | at most 150 | ns | met | extracted core |
-| Settling to 0.3 mV of the final value, falling step | 27.2 | 33.8 | 33.8 | — | at most 150 | ns | met | extracted core |
-| Acquisition error at the end of each 150 ns window, typical | — | 0.0021 | — | — | at most 0.3 | mV | met | extracted core |
-| Acquisition error at the end of each 150 ns window | 0.0009 | 0.0021 | 0.0078 | — | at most 0.3 | mV | met | extracted core |
+| Phase margin of the follower loop into 3 pF | 63.4 | 66.7 | 69.9 | — | at least 55 | deg | met | extracted core |
+| Slew rate, rising | 21.3 | 30.8 | 49.2 | — | at least 20 | V/us | met | extracted core |
+| Slew rate, falling | 25.2 | 35.8 | 55.9 | — | at least 20 | V/us | met | extracted core |
+| Settling to 0.3 mV of the final value, rising step | 31.9 | 36.6 | 43.6 | — | at most 150 | ns | met | extracted core |
+| Settling to 0.3 mV of the final value, falling step | 26.0 | 32.1 | 32.1 | — | at most 150 | ns | met | extracted core |
+| Acquisition error at the end of each 150 ns window, typical | — | 0.0015 | — | — | at most 0.3 | mV | met | extracted core |
+| Acquisition error at the end of each 150 ns window | 0.0014 | 0.0015 | 0.0089 | — | at most 0.3 | mV | met | extracted core |
 | Bias current error from 10 uA at 27 C after the trim procedure | 0.078 | 0.344 | 1.08 | — | at most 4 | % | met | schematic |
 | Bias current error from 10 uA at 0 C and 70 C, trimmed at 27 C, at 0 C (stretch) | 6.52 | 7.28 | 8.08 | — | at most 8 | % | missed | schematic |
 | Bias current error from 10 uA at 0 C and 70 C, trimmed at 27 C, at 70 C (stretch) | 12.0 | 12.0 | 13.6 | — | at most 8 | % | missed | schematic |
-| Reference start-up, from the supply at 90 % until the current stays within 5 % of final, 100 ns supply ramp | 0.632 | 0.930 | 1.37 | — | at most 10 | us | met | extracted core |
+| Reference start-up, from the supply at 90 % until the current stays within 5 % of final, 100 ns supply ramp | 0.632 | 0.932 | 1.36 | — | at most 10 | us | met | extracted core |
 | Reference start-up, from the supply at 90 % until the current stays within 5 % of final, 100 us supply ramp | 0 | 0 | 0 | — | at most 10 | us | met | extracted core |
-| Input offset before trim, mean magnitude plus three sigma | — | — | — | 11.0 (fs_hot, 3 sigma of 30 samples) | -15 to 15 | mV | met | extracted core |
-| Supply current at typical, 1.8 V and 27 C | — | 324 | — | — | at most 350 | uA | met | extracted core |
-| Settling time of the Verilog-A model against the transistors, worse edge | 13.1 | 15.5 | 32.8 | — | at most 15 | % | missed | model |
+| Input offset before trim, mean magnitude plus three sigma | — | — | — | -9.55 (fs_hot, 3 sigma of 30 samples) | -15 to 15 | mV | met | extracted core |
+| Supply current at typical, 1.8 V and 27 C | — | 334 | — | — | at most 350 | uA | met | extracted core |
+| Settling time of the Verilog-A model against the transistors, worse edge | 7.45 | 7.45 | 19.2 | — | at most 15 | % | missed | model |
 | Settled output against input at 0.15 V | -0.221 | -0.0703 | -0.0703 | — | -15 to 15 | mV | met | extracted core |
 | Settled output against input at 0.75 V | -0.472 | -0.428 | -0.428 | — | -15 to 15 | mV | met | extracted core |
-| Lowest stage 1 output during the rising step | 0.438 | 0.465 | 0.485 | — | at least 0.2 | V | met | extracted core |
-| Dip of the stage 1 output below its settled value on the rising step | 24.0 | 29.2 | 38.2 | — | at most 50 | mV | met | extracted core |
+| Lowest stage 1 output during the rising step | 0.440 | 0.466 | 0.486 | — | at least 0.2 | V | met | extracted core |
+| Dip of the stage 1 output below its settled value on the rising step | 22.9 | 28.2 | 37.4 | — | at most 50 | mV | met | extracted core |
+| Dip of the stage 1 output below its settled value on the rising step, with mismatch | — | — | — | 41.2 (fs_hot sample 3 of 10) | at most 50 | mV | met | extracted core |
+| Distance of out from its final value 70 ns after the rising edge | 0.0036 | 0.0068 | 0.0106 | — | at most 0.05 | mV | met | extracted core |
+| Distance of out from its final value 70 ns after the falling edge | 0.0043 | 0.0052 | 0.0141 | — | at most 0.05 | mV | met | extracted core |
 | Bend of the follower from the line through its end values, 0.15 V to 0.75 V | 0.0332 | 0.0390 | 0.0975 | — | at most 0.3 | mV | met | extracted core |
-| Bend of the follower with mismatch | — | — | — | 0.271 (fs_hot sample 8 of 10) | at most 0.3 | mV | met | extracted core |
+| Bend of the follower with mismatch | — | — | — | 0.113 (fs_hot sample 5 of 10) | at most 0.3 | mV | met | extracted core |
 | Unity-gain frequency at the trimmed code | 27.6 | 29.6 | 31.5 | — | at least 20 | MHz | met | extracted core |
-| Phase margin at the trimmed code | 61.6 | 66.8 | 71.9 | — | at least 55 | deg | met | extracted core |
-| Slew rate, rising, at the trimmed code | 26.3 | 30.8 | 37.7 | — | at least 20 | V/us | met | extracted core |
-| Slew rate, falling, at the trimmed code | 30.6 | 35.5 | 43.1 | — | at least 20 | V/us | met | extracted core |
-| Settling to 0.3 mV, rising step, at the trimmed code | 35.8 | 38.2 | 43.4 | — | at most 150 | ns | met | extracted core |
-| Settling to 0.3 mV, falling step, at the trimmed code | 32.4 | 33.8 | 34.6 | — | at most 150 | ns | met | extracted core |
+| Phase margin at the trimmed code | 61.5 | 66.7 | 71.7 | — | at least 55 | deg | met | extracted core |
+| Slew rate, rising, at the trimmed code | 26.2 | 30.8 | 37.7 | — | at least 20 | V/us | met | extracted core |
+| Slew rate, falling, at the trimmed code | 30.9 | 35.8 | 43.4 | — | at least 20 | V/us | met | extracted core |
+| Settling to 0.3 mV, rising step, at the trimmed code | 36.6 | 36.6 | 45.0 | — | at most 150 | ns | met | extracted core |
+| Settling to 0.3 mV, falling step, at the trimmed code | 31.6 | 32.1 | 38.0 | — | at most 150 | ns | met | extracted core |
+| Distance of out from its final value 70 ns after the rising edge, trimmed code | 0.0036 | 0.0068 | 0.0089 | — | at most 0.05 | mV | met | extracted core |
+| Distance of out from its final value 70 ns after the falling edge, trimmed code | 0.0039 | 0.0052 | 0.0135 | — | at most 0.05 | mV | met | extracted core |
 | Settled output against input at 0.15 V, trimmed code | -0.257 | -0.0703 | 0.0111 | — | -15 to 15 | mV | met | extracted core |
 | Settled output against input at 0.75 V, trimmed code | -0.475 | -0.428 | -0.386 | — | -15 to 15 | mV | met | extracted core |
 | Bend of the follower at the trimmed code | 0.0333 | 0.0390 | 0.140 | — | at most 0.3 | mV | met | extracted core |
-| Acquisition error at the end of each 150 ns window, trimmed code | 0.0017 | 0.0021 | 0.0057 | — | at most 0.3 | mV | met | extracted core |
-| Supply current with en low, trimmed code | 0.000773 | 0.00233 | 0.692 | — | at most 2 | uA | met | extracted core |
-| Wake after 20 us with en low, trimmed code | 0.459 | 0.627 | 0.670 | — | at most 2 | us | met | extracted core |
-| Fall of vbp below its value before power-down, trimmed code | 0 | 4.65 | 11.9 | — | at most 100 | mV | met | extracted core |
-| Peak supply current from en falling until the end of the wake, trimmed code | 0.442 | 0.474 | 0.512 | — | at most 1 | mA | met | extracted core |
+| Acquisition error at the end of each 150 ns window, trimmed code | 0.0013 | 0.0015 | 0.0087 | — | at most 0.3 | mV | met | extracted core |
+| Supply current with en low, trimmed code | 0.000817 | 0.00238 | 0.692 | — | at most 2 | uA | met | extracted core |
+| Wake after 20 us with en low, trimmed code | 0.389 | 0.627 | 0.671 | — | at most 2 | us | met | extracted core |
+| Fall of vbp below its value before power-down, trimmed code | 0 | 7.93 | 18.3 | — | at most 100 | mV | met | extracted core |
+| Fall of vbp2 below its value before power-down, trimmed code | 0 | 7.56 | 17.5 | — | at most 100 | mV | met | extracted core |
+| Peak supply current from en falling until the end of the wake, trimmed code | 0.456 | 0.490 | 0.538 | — | at most 1 | mA | met | extracted core |
 | Bias current error after trim at 27 C, with mismatch | — | — | — | 1.83 (fs_hot sample 10 of 10) | at most 4 | % | met | schematic |
-| Phase margin of the Verilog-A model's loop into 3 pF | 61.5 | 64.7 | 67.6 | — | at least 55 | deg | met | model |
-| Supply current with en low, over the last 5 us of the power-down, tlow = 20u | 0.000732 | 0.00233 | 0.692 | — | at most 2 | uA | met | extracted core |
-| Supply current with en low, over the last 5 us of the power-down, tlow = 1m | 0.000192 | 0.00191 | 0.692 | — | at most 2 | uA | met | extracted core |
-| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 10n | 0.473 | 0.638 | 0.815 | — | at most 2 | us | met | extracted core |
-| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 20u | 0.565 | 0.627 | 0.797 | — | at most 2 | us | met | extracted core |
-| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 1m | 0.559 | 0.629 | 0.798 | — | at most 2 | us | met | extracted core |
+| Phase margin of the Verilog-A model's loop into 3 pF | 61.4 | 64.7 | 67.6 | — | at least 55 | deg | met | model |
+| Supply current with en low, over the last 5 us of the power-down, tlow = 20u | 0.000779 | 0.00238 | 0.692 | — | at most 2 | uA | met | extracted core |
+| Supply current with en low, over the last 5 us of the power-down, tlow = 1m | 0.000194 | 0.00192 | 0.692 | — | at most 2 | uA | met | extracted core |
+| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 10n | 0.473 | 0.636 | 0.813 | — | at most 2 | us | met | extracted core |
+| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 20u | 0.485 | 0.627 | 0.797 | — | at most 2 | us | met | extracted core |
+| Wake, from en at half supply until out is within 0.3 mV and ibias within 5 % of their values before power-down, tlow = 1m | 0.484 | 0.629 | 0.801 | — | at most 2 | us | met | extracted core |
 | Fall of vbp below its value before power-down, after en rises, tlow = 10n | 0 | 0 | 0 | — | at most 100 | mV | met | extracted core |
-| Fall of vbp below its value before power-down, after en rises, tlow = 20u | 0 | 4.65 | 14.7 | — | at most 100 | mV | met | extracted core |
-| Fall of vbp below its value before power-down, after en rises, tlow = 1m | 0 | 4.79 | 14.9 | — | at most 100 | mV | met | extracted core |
-| Peak supply current from en falling until the end of the wake, tlow = 10n | 0.387 | 0.474 | 0.598 | — | at most 1 | mA | met | extracted core |
-| Peak supply current from en falling until the end of the wake, tlow = 20u | 0.387 | 0.474 | 0.598 | — | at most 1 | mA | met | extracted core |
-| Peak supply current from en falling until the end of the wake, tlow = 1m | 0.387 | 0.474 | 0.598 | — | at most 1 | mA | met | extracted core |
+| Fall of vbp below its value before power-down, after en rises, tlow = 20u | 0 | 7.93 | 20.0 | — | at most 100 | mV | met | extracted core |
+| Fall of vbp below its value before power-down, after en rises, tlow = 1m | 0 | 8.11 | 20.2 | — | at most 100 | mV | met | extracted core |
+| Fall of vbp2 below its value before power-down, after en rises, tlow = 10n | 0 | 0 | 0 | — | at most 100 | mV | met | extracted core |
+| Fall of vbp2 below its value before power-down, after en rises, tlow = 20u | 0 | 7.56 | 19.6 | — | at most 100 | mV | met | extracted core |
+| Fall of vbp2 below its value before power-down, after en rises, tlow = 1m | 0 | 7.74 | 19.8 | — | at most 100 | mV | met | extracted core |
+| Peak supply current from en falling until the end of the wake, tlow = 10n | 0.403 | 0.490 | 0.616 | — | at most 1 | mA | met | extracted core |
+| Peak supply current from en falling until the end of the wake, tlow = 20u | 0.403 | 0.490 | 0.616 | — | at most 1 | mA | met | extracted core |
+| Peak supply current from en falling until the end of the wake, tlow = 1m | 0.403 | 0.490 | 0.616 | — | at most 1 | mA | met | extracted core |
 | Transconductance of stage 1, degenerated pair | 125 | 143 | 164 | — | at least 120 | uS | met | extracted stage 1 |
 | Transconductance of stage 2, common-source device | 4.56 | 5.60 | 7.26 | — | at least 2.4 | mS | met | extracted stage 2 |
 
@@ -267,11 +276,12 @@ rejection from vdd to out with the trim pins following the supply; DC is read at
 
 ![Both edges of the full-scale step, transistors and model, at tt, ss_hot and sf_cold](plot_model_step.png)
 
-On the rising edge the Verilog-A model settles in 38.6, 44.6 and 51.1 ns against the transistors'
-38.2, 42.1 and 51.3 ns at tt, ss_hot and sf_cold, and on the falling edge in 28.6, 37.9 and 42.3 ns
-against 33.8, 30.2 and 31.8 ns (`signoff sim benches/characterise.toml model --corner
-tt,ss_hot,sf_cold --samples 0`, 2026-12-26, commit 5e89af5). The transistors' slow tail of a few
-tenths of a mV after each edge is the bias network recovering from the step.
+On the rising edge the Verilog-A model settles in 36.8, 40.9 and 45.9 ns against the transistors'
+36.6, 34.3 and 43.6 ns at tt, ss_hot and sf_cold, and on the falling edge in 29.7, 32.8 and 36.7 ns
+against 32.1, 31.0 and 31.8 ns (`signoff sim benches/characterise.toml model --corner
+tt,ss_hot,sf_cold --samples 0`, 2026-12-26, commit a844cca). With stage 2's load on vbp2 the
+transistors' edges carry no slow tail from the bias lines, and at ss_hot their rising edge barely
+overshoots where the model's ends with a lobe of 1.2 mV.
 
 ![Reference current against trim code at 27 C](plot_trim.png)
 
@@ -304,16 +314,16 @@ extracted from the layout of that commit. The specification limits only the typi
 | fs_hot | 494 uA | 14.8 uA |
 
 At the code that the trim procedure picks at 27 C and 1.8 V, the trimmed bench gives the following
-supply current at each corner (CI run of 2026-12-26 at commit 0e0dc8e, the idle deck run by the trimmed bench with that
+supply current at each corner (CI run of 2026-12-26 at commit b28a99e, the idle deck run by the trimmed bench with that
 code).
 
 | Corner | Trim code | Supply current |
 |---|---|---|
-| tt | 13 | 324 uA |
-| ss_hot | 20 | 358 uA |
-| sf_cold | 21 | 296 uA |
-| ff_cold | 6 | 306 uA |
-| fs_hot | 5 | 371 uA |
+| tt | 13 | 334 uA |
+| ss_hot | 20 | 369 uA |
+| sf_cold | 21 | 305 uA |
+| ff_cold | 6 | 315 uA |
+| fs_hot | 5 | 383 uA |
 
 A trimmed part draws more than the untrimmed one at the slow corners, because the trim raises its
 bias current to 10 uA, and less at the fast ones.
@@ -363,19 +373,19 @@ when the host powers the buffer up for one acquisition a sample.
 <!-- average: begin -->
 <!-- written by doc/average_current.py from the run named below; rerun it, never edit the table -->
 
-Table 2. Average supply current against sample rate, from the wake bench of the CI run of 2026-12-26 at commit 0e0dc8e.
+Table 2. Average supply current against sample rate, from the wake bench of the CI run of 2026-12-26 at commit b28a99e.
 
 | Sample rate | Time with en high | Average supply current, tt | Largest over the corners |
 |---|---|---|---|
-| 1 kS/s | 0.215 % | 0.635 uA | 1.56 uA (fs_hot) |
-| 4 kS/s | 0.86 % | 2.53 uA | 4.17 uA (fs_hot) |
-| 10 kS/s | 2.15 % | 6.33 uA | 9.4 uA (fs_hot) |
-| 100 kS/s | 21.5 % | 63.2 uA | 87.7 uA (fs_hot) |
+| 1 kS/s | 0.215 % | 0.663 uA | 1.6 uA (fs_hot) |
+| 4 kS/s | 0.86 % | 2.65 uA | 4.31 uA (fs_hot) |
+| 10 kS/s | 2.15 % | 6.61 uA | 9.74 uA (fs_hot) |
+| 100 kS/s | 21.5 % | 66.1 uA | 91.2 uA (fs_hot) |
 
 en is high for the 2 us wake time and one 150 ns window in every period. The charge of each wake is
 the measured one, from en at half supply until the buffer is awake, and the supply current with en
-high covers the rest of the wait and the window. At tt these are 0.129 nC, 330.9 uA and a power-down
-current of 0.0023 uA. The wake bench holds ibias at 0.9 V, so its 10 uA is included, although in use
+high covers the rest of the wait and the window. At tt these are 0.142 nC, 340.9 uA and a power-down
+current of 0.0024 uA. The wake bench holds ibias at 0.9 V, so its 10 uA is included, although in use
 ibias is tied to vdd and carries nothing.
 <!-- average: end -->
 
@@ -406,26 +416,28 @@ current, a charge tp i1, with tp from a half's transconductance read from stage 
 input alone. What is left is folded into the second pole as a charge tf ics at x, a capacitance tf
 gm2 that follows stage 2's current. Gm1 and tf are set so that the model's loop crosses unity, and
 its small-signal step overshoots, as a loop of the measured stages with stage 1's phase does, so
-Gm1 is 1.7 to 3.0 % below stage 1's low-frequency transconductance (CI run of 2026-12-26 at commit 0e0dc8e).
+Gm1 is 2.4 to 3.7 % below stage 1's low-frequency transconductance (CI run of 2026-12-26 at commit b28a99e).
 
-The model bench of the CI run of 2026-12-26 at commit 0e0dc8e compares the model with the
+The model bench of the CI run of 2026-12-26 at commit b28a99e compares the model with the
 transistors (stage 1 and stage 2 extracted) at the five corners, at code 13. Settling is to 0.3 mV
 of the final value on the step between 0.15 V and 0.75 V. The unity-gain frequency and phase
 margin of the model come from the model_loop bench, and the transistors' from the loop bench.
 
 | Corner | UGF, model / transistors | Phase margin, model / transistors | Rising settling, model / transistors | Falling settling, model / transistors | Worse edge error |
 |---|---|---|---|---|---|
-| tt | 29.6 / 29.6 MHz | 64.7 / 66.8 deg | 38.6 / 38.2 ns | 28.6 / 33.8 ns | 15.5 % |
-| ss_hot | 24.6 / 24.6 MHz | 67.0 / 69.3 deg | 44.6 / 42.1 ns | 37.9 / 30.2 ns | 25.4 % |
-| sf_cold | 24.0 / 23.9 MHz | 67.6 / 70.1 deg | 51.1 / 51.3 ns | 42.3 / 31.8 ns | 32.8 % |
-| ff_cold | 36.8 / 36.7 MHz | 61.5 / 63.9 deg | 37.6 / 30.7 ns | 25.4 / 27.4 ns | 22.5 % |
-| fs_hot | 36.5 / 36.5 MHz | 61.5 / 63.5 deg | 33.7 / 30.4 ns | 23.6 / 27.2 ns | 13.1 % |
+| tt | 29.6 / 29.6 MHz | 64.7 / 66.7 deg | 36.8 / 36.6 ns | 29.7 / 32.1 ns | 7.4 % |
+| ss_hot | 24.6 / 24.6 MHz | 67.0 / 69.2 deg | 40.9 / 34.3 ns | 32.8 / 31.0 ns | 19.2 % |
+| sf_cold | 23.9 / 23.9 MHz | 67.6 / 69.9 deg | 45.9 / 43.6 ns | 36.7 / 31.8 ns | 15.5 % |
+| ff_cold | 36.6 / 36.7 MHz | 62.1 / 63.8 deg | 30.0 / 34.1 ns | 24.9 / 26.6 ns | 12.0 % |
+| fs_hot | 36.4 / 36.5 MHz | 61.4 / 63.4 deg | 30.4 / 31.9 ns | 22.9 / 26.0 ns | 11.9 % |
 
-The model's phase margin sits 2.1 to 2.4 deg below the transistors'. It settles the rising edge
-later than the transistors at tt, ss_hot, ff_cold and fs_hot and the falling edge later at ss_hot
-and sf_cold, so its settling times there are pessimistic, but at tt, ff_cold and fs_hot it settles
-the falling edge 2 to 5 ns early. It has no pin for the supply, the trim or en, and its figures
-hold only at code 13 with en high.
+The model's phase margin sits 1.7 to 2.3 deg below the transistors'. It settles the rising edge
+later than the transistors at tt, ss_hot and sf_cold and the falling edge later at ss_hot and
+sf_cold, so its settling times there are pessimistic, but at ff_cold and fs_hot it settles both
+edges 1.5 to 4.1 ns early, and the falling edge at tt 2.4 ns early. The row is missed at ss_hot
+(rising edge) and sf_cold (falling edge) and stands out of reach after ten recorded attempts
+(Design failures, "Open: model settling against the transistors"). The model has no pin for the
+supply, the trim or en, and its figures hold only at code 13 with en high.
 
 Over a record of a thousand multiplexed samples with random levels between 0.15 V and
 0.75 V, too long for the transistors in CI, the model's error at 150 ns is at most 7.6e-7 mV at tt

@@ -330,6 +330,17 @@ mismatch at fs_hot, where the margin is least, is 35.1 to 41.2 mV over the ten f
 against 50 mV, and 24.9 to 31.0 mV at ff_cold (`signoff sim signoff/batrim.toml step --corner
 fs_hot,ff_cold --samples 10`, circuit of commit 69eeb7a). The row x_dip_mismatch holds fs_hot.
 
+## Model bench swept stage 1 too finely
+
+The tenth model attempt added two DC sweeps of stage 1 along each edge's inputs, in 2 mV steps,
+about 650 operating points a corner of a deck that carries the reference and the bias. The model
+bench and model_loop both run them, and the planted fault cc_halved_model reruns model_loop at the
+five corners one after another, so the CI run of 2026-12-26 at commit 4720a28 took 40 min 7 s
+(spec check 1457 s, faults 931 s, of which 930 s in that fault) against the 30 minutes that CI aims
+at. The sweeps now take 10 mV steps, which give the same knees to the printed digit and the same
+settling figures at the five corners, and the CI run at commit b28a99e took 23 min 0 s (spec check
+1093 s, faults 270 s).
+
 ## Open: trimmed current over temperature
 
 The stretch row for the trimmed current at 0 C and 70 C is missed, 13.6 % at ff_cold and 70 C in the
