@@ -440,13 +440,12 @@ edges 1.5 to 4.1 ns early, and the falling edge at tt 2.4 ns early. The row is m
 supply, the trim or en, and its figures hold only at code 13 with en high.
 
 Over a record of a thousand multiplexed samples with random levels between 0.15 V and
-0.75 V, too long for the transistors in CI, the model's error at 150 ns is at most 7.6e-7 mV at tt
-and 5.5e-7 mV at fs_hot (`make longrun`, 2026-12-25, working tree at d7bb251, with the model and
-the circuit as they stood before the tail, mirror and pair terms and the re-balanced stages; not
-rerun since). These figures are
-at the simulator's resolution, because the model settles well before 150 ns; they show that the
-window is not limited by the model's own dynamics, and say nothing more about the transistors than
-the acquisition rows of Table 1.
+0.75 V, too long for the transistors in CI, the model's error at 150 ns is at most 6.2e-7 mV at tt
+and 5.4e-7 mV at fs_hot (`make longrun`, 2026-12-26, code of commit b28a99e, with the model of the tenth
+attempt and its parameters from the model bench at each corner). These figures are at the
+simulator's resolution, because the model settles well before 150 ns. They show that the window is
+not limited by the model's own dynamics, and say nothing more about the transistors than the
+acquisition rows of Table 1.
 
 ## Application notes
 
