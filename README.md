@@ -84,12 +84,16 @@ SIGNOFF PASS for signoff/core.toml. signoff labels every row of signoff/batrim.t
 schematic"; the decks of that run hold the extracted stage 1 and stage 2, with their parasitic
 capacitances, in each run folder's cells.spice.
 
-`signoff run --release` was last run on the CI clone at commit 4369239, before the power-down. It
-ended in SIGNOFF PASS for signoff/core.toml (last line `SIGNOFF PASS core: 6 passed; not applicable:
-lef, rebuilt, goals`) and SIGNOFF FAIL for signoff/batrim.toml (last line `SIGNOFF FAIL batrim (not
-signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals`), because a release admits no pending row and model_settle stands in signoff/pending. It has
-not been rerun with the power-down. No release is cut.
+`signoff run --release` was run on both configurations in the CI clone at commit b28a99e, after
+that CI run (2026-12-26). signoff/core.toml ended in `SIGNOFF PASS core: 6 passed; not applicable:
+lef, rebuilt, goals`. signoff/batrim.toml ended in `SIGNOFF OPEN batrim (not signed off): 2 passed;
+open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with model_settle
+the only open row and the note `model_settle is unmet and recorded as out of reach:
+doc/model_settle/fold_charge.md, doc/model_settle/tail_charge.md, doc/model_settle/stage_lags.md`.
+Every other row that gates is met at every corner, and the stretch row on the trimmed current at
+0 C and 70 C is missed (13.6 %) and gates nothing. batrim is not
+signed off while the model's settling row is missed, and only a last line of SIGNOFF PASS is
+signed off.
 
 The waveforms of the step bench and the model bench were written out at ff_cold and ss_hot, model
 and transistors, with x, the mirror's diode node and the tail node saved, on the circuit before
@@ -161,8 +165,9 @@ The project needs ngspice 45, OpenVAF (OpenVAF-reloaded), Magic, Netgen and KLay
 PDK under $PDK_ROOT, Python 3.11 with pytest, NumPy and gdstk, and `signoff`, the sign-off command of this workplace, which runs
 the benches at every corner, checks the drawn cells and holds each figure to the specification.
 Only a last line of SIGNOFF PASS is signed off. signoff/core.toml ends in SIGNOFF PASS.
-signoff/batrim.toml ends in SIGNOFF OPEN, because one row in signoff/pending is not met: the
-settling time of the model against the transistors. .ci/run installs what is missing and runs
+signoff/batrim.toml ends in SIGNOFF OPEN, also at a release, because one row in signoff/pending
+is not met: the settling time of the model against the transistors, which stands out of reach
+after ten recorded attempts. .ci/run installs what is missing and runs
 `make test` in a clean clone.
 
 ## Files
