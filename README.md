@@ -91,9 +91,8 @@ open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, wi
 the only open row and the note `model_settle is unmet and recorded as out of reach:
 doc/model_settle/fold_charge.md, doc/model_settle/tail_charge.md, doc/model_settle/stage_lags.md`.
 Every other row that gates is met at every corner, and the stretch row on the trimmed current at
-0 C and 70 C is missed (13.6 %) and gates nothing. batrim is not
-signed off while the model's settling row is missed, and only a last line of SIGNOFF PASS is
-signed off.
+0 C and 70 C is missed (13.6 %) and gates nothing. batrim is not signed off while the model's
+settling row is missed, and only a last line of SIGNOFF PASS is signed off.
 
 The waveforms of the step bench and the model bench were written out at ff_cold and ss_hot, model
 and transistors, with x, the mirror's diode node and the tail node saved, on the circuit before
