@@ -80,7 +80,9 @@ gives every row with its minimum, typical and maximum, and the characterisation 
 That CI run took 23 min 0 s of wall time on 8 cores with nothing else running (`make test` 1378 s,
 of which the spec check of signoff/batrim.toml took 1093 s and its five planted faults 270 s),
 within the 30 minutes that CI aims at, and ended in SIGNOFF OPEN for signoff/batrim.toml and
-SIGNOFF PASS for signoff/core.toml. signoff labels every row of signoff/batrim.toml "met on the
+SIGNOFF PASS for signoff/core.toml. A second run of the same code, in a clean clone of commit
+4afb87a on the same machine, took 33 min 4 s (spec check 1510 s, faults 453 s) with the same
+verdicts, so the aim is met only with little margin and not on every run. signoff labels every row of signoff/batrim.toml "met on the
 schematic"; the decks of that run hold the extracted stage 1 and stage 2, with their parasitic
 capacitances, in each run folder's cells.spice.
 
