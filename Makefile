@@ -89,9 +89,10 @@ gds:
 pictures: gds
 	$(PYTHON_EXE) doc/layout_png.py
 
-test: pytest gds signoff
+test: gds pytest signoff
 
-pytest:
+# the layout tests read the drawn units back from build/gds
+pytest: gds
 	$(PYTHON) -m pytest -q tests
 
 signoff:

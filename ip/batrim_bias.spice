@@ -1,7 +1,9 @@
 .subckt batrim_bias vdd vss iref vbp vbp2 vbpc en
 
 * cascoded nfet mirror from iref
-xrd iref gate vss sky130_fd_pr__res_high_po w=1 l=60 $ cascode drop, about 0.2 v
+xrd1 iref rd1 vss sky130_fd_pr__res_high_po w=0.69 l=12.95 $ cascode drop, about 0.2 v, three strips as drawn
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.69 l=12.95
+xrd3 rd2 gate vss sky130_fd_pr__res_high_po w=0.69 l=12.95
 xcin gate iref tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, 0.6 ua/sq
 xdiode1 tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 ua unit, long l
 xdiode2 tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -17,6 +17,11 @@ FIXED_UNITS = 20
 BITS = 5
 CASCODE_WIDTH_PER_UNIT = 1.2
 
+# res_high_po strips: count, kit width, length of each
+R_STRIPS = (4, 1.41, 8.195)
+RC_STRIPS = (3, 0.69, 12.95)
+RN_STRIPS = (4, 0.69, 14.61)
+
 
 def diffusion(width):
     """ad, as, pd and ps for a single finger with 0.29 um of diffusion on each side."""
@@ -40,7 +45,7 @@ def cascode(name, drain, source, units, note=""):
 
 CORE_REST = """\
 * core nfets
-xrn vnc vn vss sky130_fd_pr__res_high_po w=1 l=90 $ cascode gate 0.3 v above vn
+{xrn}
 xncasc1 vn vnc s1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vgs cascode
 xncasc2 vc vnc s2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn1 s1 vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long l against supply
@@ -48,7 +53,7 @@ xn2_1 s2 vn src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=
 xn2_2 s2 vn src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2_3 s2 vn src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2_4 s2 vn src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr src vss vss sky130_fd_pr__res_high_po w=1 l=25.5 $ sets 10 ua at tt
+{xr}
 
 * start-up
 xpull1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 0.16 to 0.39 ua, gates fixed so nothing couples into start
@@ -76,6 +81,18 @@ xpass{bit} g{bit} tb{bit} vg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=
 xoff{bit} g{bit} t{bit} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42{note_off}"""
 
 
+def strips(name, first, last, shape, note):
+    """A res_high_po drawn as strips in series, one instance a strip, because the model adds its
+    head resistance once an instance."""
+    count, width, length = shape
+    nets = [first] + [f"{name[1:]}{index}" for index in range(1, count)] + [last]
+    lines = []
+    for index in range(count):
+        line = f"{name}{index + 1} {nets[index]} {nets[index + 1]} vss sky130_fd_pr__res_high_po w={width:g} l={length:g}"
+        lines.append(f"{line} $ {note}" if index == 0 else line)
+    return lines
+
+
 def core():
     lines = ["* core pfets, 33 units a side"]
     for index in range(1, CORE_UNITS + 1):
@@ -84,7 +101,7 @@ def core():
         lines.append(unit(f"coremirror{index:02d}", "d1", "vg"))
     lines.append(cascode("casc1", "vnc", "d1", CORE_UNITS, "1.2 um a unit"))
     lines.append(cascode("casc2", "vg", "d2", CORE_UNITS))
-    lines.append("xrc vg vc vss sky130_fd_pr__res_high_po w=1 l=60 $ cascode gate 0.2 v below vg")
+    lines += strips("xrc", "vg", "vc", RC_STRIPS, "cascode gate 0.2 v below vg")
     return lines
 
 
@@ -116,7 +133,11 @@ def copy(prefix, output, title):
 def netlist():
     lines = [HEADER, ".subckt batrim_ref vdd vss t0 t1 t2 t3 t4 iref ibias en", ""]
     lines += core()
-    lines += [""] + CORE_REST.splitlines()
+    rest = CORE_REST.format(
+        xrn="\n".join(strips("xrn", "vnc", "vn", RN_STRIPS, "cascode gate 0.3 v above vn")),
+        xr="\n".join(strips("xr", "src", "vss", R_STRIPS, "four 1.41 um strips, 10 ua at tt")),
+    )
+    lines += [""] + rest.splitlines()
     lines += [""] + POWER_DOWN.splitlines()
     lines += [""] + switches()
     lines += [""] + copy("ref", "iref", "iref")
