@@ -16,6 +16,7 @@ CORE_UNITS = 33
 FIXED_UNITS = 20
 BITS = 5
 CASCODE_WIDTH_PER_UNIT = 1.2
+CASCODE_UNITS_PER_FINGER = 4
 
 # res_high_po strips: count, kit width, length of each
 R_STRIPS = (4, 1.41, 8.195)
@@ -23,15 +24,19 @@ RC_STRIPS = (3, 0.69, 12.95)
 RN_STRIPS = (4, 0.69, 14.61)
 
 
-def diffusion(width):
-    """ad, as, pd and ps for a single finger with 0.29 um of diffusion on each side."""
-    area = round(0.29 * width, 4)
-    perimeter = round(2 * width + 0.58, 4)
-    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+def diffusion(width, count=1):
+    """ad, as, pd and ps for count fingers of the width in one island, 0.29 um strips between
+    them, the sources at both ends."""
+    finger = width / count
+    strip_area, strip_perimeter = 0.29 * finger, 2 * finger + 0.58
+    drains, sources = (count + 1) // 2, count // 2 + 1
+    return (f"ad={round(drains * strip_area, 4):g} as={round(sources * strip_area, 4):g} "
+            f"pd={round(drains * strip_perimeter, 4):g} ps={round(sources * strip_perimeter, 4):g}")
 
 
-def pfet(name, drain, gate, source, width, length, note=""):
-    line = f"x{name} {drain} {gate} {source} vdd {PFET} w={width:g} l={length:g} {diffusion(width)}"
+def pfet(name, drain, gate, source, width, length, note="", count=1):
+    fingers = f" nf={count}" if count > 1 else ""
+    line = f"x{name} {drain} {gate} {source} vdd {PFET} w={width:g} l={length:g}{fingers} {diffusion(width, count)}"
     return f"{line} $ {note}" if note else line
 
 
@@ -40,7 +45,8 @@ def unit(name, drain, gate, note=""):
 
 
 def cascode(name, drain, source, units, note=""):
-    return pfet(name, drain, "vc", source, round(CASCODE_WIDTH_PER_UNIT * units, 4), 1, note)
+    count = -(-units // CASCODE_UNITS_PER_FINGER)
+    return pfet(name, drain, "vc", source, round(CASCODE_WIDTH_PER_UNIT * units, 4), 1, note, count)
 
 
 CORE_REST = """\
@@ -99,7 +105,7 @@ def core():
         lines.append(unit(f"coreref{index:02d}", "d2", "vg", "unit, 0.3 ua, long l for ro" if index == 1 else ""))
     for index in range(1, CORE_UNITS + 1):
         lines.append(unit(f"coremirror{index:02d}", "d1", "vg"))
-    lines.append(cascode("casc1", "vnc", "d1", CORE_UNITS, "1.2 um a unit"))
+    lines.append(cascode("casc1", "vnc", "d1", CORE_UNITS, "1.2 um a unit, in fingers of up to four units"))
     lines.append(cascode("casc2", "vg", "d2", CORE_UNITS))
     lines += strips("xrc", "vg", "vc", RC_STRIPS, "cascode gate 0.2 v below vg")
     return lines
