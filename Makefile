@@ -84,6 +84,7 @@ netlist:
 # the drawn core, into build/gds
 gds:
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/bias.py
 
 # needs KLayout's Python module
 pictures: gds
