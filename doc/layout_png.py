@@ -6,7 +6,7 @@ import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-CELLS = ("batrim_stage1", "batrim_stage2")
+CELLS = ("batrim_ref", "batrim_bias", "batrim_stage1", "batrim_stage2")
 WIDTH = 640
 
 # wells, diffusion, poly, resistor body, metal 1 to 4 and the MIM plate, with their labels

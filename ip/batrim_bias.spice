@@ -30,7 +30,7 @@ xsinkc sinkc gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 
 * one unit with its cascode
 xunit drain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the unit itself
-xcasc vbp vbpc drain vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ wider against dibl
+xcasc vbp vbpc drain vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=5.22 as=2.61 pd=37.16 ps=18.58 $ wider against dibl, in two fingers
 
 * Stage 2's load has its own diode, so the tail's kick on vbp at every step stays in stage 1.
 * It is the load's own unit at the load's current, which the 25 load units copy by count at every
@@ -38,17 +38,17 @@ xcasc vbp vbpc drain vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 
 * mismatch samples), each about half of it, so a second unit here would cost 10 ua and, by the
 * same split, narrow the spread only to about 3.4 %.
 xunit2 drain2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcasc2 vbp2 vbpc drain2 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xcasc2 vbp2 vbpc drain2 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=5.22 as=2.61 pd=37.16 ps=18.58
 
 * vbpc diode
 xcbias vbpc vbpc cbsrc vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ unit drain 0.2 v down
-xcbiasen cbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ off until vbp falls, so vbpc rises from low once iref is back, 4 to 6 mv drop
+xcbiasen cbsrc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=7 ad=9.94 as=9.94 pd=70.9 ps=70.9 $ off until vbp falls, so vbpc rises from low once iref is back, 4 to 6 mv drop, fingers narrower than the 10 um units
 
 * vbpc held to vdd
 * Out swings 0.6 v on the gate-drain capacitance of the output cascode, and the 2.5 ua diode
 * alone restores vbpc in tens of ns, a tail of about 0.5 mv after each step. 300 um2 of gate,
 * 0.9 to 2.2 pf over the corners.
-xcdec vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=6 m=2 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcdec vdd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=6 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * power-down: en low turns the tail and the output load off and keeps the cascodes conducting
 xeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard vt against leakage

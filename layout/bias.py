@@ -157,26 +157,24 @@ def bias():
     _, unit_w, unit_l = unit_size
     drain, vbp, vdd, _ = found["xunit"]["nets"]
     drain2, vbp2, _, _ = found["xunit2"]["nets"]
-    casc_nf, casc_w, casc_l = fingers(found, "xcasc", 2)
-    if fingers(found, "xcasc2", 2) != (casc_nf, casc_w, casc_l):
+    casc_nf, casc_w, casc_l = fingers(found, "xcasc", 1)
+    if fingers(found, "xcasc2", 1) != (casc_nf, casc_w, casc_l):
         raise ValueError("xcasc and xcasc2 differ in size")
     vbpc = found["xcasc"]["nets"][1]
     cascodes = [(alternate(found[name]["nets"][0], found[name]["nets"][2], casc_nf), [vbpc] * casc_nf, casc_w, casc_l)
                 for name in ("xcasc", "xcasc2")]
-    # The switch is cut into fingers narrower than a unit, so that the readback does not take
+    # The switch's fingers must stay narrower than a unit, so that the readback does not take
     # them for units.
-    switch = found["xcbiasen"]
-    switch_count = int(switch["w"] // unit_w) + 1
-    cbsrc = switch["nets"][0]
-    # decap in fingers as tall as the units
-    decap = found["xcdec"]
-    decap_w = decap["w"] * decap.get("m", 1)
-    decap_count = round(decap_w / unit_w)
+    switch_count, switch_w, switch_l = fingers(found, "xcbiasen", 1)
+    if switch_w >= unit_w:
+        raise ValueError(f"xcbiasen's fingers of {switch_w:g} um are no narrower than the units")
+    cbsrc = found["xcbiasen"]["nets"][0]
+    decap_count, decap_w, decap_l = fingers(found, "xcdec", 1)
     pdummy = ([vdd, vdd], [None], unit_w, unit_l)
-    pfet_islands = [(alternate(vdd, cbsrc, switch_count), [vbp] * switch_count, snap(switch["w"] / switch_count), switch["l"]),
+    pfet_islands = [(alternate(vdd, cbsrc, switch_count), [vbp] * switch_count, switch_w, switch_l),
            pdummy, ([drain, vdd], [vbp], unit_w, unit_l), ([vdd, drain2], [vbp2], unit_w, unit_l), pdummy,
            *cascodes, single(found, "xcbias", True),
-           ([vdd] * (decap_count + 1), [vbpc] * decap_count, snap(decap_w / decap_count), decap["l"])]
+           ([vdd] * (decap_count + 1), [vbpc] * decap_count, decap_w, decap_l)]
     depth = max(island[2] for island in pfet_islands)
 
     well_bottom = n_en + 1.2

@@ -12,11 +12,14 @@ import units  # noqa: E402
 GDS = ROOT / "build" / "gds"
 CASES = ROOT / "tests" / "cases" / "centroid"
 
-# matched arrays of each drawn cell: the schematic device whose finger size the units have, the
-# net that tells the groups apart, the supply of the dummies, and the schematic devices in it
+# matched arrays of each drawn cell: a schematic device of the array with the number of fingers
+# that its drawing has unless the schematic gives nf, the net that tells the groups apart, and the
+# supply of the dummies; the array holds every schematic device of that model and size
 ARRAYS = {
-    "stage 1 pair": ("batrim_stage1", "xpp", 4, "gate", "vdd", ("xpp", "xpn")),
-    "stage 1 mirror": ("batrim_stage1", "xnd", 4, "drain", "vss", ("xnd", "xnx")),
+    "stage 1 pair": ("batrim_stage1", "xpp", 4, "gate", "vdd"),
+    "stage 1 mirror": ("batrim_stage1", "xnd", 4, "drain", "vss"),
+    "bias mirror": ("batrim_bias", "xdiode1", 1, "drain", "vss"),
+    "bias diodes": ("batrim_bias", "xunit", 1, "drain", "vdd"),
 }
 
 
@@ -27,18 +30,22 @@ def drawn(cell):
     return units.read(path)
 
 
-def expected_widths(found, names, key):
+def expected_widths(found, device, key):
+    """Total width of each group of the array in the schematic."""
+    size = {field: found[device].get(field) for field in ("model", "w", "l", "nf")}
     widths = {}
-    for name in names:
-        drain, gate, source, _ = found[name]["nets"]
+    for name, values in found.items():
+        if {field: values.get(field) for field in size} != size:
+            continue
+        drain, gate, _, _ = values["nets"]
         group = gate if key == "gate" else drain
-        widths[group] = widths.get(group, 0) + found[name]["w"] * found[name].get("m", 1)
+        widths[group] = widths.get(group, 0) + values["w"] * values.get("m", 1)
     return widths
 
 
 @pytest.mark.parametrize("array", sorted(ARRAYS))
 def test_drawn_groups_keep_a_common_centroid(array):
-    cell, device, default, key, supply, members = ARRAYS[array]
+    cell, device, default, key, supply = ARRAYS[array]
     found = draw.devices(cell)
     count, w, l = draw.fingers(found, device, default)
     placed = units.units(drawn(cell), "PMOS" if "pfet" in found[device]["model"] else "NMOS", w, l, key, supply)
@@ -49,7 +56,7 @@ def test_drawn_groups_keep_a_common_centroid(array):
     for unit in placed:
         if not unit.dummy:
             widths[unit.group] = widths.get(unit.group, 0) + w
-    assert widths == pytest.approx(expected_widths(found, members, key))
+    assert widths == pytest.approx(expected_widths(found, device, key))
 
 
 def test_a_common_centroid_case_passes():
