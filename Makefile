@@ -81,9 +81,10 @@ longrun:
 netlist:
 	$(PYTHON) ip/batrim_ref.py
 
-# the drawn core, into build/gds
+# the drawn core and reference, into build/gds
 gds:
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/ref.py
 
 # needs KLayout's Python module
 pictures: gds
