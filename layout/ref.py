@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import sys
 
 import units
@@ -28,7 +27,6 @@ STACK = [(7,), (6, 5), (4, 3), (2, 1), (0,)]
 # output cascode of each unit group, in the order of their row
 CASCODES = {"d1": "xcasc1", "d2": "xcasc2", "reffix": "xreffixcasc", "biasfix": "xbiasfixcasc"}
 CASCODES |= {f"{side}bit{bit}": f"x{side}bit{bit}casc" for side in ("ref", "bias") for bit in BITS}
-CASCODE_FINGER = 2.5   # widest cascode finger
 
 # beta multiplier nfets in common centroid, n2 n2 n1 n2 n2
 MIRROR = ["xn2_1", "xn2_2", "xn1", "xn2_3", "xn2_4"]
@@ -295,7 +293,7 @@ def beta_multiplier(layout, wiring, found, bottom, ring):
 def cascodes(found):
     islands = []
     for group, name in CASCODES.items():
-        nf, w, l = fingers(found, name, math.ceil(found[name]["w"] / CASCODE_FINGER - 1e-9))
+        nf, w, l = fingers(found, name, 1)
         drain, gate, source, _ = found[name]["nets"]
         if source != group:
             raise ValueError(f"{name} is not the cascode of {group}")

@@ -9,8 +9,6 @@ cell's labels.
 import math
 from dataclasses import dataclass
 
-import klayout.db as db
-
 # drawing, cut and text layers of the PDK
 DRAWN = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
@@ -53,6 +51,8 @@ def net_name(net, device):
 
 def read(path):
     """Every MOS gate finger of the top cell of the GDS at path, as a Device."""
+    import klayout.db as db
+
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()

@@ -18,6 +18,7 @@ CASES = ROOT / "tests" / "cases" / "centroid"
 ARRAYS = {
     "stage 1 pair": ("batrim_stage1", "xpp", 4, "gate", "vdd"),
     "stage 1 mirror": ("batrim_stage1", "xnd", 4, "drain", "vss"),
+    "reference units": ("batrim_ref", "xcoreref01", 1, "drain", "vdd"),
     "bias mirror": ("batrim_bias", "xdiode1", 1, "drain", "vss"),
     "bias diodes": ("batrim_bias", "xunit", 1, "drain", "vdd"),
 }
