@@ -16,7 +16,7 @@ CORE_UNITS = 33
 FIXED_UNITS = 20
 BITS = 5
 CASCODE_WIDTH_PER_UNIT = 1.2
-CASCODE_UNITS_PER_FINGER = 4
+CASCODE_UNITS_PER_FINGER = 8
 
 # res_high_po strips: count, kit width, length of each
 R_STRIPS = (4, 1.41, 8.195)
@@ -52,8 +52,8 @@ def cascode(name, drain, source, units, note=""):
 CORE_REST = """\
 * core nfets
 {xrn}
-xncasc1 vn vnc s1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low vgs cascode
-xncasc2 vc vnc s2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncasc1 vn vnc s1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ low vgs cascode, in two fingers no taller than the 8 um nfets
+xncasc2 vc vnc s2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xn1 s1 vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long l against supply
 xn2_1 s2 vn src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ k = 4
 xn2_2 s2 vn src vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -105,7 +105,7 @@ def core():
         lines.append(unit(f"coreref{index:02d}", "d2", "vg", "unit, 0.3 ua, long l for ro" if index == 1 else ""))
     for index in range(1, CORE_UNITS + 1):
         lines.append(unit(f"coremirror{index:02d}", "d1", "vg"))
-    lines.append(cascode("casc1", "vnc", "d1", CORE_UNITS, "1.2 um a unit, in fingers of up to four units"))
+    lines.append(cascode("casc1", "vnc", "d1", CORE_UNITS, "1.2 um a unit, in fingers of up to eight units"))
     lines.append(cascode("casc2", "vg", "d2", CORE_UNITS))
     lines += strips("xrc", "vg", "vc", RC_STRIPS, "cascode gate 0.2 v below vg")
     return lines

@@ -262,7 +262,7 @@ def beta_multiplier(layout, wiring, found, bottom, ring):
         islands.append((nets[::-1] if n > len(MIRROR) // 2 else nets, gates, w, l))
     islands.append(dummy)
     for name in ("xncasc1", "xncasc2"):
-        nf, w, l = fingers(found, name, 2, 2)
+        nf, w, l = fingers(found, name, 1)
         drain, gate, source, _ = found[name]["nets"]
         islands.append((alternate(source, drain, nf), [gate] * nf, w, l))
     strips = [series(found, prefix) for prefix in ("xr", "xrc", "xrn")]
