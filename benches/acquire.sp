@@ -17,7 +17,8 @@ cload out 0 3p
 .control
 set num_threads=1
 save out vibias#branch
-tran 0.2n 12u 0 0.2n
+* steps of at most 0.5 ns, as in the step deck
+tran 0.2n 12u 0 0.5n
 
 meas tran iref_avg avg vibias#branch from=3u to=4u
 let iref_ua = iref_avg * 1e6

@@ -14,11 +14,12 @@ cload out 0 3p
 .control
 set num_threads=1
 save inp out vibias#branch
-tran 5n 6u 0 5n
+* the bias is settled by 3.5 us at every corner
+tran 5n 4.5u 0 5n
 
-meas tran iref_avg avg vibias#branch from=5u to=6u
-meas tran out_settled avg v(out) from=5.5u to=6u
-meas tran inp_settled avg v(inp) from=5.5u to=6u
+meas tran iref_avg avg vibias#branch from=3.5u to=4.5u
+meas tran out_settled avg v(out) from=4u to=4.5u
+meas tran inp_settled avg v(inp) from=4u to=4.5u
 let iref_ua = iref_avg * 1e6
 echo "iref_ua = $&iref_ua"
 

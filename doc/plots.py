@@ -154,9 +154,19 @@ def plot_step(run):
     data = rerun(run, "tt", "tran ", "wrdata plot.txt v(inp) v(out)")
     time, source, output = data[:, 0], data[:, 1], data[:, 3]
 
+    # each edge's time is the bench's own, from its measures
+    log = run.folder / "spec" / run.bench / "tt" / "run.log"
+    measured = dict(MEASURE.findall(log.read_text())) if log.is_file() else {}
+    edges = []
+    for edge in ("rise", "fall"):
+        try:
+            edges.append(float(measured[f"{edge}_settled"]) - float(measured[f"settle_{edge}_ns"]) * 1e-9)
+        except (KeyError, ValueError):
+            raise PlotError(f"{log.relative_to(ROOT)} lacks the {edge} edge's measures") from None
+
     # the lower row shows out against its value 2 us after the edge, as the settling figure does
     figure, panels = plt.subplots(2, 2, sharex=True, figsize=(6.4, 4.6))
-    for column, (edge, label) in enumerate(((5e-6, "rising"), (8e-6, "falling"))):
+    for column, (edge, label) in enumerate(zip(edges, ("rising", "falling"))):
         window = (time > edge - 20e-9) & (time < edge + 200e-9)
         after = (time[window] - edge) * 1e9
         final = np.interp(edge + 2e-6, time, output)
