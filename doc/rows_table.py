@@ -151,6 +151,8 @@ def source(spec, configuration):
         return "schematic"
     if len(cells) == 1:
         return f"extracted {block(drawn[0])}"
+    if len(drawn) == len(cells):
+        return "extracted leaves"
     return "extracted core"
 
 

@@ -84,6 +84,15 @@ def test_the_model_loop_reads_as_model_though_it_lists_drawn_cells():
     assert rows_table.source({"name": "phase_margin", "figure": "loop.pm_deg"}, configuration) == "extracted stage 1"
 
 
+def test_a_bench_with_every_leaf_drawn_reads_as_extracted_leaves():
+    cells = ["batrim_ref", "batrim_bias", "batrim_stage1", "batrim_stage2"]
+    configuration = rows_table.Configuration("batrim", cells=cells, drawn=set(cells))
+    configuration.benches["loop"] = {"name": "loop"}
+    assert rows_table.source({"name": "phase_margin", "figure": "loop.pm_deg"}, configuration) == "extracted leaves"
+    configuration.drawn = set(cells[2:])
+    assert rows_table.source({"name": "phase_margin", "figure": "loop.pm_deg"}, configuration) == "extracted core"
+
+
 def test_missing_figure_reads_not_measured(project):
     rows = table(run(project)[1])
     assert rows["Settling time of the model against the transistors"][:4] == ["not measured"] * 4

@@ -107,15 +107,37 @@ drive ibias while the supply is off.
 
 ## Layout
 
-Stage 1 and stage 2 are drawn by layout/core.py (`make gds`, into build/gds). It reads every size
-from the schematics. Stage 1 places the pair in common centroid, ABBA over BAAB, with the tail on the
-axis and the two bleeds beside it, cross-coupled between the rows, a diffusion break and a dummy at
-every boundary, the degeneration strips interleaved inside the vdd n-well and the mirror
-interdigitated. Stage 2 has its common-source fingers and cascoded load
-in rows, the MIM Miller capacitor with its bottom plate on out, and the nulling resistor beside it.
+Each leaf is drawn by a short gdstk script in layout/ (`make gds`, into build/gds), which reads
+every size from the schematic and places and wires every device itself. layout/draw.py holds the
+drawing helpers that the scripts share.
+
+layout/core.py draws stage 1 and stage 2. Stage 1 places the pair in common centroid, ABBA over
+BAAB, with the tail on the axis and the two bleeds beside it, cross-coupled between the rows, a
+diffusion break and a dummy at every boundary, the degeneration strips interleaved inside the vdd
+n-well and the mirror interdigitated. Stage 2 has its common-source fingers and cascoded load in
+rows, the MIM Miller capacitor with its bottom plate on out, and the nulling resistor beside it.
+
+layout/ref.py draws the reference. Its 168 pfet units (the two core sides of 33, the 20 fixed units
+and the binary groups of both output mirrors) form one array of eight rows of 21, each unit its own
+diffusion island, placed point-symmetric about the array's centre from a table in the script, with
+a dummy at both ends of every row. The single units of bit 0 sit on the two centre positions. The
+cascodes lie in one row at the array's foot, the beta multiplier's nfets in common centroid
+(n2 n2 n1 n2 n2) beside the resistor strips, each resistor with a dummy strip at both sides, and
+the start-up chain and the power-down and trim switches in rows of their own below.
+
+layout/bias.py draws the bias. Its 13 nfet mirror units sit in one row in common centroid with the
+diode's units among the sinks and a cascode finger above each unit. The two pfet diodes of vbp and
+vbp2 stand side by side between dummies, and vbpc runs over its decap.
+
+layout/units.py reads the drawn MOS fingers back from the GDS with KLayout, and tests/test_layout.py
+holds every matched group to its array's centroid within one unit pitch, with a dummy at both ends of
+every row: the pair and the mirror of stage 1, the units of the reference, and the mirror and the
+diodes of the bias. The same check refuses the broken placements in tests/cases/centroid.
 
 | Cell | Size | Picture |
 |---|---|---|
+| batrim_ref | 34236 um2 | ![batrim_ref](doc/batrim_ref.png) |
+| batrim_bias | 2828 um2 | ![batrim_bias](doc/batrim_bias.png) |
 | batrim_stage1 | 3585 um2 | ![batrim_stage1](doc/batrim_stage1.png) |
 | batrim_stage2 | 2873 um2 | ![batrim_stage2](doc/batrim_stage2.png) |
 
@@ -151,8 +173,8 @@ Verilog-A model has no en pin.
 | Command | What it does |
 |---|---|
 | `make` | runs every bench at the typical corner and prints the table of results |
-| `make test` | runs the Python tests, draws the core and runs `signoff run` on every configuration in signoff/ |
-| `make gds` | draws stage 1 and stage 2 into build/gds |
+| `make test` | draws the four leaves, runs the Python tests and runs `signoff run` on every configuration in signoff/ |
+| `make gds` | draws the reference, the bias, stage 1 and stage 2 into build/gds |
 | `make pictures` | renders the drawn cells into doc/ (needs KLayout's Python module, $PYTHON_EXE) |
 | `make crossings` | runs loop, step, linearity, the trim search, wake and start-up once at the crossing corners and writes doc/crossings.md |
 | `make tables` | builds the gm/ID, current density and Cgg/gm tables into build/tables |
@@ -163,7 +185,7 @@ Verilog-A model has no en pin.
 | `make longrun` | runs the model bench at tt and fs_hot, then a thousand multiplexed samples on the model |
 
 The project needs ngspice 45, OpenVAF (OpenVAF-reloaded), Magic, Netgen and KLayout, the sky130A
-PDK under $PDK_ROOT, Python 3.11 with pytest, NumPy and gdstk, and `signoff`, the sign-off command of this workplace, which runs
+PDK under $PDK_ROOT, Python 3.11 with pytest, NumPy, gdstk and KLayout's Python module (klayout), and `signoff`, the sign-off command of this workplace, which runs
 the benches at every corner, checks the drawn cells and holds each figure to the specification.
 Only a last line of SIGNOFF PASS is signed off. signoff/core.toml ends in SIGNOFF PASS.
 signoff/batrim.toml ends in SIGNOFF OPEN, also at a release, because one row in signoff/pending
@@ -176,10 +198,10 @@ after ten recorded attempts. .ci/run installs what is missing and runs
 | Path | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, and batrim_ref.py, which types out the reference's repeated units |
-| layout/ | core.py, the gdstk script that draws stage 1 and stage 2 |
+| layout/ | the gdstk scripts that draw the leaves (ref.py, bias.py, core.py for stage 1 and stage 2), their shared helpers (draw.py), and the read-back of the drawn units with the common-centroid rule (units.py) |
 | model/ | batrim_amp.va, the Verilog-A model of the amplifier |
 | benches/ | the whole-buffer benches (wake.sp for the power-down), the trim, trimmed and model command benches (model_loop is the model's loop alone), the long model record, the characterisation benches, and benches/blocks/ for each block |
 | batrim/ | the trim procedure (trim.py), the sizing tables (gmid.py), the ngspice runner and figure reader that the command benches share (spice.py), and the model's block decks (stage_decks.py), parameter derivation (model_params.py) and compilation (verilog_model.py), the last of which the long record shares |
-| signoff/ | the configurations (batrim.toml for the whole buffer, core.toml for the drawn core), the locked limits and the pending list |
+| signoff/ | the configurations (batrim.toml for the whole buffer, core.toml for the drawn leaves), the locked limits and the pending list |
 | tests/ | Python tests, their cases, and the planted faults as patches |
 | doc/ | the datasheet with its plots and table generators (rows_table.py, average_current.py), the design review table, the design failures with the records of the model's settling attempts (model_settle/), the crossing run and the layout pictures with their scripts |
