@@ -4,21 +4,21 @@
 xrd1 iref rd1 vss sky130_fd_pr__res_high_po w=0.69 l=12.95 $ cascode drop, about 0.2 v, three strips as drawn
 xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.69 l=12.95
 xrd3 rd2 gate vss sky130_fd_pr__res_high_po w=0.69 l=12.95
-xcin gate iref tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, 0.6 ua/sq
+xcin gate iref tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=2.32 pd=34.32 ps=17.16 $ cascode, 0.6 ua/sq, a finger over each unit
 xdiode1 tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 ua unit, long l
 xdiode2 tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode3 tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode4 tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 10 ua into vbp
-xcp vbp iref sinkp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcp vbp iref sinkp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=2.32 pd=34.32 ps=17.16
 xsinkp1 sinkp gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkp2 sinkp gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkp3 sinkp gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkp4 sinkp gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 10 ua into vbp2, the same four sinks as vbp's
-xcp2 vbp2 iref sinkp2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcp2 vbp2 iref sinkp2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=2.32 pd=34.32 ps=17.16
 xsinkp2a sinkp2 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkp2b sinkp2 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkp2c sinkp2 gate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

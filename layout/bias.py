@@ -104,7 +104,10 @@ def bias():
     # one cascode finger above each unit
     cascode_size = {}
     for code, name in CASCODE.items():
-        cascode_size[code] = (snap(found[name]["w"] / MIRROR.count(code)), found[name]["l"])
+        count, w, l = fingers(found, name, 1)
+        if count != MIRROR.count(code):
+            raise ValueError(f"{name} has {count} fingers, one a unit would be {MIRROR.count(code)}")
+        cascode_size[code] = (w, l)
     finger_w = max(w for w, _ in cascode_size.values())
     dummy_size = cascode_size["t"]
     iref = found["xcin"]["nets"][1]

@@ -136,7 +136,7 @@ diodes of the bias. The same check refuses the broken placements in tests/cases/
 
 | Cell | Size | Picture |
 |---|---|---|
-| batrim_ref | 34236 um2 | ![batrim_ref](doc/batrim_ref.png) |
+| batrim_ref | 35112 um2 | ![batrim_ref](doc/batrim_ref.png) |
 | batrim_bias | 2828 um2 | ![batrim_bias](doc/batrim_bias.png) |
 | batrim_stage1 | 3585 um2 | ![batrim_stage1](doc/batrim_stage1.png) |
 | batrim_stage2 | 2873 um2 | ![batrim_stage2](doc/batrim_stage2.png) |

@@ -341,6 +341,40 @@ at. The sweeps now take 10 mV steps, which give the same knees to the printed di
 settling figures at the five corners, and the CI run at commit b28a99e took 23 min 0 s (spec check
 1093 s, faults 270 s).
 
+## Resistors drawn at widths that the PDK does not have
+
+The reference's beta-multiplier resistor and its two cascode gate drops, and the bias block's
+cascode drop, were 1 um wide in the schematic, which is none of the PDK's res_high_po widths, so
+they could not be drawn as simulated. Each is now a row of strips in series, one instance a strip
+as drawn, at 1.41 um for the beta multiplier's resistor and 0.69 um for the drops, with the
+lengths chosen for the same resistance at tt with their heads. The reference current moved by
+-0.02 % at tt and by at most 0.15 % at the other corners (ref_dc of `make blocks`, 2026-12-26,
+before and after commit fa9fdd9).
+
+## Trim law read through the integration's ringing
+
+The first deck of the reference's own row stepped the trim code every 5 us and read iref and ibias
+at the end of each code. At fs_hot it put the law 1.1 % off, above the 1 % row. The currents
+alternated from one time step to the next by up to 1.6 %, a ringing of the trapezoidal integration
+that the code steps started and nothing damped, while the same codes held from power-up read within
+0.1 % of the law. The deck now integrates by gear, and the law holds within 0.41 % at every corner
+on the schematic (`signoff sim` of ref_law at the five corners, 2026-12-26).
+
+## Every run slowed by the drawn reference and bias
+
+With the reference and the bias extracted, each transient of the buffer took about half as long
+again at the same time points, 73.0 s against 48.9 s for the first 3 us of the step deck at tt, and
+70.0 s with the reference alone extracted (runs one after another on one machine, 2026-12-26).
+The drawn reference held 275 MOS devices against the schematic's 222, because its 20 dummies and
+its cascode and nfet-cascode fingers are each a device where the schematic had one instance with
+nf, and fifty dummy pfets added to the schematic cost as much time. DC sweeps did not slow. The
+cascodes are now drawn in fingers of up to eight units and the schematic gives every device's
+fingers as drawn. The rest is paid by shorter decks: the step's rising edge at 4 us instead of
+5 us with 2.1 us after each edge, the mismatch samples of x's dip on the rising edge alone, steps of
+at most 0.5 ns in the step and acquisition decks, which give the settling times within 0.011 ns
+and the overshoots within 1.6 % of a run at 0.1 ns, and the offset and idle benches read from
+3.5 us, by which the bias has settled at every corner.
+
 ## Open: trimmed current over temperature
 
 The stretch row for the trimmed current at 0 C and 70 C is missed, 13.6 % at ff_cold and 70 C in the
