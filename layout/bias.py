@@ -2,7 +2,7 @@
 import sys
 
 from draw import (HEAD, PITCH, RES_SPACE, RING, STRIP, Layout, Row, alternate, build, devices,
-                  fingers, resistor_width, snap, span)
+                  fingers, island, series, snap, span)
 
 # mirror units left to right: d a dummy, t the diode, p, q and c the sinks into vbp, vbp2 and
 # vbpc, | a diffusion break
@@ -15,9 +15,8 @@ P_TRACKS = ["vdd", "cbsrc", "drain", "drain2", "vbp", "vbp2", "vbpc", "enb"]
 
 
 def single(found, name, flip=False):
-    drain, gate, source, _ = found[name]["nets"]
-    _, w, l = fingers(found, name, 1)
-    return ([drain, source] if flip else [source, drain]), [gate], w, l
+    nets, gates, w, l = island(found, [name])
+    return (nets[::-1] if flip else nets), gates, w, l
 
 
 def mirror_islands(drains, gate, supply, w, l):
@@ -114,8 +113,8 @@ def bias():
 
     # mirror row, gates down on the gate line
     mirror = Row(layout, snap(-span(islands) / 2), RING + 1.3, False, False)
-    for island in islands:
-        mirror.island(*island)
+    for each in islands:
+        mirror.island(*each)
     mirror.implants()
     mirror.well_tap(vss)
     n_track = {net: mirror.track(n) for n, net in enumerate(N_TRACKS)}
@@ -139,8 +138,8 @@ def bias():
     # standard-threshold nfets of the power-down, left of the rows
     n_off = [single(found, "xeninvn"), single(found, "xoffvbpc", True), single(found, "xoffgate")]
     n_off_row = Row(layout, snap(mirror.diffs[0][0] - 1.5 - span(n_off)), cascode.base, True, False, lvt=False)
-    for island in n_off:
-        n_off_row.island(*island)
+    for each in n_off:
+        n_off_row.island(*each)
     n_off_row.implants()
     en = found["xeninvn"]["nets"][1]
     enb = found["xoffvbpc"]["nets"][1]
@@ -178,7 +177,7 @@ def bias():
            pdummy, ([drain, vdd], [vbp], unit_w, unit_l), ([vdd, drain2], [vbp2], unit_w, unit_l), pdummy,
            *cascodes, single(found, "xcbias", True),
            ([vdd] * (decap_count + 1), [vbpc] * decap_count, decap_w, decap_l)]
-    depth = max(island[2] for island in pfet_islands)
+    depth = max(each[2] for each in pfet_islands)
 
     well_bottom = n_en + 1.2
     p_track = {net: well_bottom + RING + 0.8 + (len(P_TRACKS) - 1 - n) * PITCH for n, net in enumerate(P_TRACKS)}
@@ -189,12 +188,12 @@ def bias():
     if fingers(found, "xoffvbp2", 1) != fingers(found, "xoffvbp", 1):
         raise ValueError("xoffvbp and xoffvbp2 differ in size")
     p_off_row = Row(layout, n_off_row.diffs[0][0], base, True, True, lvt=False)
-    for island in p_off:
-        p_off_row.island(*island)
+    for each in p_off:
+        p_off_row.island(*each)
     p_off_row.implants()
     pfets = Row(layout, p_off_row.diffs[-1][1] + 1.2, base, True, True)
-    for island in pfet_islands:
-        pfets.island(*island)
+    for each in pfet_islands:
+        pfets.island(*each)
     pfets.implants()
     pfets.well_tap(vdd)
     for placed in (pfets, p_off_row):
@@ -227,10 +226,7 @@ def bias():
 
     # cascode drop in three strips right of the well, from iref at the foot of xrd1 to gate at the
     # head of xrd3
-    strip_w, strip_l = resistor_width(found, "xrd1"), found["xrd1"]["l"]
-    for name in ("xrd2", "xrd3"):
-        if (resistor_width(found, name), found[name]["l"]) != (strip_w, strip_l):
-            raise ValueError(f"{name} differs in size from xrd1")
+    _, _, strip_w, strip_l = series(found, "xrd")
     resistor_pitch = max(strip_w + RES_SPACE, 1.6)
     resistor_x = [snap(well_right + 0.18 + 1.2 + strip_w / 2 + n * resistor_pitch) for n in range(3)]
     iref_line = cascode.bar_track(cascode.bars[0][0], resistor_x[0] + 0.3)

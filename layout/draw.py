@@ -59,6 +59,38 @@ def resistor_width(found, name):
     return width
 
 
+def island(found, names):
+    """Devices in series on one diffusion, left to right, as an island of Row."""
+    nets, gates = [found[names[0]]["nets"][2]], []
+    for name in names:
+        drain, gate, source, _ = found[name]["nets"]
+        if source != nets[-1]:
+            raise ValueError(f"{name} does not continue the series at {nets[-1]}")
+        nets.append(drain)
+        gates.append(gate)
+    sizes = {(found[name]["w"], found[name]["l"]) for name in names}
+    if len(sizes) > 1 or len(set(gates)) > 1:
+        raise ValueError(f"{', '.join(names)} differ in size or gate")
+    w, l = sizes.pop()
+    return nets, gates, w, l
+
+
+def series(found, prefix):
+    """The strips of one res_high_po in series, and the nets from end to end."""
+    names = [f"{prefix}{n}" for n in range(1, len(found)) if f"{prefix}{n}" in found]
+    nets = [found[names[0]]["nets"][0]]
+    for name in names:
+        first, second, _ = found[name]["nets"]
+        if first != nets[-1]:
+            raise ValueError(f"{name} does not continue the series at {nets[-1]}")
+        nets.append(second)
+    w, l = resistor_width(found, names[0]), snap(found[names[0]]["l"])
+    for name in names:
+        if (resistor_width(found, name), snap(found[name]["l"])) != (w, l):
+            raise ValueError(f"{name} differs in size from {names[0]}")
+    return nets, found[names[0]]["nets"][2], w, l
+
+
 def alternate(first, second, count):
     return [first if n % 2 == 0 else second for n in range(count + 1)]
 

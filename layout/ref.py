@@ -3,7 +3,7 @@ import sys
 
 import units
 from draw import (BREAK, HEAD, PITCH, RES_SPACE, RING, STRIP, Layout, Row, alternate, build, devices,
-                  fingers, resistor_width, snap, span)
+                  fingers, island, series, snap, span)
 
 # drain group of each unit, top row first; (r, c) pairs with (7 - r, 20 - c) except for the single
 # units r0 and b0 on the middle column and the odd units of d1 and d2 beside them
@@ -105,22 +105,6 @@ class Wiring:
         return spine + len(columns) * PITCH
 
 
-def island(found, names):
-    """Devices in series on one diffusion, left to right, as an island of Row."""
-    nets, gates = [found[names[0]]["nets"][2]], []
-    for name in names:
-        drain, gate, source, _ = found[name]["nets"]
-        if source != nets[-1]:
-            raise ValueError(f"{name} does not continue the series at {nets[-1]}")
-        nets.append(drain)
-        gates.append(gate)
-    sizes = {(found[name]["w"], found[name]["l"]) for name in names}
-    if len(sizes) > 1 or len(set(gates)) > 1:
-        raise ValueError(f"{', '.join(names)} differ in size or gate")
-    w, l = sizes.pop()
-    return nets, gates, w, l
-
-
 def strip_nets(islands, inner=()):
     return list(dict.fromkeys(net for nets, _, _, _ in islands for net in nets if net not in inner))
 
@@ -160,22 +144,6 @@ def small_row(layout, runs, right, base, up, pfet):
     for left, end in lvt_spans:
         row.rect("lvtn", left - 0.18, -row.depth - 0.18, end + 0.18, 0.18)
     return row
-
-
-def series(found, prefix):
-    """The strips of one res_high_po in series, and the nets from end to end."""
-    names = [f"{prefix}{n}" for n in range(1, len(found)) if f"{prefix}{n}" in found]
-    nets = [found[names[0]]["nets"][0]]
-    for name in names:
-        first, second, _ = found[name]["nets"]
-        if first != nets[-1]:
-            raise ValueError(f"{name} does not continue the series at {nets[-1]}")
-        nets.append(second)
-    w, l = resistor_width(found, names[0]), snap(found[names[0]]["l"])
-    for name in names:
-        if (resistor_width(found, name), snap(found[name]["l"])) != (w, l):
-            raise ValueError(f"{name} differs in size from {names[0]}")
-    return nets, found[names[0]]["nets"][2], w, l
 
 
 def resistors(layout, wiring, strips, x, top, channel, floor):
