@@ -23,6 +23,11 @@ EDGE_LOW = 0.15
 EDGE_HIGH = 0.75
 KNEE_PAST = 0.05
 KNEE_STEP = 0.01
+# stage 2's ramp of x from 0 to 1.2 V, then stage 1's ramps, each after a rest, slow enough that
+# the capacitive currents stay far below the swept current
+SWEEP_REST = 1e-6
+SWEEP_RAMP = 26e-6
+STAGE2_RAMP = 10e-6
 
 # the node of stage 1 that the mirror's pole is read through
 PROBE_CELL = "batrim_stage1"
@@ -196,10 +201,21 @@ def sweep_deck(header, netlist, vx0, vo0, code=NOMINAL_CODE):
     swept x with out held at its level, copy b alone.
 
     Stage 1 is swept with the upper input of each edge held and the other input running from just
-    past it to the lower one, the path its inputs take while out slews. Stage 2's sweep is a slow
-    transient in a deck of its own, because with the follower copy's large inductor and capacitors
-    in the same transient it took minutes at some corners.
+    past it to the lower one, the path its inputs take while out slews. Each sweep is a slow ramp
+    in a transient, read on the grid of KNEE_STEP, because a DC sweep solves every point from
+    scratch and took minutes a corner with the drawn reference and bias. Stage 2's sweep is a slow
+    transient too, with x swept while stage 1's inputs rest.
     """
+    rise_from, rise_to = EDGE_LOW, EDGE_HIGH + KNEE_PAST
+    fall_from, fall_to = EDGE_LOW - KNEE_PAST, EDGE_HIGH
+    step = SWEEP_RAMP * KNEE_STEP / (rise_to - rise_from)
+    rise_at = STAGE2_RAMP + SWEEP_REST
+    rise_end = rise_at + SWEEP_RAMP
+    fall_at = rise_end + SWEEP_REST
+    fall_end = fall_at + SWEEP_RAMP
+    inn = (f"pwl(0 {rise_from:g} {rise_at:g} {rise_from:g} {rise_end:g} {rise_to:g} "
+           f"{rise_end + 1e-8:g} {fall_from:g} {fall_at:g} {fall_from:g} {fall_end:g} {fall_to:g})")
+    inp = f"pwl(0 {EDGE_HIGH:g} {rise_end:g} {EDGE_HIGH:g} {rise_end + 1e-8:g} {EDGE_LOW:g})"
     lines = [
         "BATRIM stage sweeps for the model",
         f".include {header}",
@@ -207,35 +223,35 @@ def sweep_deck(header, netlist, vx0, vo0, code=NOMINAL_CODE):
         "vdd vdd 0 {vdd}",
         *trim_lines(code),
         *stage_copy("b", "inpb innb", "xsweep"),
-        f"vinpb inpb 0 dc {EDGE_HIGH:g}",
-        f"vinnb innb 0 dc {EDGE_LOW:g}",
+        f"vinpb inpb 0 {inp}",
+        f"vinnb innb 0 {inn}",
         f"vholdx xb 0 {vx0:.6g}",
-        "vsweep xsweep 0 pwl(0 0 10u 1.2)",
+        f"vsweep xsweep 0 pwl(0 0 {STAGE2_RAMP:g} 1.2 {STAGE2_RAMP + 1e-8:g} 0)",
         f"vholdo outb 0 {vo0:.6g}",
         ".control",
         "set num_threads=1",
         "",
+        "* stage 2, x swept while stage 1's inputs rest at the rising edge's",
+        f"tran 10n {STAGE2_RAMP:g}",
+        "let ics = -i(vholdo)",
+        "wrdata stage2_sweep.txt v(xsweep) ics",
+        f"meas tran iref_s avg vibiasb#branch from=0 to={STAGE2_RAMP:g}",
+        "let iref_s_ua = iref_s * 1e6",
+        'echo "iref_s_ua = $&iref_s_ua"',
+        "",
         "* stage 1, inp held at the rising edge's top, inn from above it to the bottom",
-        f"dc vinnb {EDGE_LOW:g} {EDGE_HIGH + KNEE_PAST:g} {KNEE_STEP:g}",
+        f"tran {step:g} {rise_end:g} {rise_at:g}",
         "let vd = v(inpb) - v(innb)",
         "let i1 = -i(vholdx)",
+        "linearize vd i1",
         "wrdata stage1_rise.txt vd i1",
         "",
         "* stage 1, inp held at the falling edge's bottom, inn from below it to the top",
-        f"alter vinpb dc = {EDGE_LOW:g}",
-        f"dc vinnb {EDGE_LOW - KNEE_PAST:g} {EDGE_HIGH:g} {KNEE_STEP:g}",
+        f"tran {step:g} {fall_end:g} {fall_at:g}",
         "let vd = v(inpb) - v(innb)",
         "let i1 = -i(vholdx)",
+        "linearize vd i1",
         "wrdata stage1_fall.txt vd i1",
-        f"alter vinpb dc = {EDGE_HIGH:g}",
-        "",
-        "* stage 2",
-        "tran 10n 10u",
-        "let ics = -i(vholdo)",
-        "wrdata stage2_sweep.txt v(xsweep) ics",
-        "meas tran iref_s avg vibiasb#branch from=0 to=10u",
-        "let iref_s_ua = iref_s * 1e6",
-        'echo "iref_s_ua = $&iref_s_ua"',
         ".endc",
         ".end",
     ]

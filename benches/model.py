@@ -46,7 +46,8 @@ def step_deck(title, dut, checks=()):
         ".control",
         "set num_threads=1",
         "save inp out" + (" vibias#branch" if checks else ""),
-        f"tran 0.2n {fall + 2e-6:g} 0 0.2n",
+        # steps of at most 0.5 ns, as in the step bench
+        f"tran 0.2n {fall + 2e-6:g} 0 0.5n",
         f"meas tran rise_final find v(out) at={rise + 1.9e-6:g}",
         f"meas tran fall_final find v(out) at={fall + 1.9e-6:g}",
         "let rise_error = abs(v(out) - rise_final)",

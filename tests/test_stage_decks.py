@@ -63,11 +63,19 @@ def test_sweep_deck_holds_copy_b_alone_with_out_at_its_level():
 
 def test_sweep_deck_runs_stage1_along_each_edge():
     lines = stage_decks.sweep_deck("header.spice", "cells.spice", 0.5291, 0.4497).splitlines()
-    assert "vinpb inpb 0 dc 0.75" in lines
-    rise, fall = lines.index("dc vinnb 0.15 0.8 0.01"), lines.index("dc vinnb 0.1 0.75 0.01")
-    assert rise < lines.index("wrdata stage1_rise.txt vd i1") < lines.index("alter vinpb dc = 0.15") < fall
-    assert fall < lines.index("wrdata stage1_fall.txt vd i1") < lines.index("alter vinpb dc = 0.75")
+    assert "vinpb inpb 0 pwl(0 0.75 3.7e-05 0.75 3.701e-05 0.15)" in lines
+    assert "vinnb innb 0 pwl(0 0.15 1.1e-05 0.15 3.7e-05 0.8 3.701e-05 0.1 3.8e-05 0.1 6.4e-05 0.75)" in lines
+    # each ramp is read from its start on the 10 mV grid, after stage 2's sweep
+    stage2, rise, fall = (lines.index(f"tran {run}") for run in ("10n 1e-05", "4e-07 3.7e-05 1.1e-05", "4e-07 6.4e-05 3.8e-05"))
+    assert stage2 < rise < lines.index("wrdata stage1_rise.txt vd i1") < fall < lines.index("wrdata stage1_fall.txt vd i1")
+    assert lines.count("linearize vd i1") == 2
     assert lines.count("let i1 = -i(vholdx)") == 2
+
+
+def test_sweep_deck_rests_stage1_while_stage2_sweeps():
+    lines = stage_decks.sweep_deck("header.spice", "cells.spice", 0.5291, 0.4497).splitlines()
+    assert "vsweep xsweep 0 pwl(0 0 1e-05 1.2 1.001e-05 0)" in lines
+    assert stage_decks.STAGE2_RAMP + stage_decks.SWEEP_REST == pytest.approx(1.1e-05)
 
 
 def test_mirror_deck_reads_the_diode_node_at_each_edge():
