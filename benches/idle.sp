@@ -14,8 +14,9 @@ cload out 0 3p
 .control
 set num_threads=1
 save vdd#branch inp out
-* the bias is settled by 3.5 us at every corner
-tran 5n 4.5u 0 5n
+* the bias is settled by 3.5 us at every corner, and the current is read over 1 us, so steps
+* of 20 ns suffice
+tran 20n 4.5u 0 20n
 
 meas tran idd_avg avg vdd#branch from=3.5u to=4.5u
 meas tran out_settled avg v(out) from=4u to=4.5u

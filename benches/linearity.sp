@@ -16,8 +16,10 @@ set num_threads=1
 save inp out vibias#branch
 
 * In HSPICE compatibility ngspice solves every point of a .dc sweep from scratch, with gmin
-* stepping, so this sweep of 121 points takes about a minute.
-dc vin 0.15 0.75 5m
+* stepping, which with the drawn reference and bias took about four minutes for 121 points. Steps
+* of 10 mV give the same bend and slope to the printed digit as 5 mV at fs_hot, sf_cold and
+* ff_cold, where the bend peaks at 0.2, 0.56 and 0.35 V.
+dc vin 0.15 0.75 10m
 
 * the sweep runs from the operating point, which can be the reference's zero-current state
 let iref = vibias#branch

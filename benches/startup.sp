@@ -13,9 +13,9 @@ vibias ibias 0 0.9
 xdut vdd 0 inp out t0 t1 t2 t3 t4 ibias en batrim
 cload out 0 3p
 
-* The step limit follows the ramp, 20 steps along it and at most 50 ns. The supply's corners
-* are breakpoints, so the fast ramp keeps its edge, and the 40 us after it take 8,000 steps.
-.tran {min(tramp/20, 50n)} {2*tramp + 40u} 0 {min(tramp/20, 50n)}
+* Steps of at most 50 ns, which move the start-up time by 2 ns at most against steps of 5 ns
+* (tt and ss_hot). The supply's corners are breakpoints, so the fast ramp keeps its edge.
+.tran {min(tramp/20, 50n)} {2*tramp + 40u} 0 50n
 
 .control
 set num_threads=1

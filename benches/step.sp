@@ -32,7 +32,7 @@ let tend = tfall
 if edges > 1
   let tend = tfall + 2.1u
 end
-* Steps of at most 0.5 ns give the settling times within 0.011 ns and the overshoots within
+* At tt, steps of at most 0.5 ns give the settling times within 0.011 ns and the overshoots within
 * 1.6 % of a run at 0.1 ns.
 tran 0.2n $&tend 0 0.5n
 
