@@ -32,10 +32,9 @@ both track 1/R of the same resistor type.
 | batrim_stage1 | pfet tail of 29 uA from vbp, pfet_01v8_lvt pair of 36/1.67 um with 0.85 kohm of res_high_po from each source to the tail, an nfet current-mirror load of 31/1.2 um, and two matched pfet bleeds from vbp of about 2 uA into both mirror sides. Its output is x. |
 | batrim_stage2 | common-source nfet of 544/0.35 um with a cascoded 250 uA pfet load from vbp2, a 0.53 pF MIM Miller capacitor with its bottom plate on out, and a 2.2 kohm nulling resistor |
 
-The inverting input inn is tied to out inside batrim, so the buffer is a follower. Stage 1 and
-stage 2 are drawn and are simulated as extracted by Magic (capacitance only). The reference and the
-bias are still schematics, and the nets between blocks carry estimated wire loads until the top
-level is drawn.
+The inverting input inn is tied to out inside batrim, so the buffer is a follower. All four blocks
+are drawn and are simulated as extracted by Magic (capacitance only). The nets between blocks carry
+estimated wire loads until the top level is drawn.
 
 ## Pins
 
@@ -130,10 +129,10 @@ status 2 and a usage message.
 The figures are taken at the five corners below, with inp driven through 1 kohm with 1 ns edges
 and out loaded with 3 pF. The trim pins hold the nominal code 13 unless a row says it runs at the
 trimmed code, which the trim procedure picks from readings at 27 C and 1.8 V at each corner. The
-source column tells whether a figure comes from the model, from the schematic, or from a run with
-the extracted stage 1 and stage 2. Note that signoff reports every row of the whole buffer as met
-"on the schematic", because that configuration judges models, although its testbenches run the
-extracted stage 1 and stage 2.
+source column tells whether a figure comes from the model, from the schematic, from a block alone
+extracted, or from a run with all four blocks extracted (extracted leaves). Note that signoff
+reports every row of the whole buffer as met "on the schematic", because that configuration judges
+models, although its testbenches run the extracted blocks.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -329,10 +328,13 @@ A trimmed part draws more than the untrimmed one at the slow corners, because th
 bias current to 10 uA, and less at the fast ones.
 
 The drawn cells have the following areas, the bounding boxes of their top cells as drawn by
-`make gds` at commit e6e9614. The reference and the bias are not drawn yet.
+`make gds` at commit 608ec10. The four blocks together take 44,400 um2 before the top level is
+drawn, and the reference's array of 168 units with its metal 2 channels takes most of it.
 
 | Cell | Width | Height | Area |
 |---|---|---|---|
+| batrim_ref | 182.49 um | 192.41 um | 35112 um2 |
+| batrim_bias | 74.58 um | 37.92 um | 2828 um2 |
 | batrim_stage1 | 62.26 um | 57.58 um | 3585 um2 |
 | batrim_stage2 | 65.22 um | 44.05 um | 2873 um2 |
 

@@ -367,13 +367,37 @@ again at the same time points, 73.0 s against 48.9 s for the first 3 us of the s
 70.0 s with the reference alone extracted (runs one after another on one machine, 2026-12-26).
 The drawn reference held 275 MOS devices against the schematic's 222, because its 20 dummies and
 its cascode and nfet-cascode fingers are each a device where the schematic had one instance with
-nf, and fifty dummy pfets added to the schematic cost as much time. DC sweeps did not slow. The
-cascodes are now drawn in fingers of up to eight units and the schematic gives every device's
-fingers as drawn. The rest is paid by shorter decks: the step's rising edge at 4 us instead of
-5 us with 2.1 us after each edge, the mismatch samples of x's dip on the rising edge alone, steps of
-at most 0.5 ns in the step and acquisition decks, which give the settling times within 0.011 ns
-and the overshoots within 1.6 % of a run at 0.1 ns, and the offset and idle benches read from
-3.5 us, by which the bias has settled at every corner.
+nf, and fifty dummy pfets added to the schematic cost as much time. The cascodes are now drawn in
+fingers of up to eight units and the schematic gives every device's fingers as drawn.
+
+The first CI run with the drawn blocks, on a clean clone at commit 608ec10, took 57 min 27 s: the
+spec check 2410 s and the faults 1024 s. A run took two to three and a half times as long as in
+the CI run at commit b28a99e, the shorter step deck included, and in HSPICE compatibility every point of a DC sweep and every
+operating point is solved from scratch with gmin stepping, about 500 iterations each, so the
+model bench's stage 1 sweeps took 185 s a corner and the linearity sweep 220 s a run. The decks
+are now shorter, none of them with a row dropped or eased:
+
+| Deck | Before | Now |
+|---|---|---|
+| step | rising edge at 5 us, 3 us after each edge, steps of 0.2 ns | rising edge at 4 us, 2.1 us after each edge, steps of 0.5 ns, and the mismatch samples of x's dip on the rising edge alone |
+| acquire | steps of 0.2 ns | steps of 1 ns, every window's error the same to 0.1 uV at tt |
+| offset, idle | 6 us, steps of 5 ns | 4.5 us, steps of 20 ns, the offsets of four runs at tt the same to 1 uV |
+| startup | steps of tramp/20, at most 50 ns | steps of at most 50 ns, the start-up time within 2 ns at tt and ss_hot |
+| linearity | 5 mV steps | 10 mV steps, the bend and the slope the same to the printed digit at fs_hot, sf_cold and ff_cold |
+| model, model_loop | stage 1 swept in DC, the step in steps of 0.2 ns | stage 1 swept by slow ramps read on the same 10 mV grid, the knees within 0.9 % and the settling figures within 0.5 % at tt and ss_hot, and the step in steps of 0.5 ns |
+
+At tt, steps of 0.5 ns give the settling times within 0.011 ns and the overshoots within 1.6 % of
+a run at 0.1 ns. A transient staircase for the linearity sweep was tried and dropped, because its
+bend read 12 to 28 uV above the DC sweep's at tt: with the solver's tolerance of 1e-4 the bend of
+about 40 uV lies too close to what a transient resolves.
+
+## Start-up faults planted where no run looked
+
+The planted faults startup_cut and startup_held patch the reference's netlist. Once the reference
+was drawn, every row ran its extracted layout, which `make gds` had drawn from the unpatched
+netlist, so neither fault moved its row and the faults check failed in the CI run at commit
+608ec10. layout/ref.py draws every device from the netlist's nets, so both faults now rebuild the
+layout after the patch, and the drawn reference carries the slip.
 
 ## Open: trimmed current over temperature
 
