@@ -27,12 +27,17 @@ def model_card(values):
 
 
 def model_dut(osdi, values, nodes="inp out out"):
+    # Trapezoidal integration can shrink the time step without end on the model's charge terms
+    # at some parameter values (137,100 time points in the first 20 ns at ff_cold with
+    # knee_fall = 0.2845), so the model is integrated by gear, which moves its settling times by
+    # about 0.1 ns where both methods run.
     return [
         ".control",
         f"pre_osdi {osdi}",
         ".endc",
         model_card(values),
         f"nmodel {nodes} batrim_model",
+        ".options method=gear",
     ]
 
 

@@ -59,3 +59,10 @@ def test_both_step_decks_share_stimulus_and_measures():
 def test_an_unknown_bench_argument_fails():
     assert model.main(["loops"]) == 2
     assert model.main(["loop", "step"]) == 2
+
+
+def test_the_model_is_integrated_by_gear_and_the_transistors_by_the_default():
+    model_deck = model.step_deck("model", verilog_model.model_dut("model.osdi", {"gm1": 1e-4}))
+    transistor_deck = model.step_deck("transistors", ["xdut vdd 0 inp out batrim"])
+    assert ".options method=gear" in model_deck.splitlines()
+    assert "method=gear" not in transistor_deck
