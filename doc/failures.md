@@ -391,6 +391,18 @@ a run at 0.1 ns. A transient staircase for the linearity sweep was tried and dro
 bend read 12 to 28 uV above the DC sweep's at tt: with the solver's tolerance of 1e-4 the bend of
 about 40 uV lies too close to what a transient resolves.
 
+## Model step stalled by trapezoidal integration
+
+With stage 1 swept by ramps, the model's knee on the falling side came out at 0.2845 at ff_cold,
+and the model's step there did not finish in 17 minutes of a CI run. Trapezoidal integration
+rang on the model's charge terms and cut the time step to about 0.1 ps from the start: 137,100
+time points and 4.9 million iterations in the first 20 ns, against 117 time points with a knee of
+0.28. Knees of 0.27, 0.28, 0.284, 0.287 and 0.29 ran, 0.2845 and 0.286 stalled, so the fault lay
+in the integration and not in the parameters. The model is now integrated by gear, which runs
+every one of these knees and moves the model's settling times by 0.07 to 0.1 ns against
+trapezoidal integration where both run (ff_cold, knee 0.28). The transistors stay on trapezoidal
+integration, because gear moved their rising settling at ff_cold by 0.78 ns.
+
 ## Start-up faults planted where no run looked
 
 The planted faults startup_cut and startup_held patch the reference's netlist. Once the reference
