@@ -103,6 +103,9 @@ def collect(readings):
 
 
 def pick_code(readings, target=TARGET):
+    # every range check below is false for nan, which would reach the rounding
+    if not math.isfinite(target):
+        raise TrimError(f"target {target!r} is not a finite current")
     found = collect(readings)
     low_code, high_code = READ_CODES
     low, high = found[low_code], found[high_code]

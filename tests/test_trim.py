@@ -68,3 +68,11 @@ def test_command_line():
     )
     assert run.returncode == 2
     assert "missing" in run.stderr
+
+    run = subprocess.run(
+        [sys.executable, "-m", "batrim.trim", "8=8.4848e-6", "24=13.3333e-6", "--target", "nan"],
+        capture_output=True, text=True, cwd=ROOT,
+    )
+    assert run.returncode == 2
+    assert run.stdout == ""
+    assert run.stderr.startswith("trim: target nan is not a finite current")

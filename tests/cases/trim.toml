@@ -121,6 +121,18 @@ target = 16.0
 error = "trim range"
 
 [[case]]
+name = "target not a number"
+readings = [[8, 8.4848], [24, 13.3333]]
+target = nan
+error = "not a finite current"
+
+[[case]]
+name = "target infinite"
+readings = [[8, 8.4848], [24, 13.3333]]
+target = inf
+error = "not a finite current"
+
+[[case]]
 name = "reading at a code the procedure does not read"
 readings = [[8, 8.4848], [16, 10.9]]
 error = "reads codes"

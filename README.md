@@ -161,7 +161,7 @@ python3 -m batrim.trim 8=8.5073e-6 24=13.369e-6
 
 It stops with an error on a missing or garbled reading, a reading outside 0.5 to 1.6 times its
 code's nominal current, a slope that is not positive, a ratio of the readings more than 5 % off the
-trim law's, and a target outside the trim range.
+trim law's, and a target that is not finite or lies outside the trim range.
 
 en may fall after each acquisition. The host opens the converter's sampling switch before it pulls
 en low and closes it no earlier than 2 us after en rises, because out floats while en is low. The

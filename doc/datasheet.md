@@ -33,8 +33,8 @@ both track 1/R of the same resistor type.
 | batrim_stage2 | common-source nfet of 544/0.35 um with a cascoded 250 uA pfet load from vbp2, a 0.53 pF MIM Miller capacitor with its bottom plate on out, and a 2.2 kohm nulling resistor |
 
 The inverting input inn is tied to out inside batrim, so the buffer is a follower. All four blocks
-are drawn and are simulated as extracted by Magic (capacitance only). The nets between blocks carry
-estimated wire loads until the top level is drawn.
+are drawn, and CI simulates them as extracted by Magic (capacitance only). The nets between blocks
+carry estimated wire loads until the top level is drawn.
 
 ## Pins
 
@@ -110,6 +110,7 @@ status 2 and a usage message.
 
 | Message | Cause |
 |---|---|
+| `target {target!r} is not a finite current` | a --target of nan or inf |
 | `reading {text!r} is not CODE=AMPERES` | an argument without = |
 | `code in {text!r} is not an integer` | the code before = is not an integer |
 | `reading at code {code}, but the procedure reads codes (8, 24)` | a reading at another code |
@@ -130,9 +131,11 @@ The figures are taken at the five corners below, with inp driven through 1 kohm 
 and out loaded with 3 pF. The trim pins hold the nominal code 13 unless a row says it runs at the
 trimmed code, which the trim procedure picks from readings at 27 C and 1.8 V at each corner. The
 source column tells whether a figure comes from the model, from the schematic, from a block alone
-extracted, or from a run with all four blocks extracted (extracted leaves). Note that signoff
-reports every row of the whole buffer as met "on the schematic", because that configuration judges
-models, although its testbenches run the extracted blocks.
+extracted, from a run with all four blocks extracted (extracted leaves), or from a run with stage 1
+and stage 2 extracted and the reference and the bias schematic, before those two were drawn
+(extracted core). Note that signoff reports every row of the whole buffer as met "on the
+schematic", because that configuration judges models, although its testbenches run the extracted
+blocks.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -249,7 +252,8 @@ input-referred density. ngspice has no periodic noise analysis and its devices a
 transient, so the noise sampled on the 3 pF capacitor is not simulated. The kit's res_high_po
 resistors do make noise in .noise, exactly 4kTR in a lone strip at every corner. The figures come
 from `make characterise` (`signoff sim benches/characterise.toml noise` and `psrr` at the five
-corners, 2026-12-26, commit eca9553), at code 13.
+corners, 2026-12-26, commit eca9553), at code 13, with stage 1 and stage 2 extracted and the
+reference and the bias schematic.
 
 | Corner | Input noise at 1 kHz | Input noise at 1 MHz | Output noise, 1 Hz to 1 GHz | PSRR at DC | PSRR at 1 MHz |
 |---|---|---|---|---|---|
@@ -285,9 +289,8 @@ overshoots where the model's ends with a lobe of 1.2 mV.
 ![Reference current against trim code at 27 C](plot_trim.png)
 
 At 27 C and the corner's supply, the trim procedure picks code 13 at tt, 21 at sf_cold and 5 at
-fs_hot, the corners of least and most reference current, and ibias lands within 0.8 % of 10 uA at
-each (`signoff sim benches/characterise.toml trim --corner tt,sf_cold,fs_hot --samples 0`,
-2026-12-26, commit eca9553).
+fs_hot, the corners of least and most reference current (`signoff sim benches/characterise.toml
+trim --corner tt,sf_cold,fs_hot --samples 0`, 2026-12-26, commit eca9553).
 
 ![Input offset of 30 mismatch samples at tt](plot_offset.png)
 

@@ -411,6 +411,15 @@ netlist, so neither fault moved its row and the faults check failed in the CI ru
 608ec10. layout/ref.py draws every device from the netlist's nets, so both faults now rebuild the
 layout after the patch, and the drawn reference carries the slip.
 
+## Trim procedure stopped by a target of nan
+
+`python3 -m batrim.trim 8=8.5073e-6 24=13.369e-6 --target nan` ended in a Python traceback with
+status 1 and no `trim: ` line, where the datasheet promised status 2. The argument parser takes nan
+as a number, every range check against nan is false, and the rounding of the fractional code
+failed. No code was printed, so no part was mis-trimmed, but a tester that keys on status 2 misread
+it. The procedure now refuses a target that is not finite with its own message and status 2, and
+the trim cases hold a target of nan and one of inf.
+
 ## Open: trimmed current over temperature
 
 The stretch row for the trimmed current at 0 C and 70 C is missed, 13.6 % at ff_cold and 70 C in the
