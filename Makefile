@@ -10,8 +10,8 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 
 all: typical
 
-# every bench at the typical corner, then one table of rows
-typical:
+# every bench at the typical corner, then one table of rows; the benches run the drawn leaves
+typical: gds
 	@set -e; for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt; \
 	done
@@ -33,7 +33,7 @@ blocks:
 # A bench that misses a row must not stop the others, because the page keeps misses too, so
 # the target fails only after the page is written.
 CROSSINGS := ss_cold,ff_hot,fs_hot_high,sf_cold_low,ss_hot_low,ff_cold_high
-crossings:
+crossings: gds
 	@date=$$(date -u +%F); commit=$$(git rev-parse --short HEAD); \
 	dirty=$$(test -z "$$(git status --porcelain)" || echo --dirty); failed=; \
 	for bench in loop step linearity trim wake; do \
@@ -60,7 +60,7 @@ CHARACTERISE_RUNS := $(addsuffix :$(CHARACTERISE_CORNERS):0,$(CHARACTERISE)) \
   $(addsuffix :$(CHARACTERISE_MODEL_CORNERS):0,$(CHARACTERISE_MODEL)) \
   $(addsuffix :$(CHARACTERISE_TRIM_CORNERS):0,$(CHARACTERISE_TRIM)) \
   $(addsuffix :tt:$(CHARACTERISE_SAMPLES),$(CHARACTERISE_MISMATCH))
-characterise:
+characterise: gds
 	@date=$$(date -u +%F); commit=$$(git rev-parse --short HEAD); \
 	dirty=$$(test -z "$$(git status --porcelain)" && echo no || echo yes); failed=; \
 	for run in $(CHARACTERISE_RUNS); do \
@@ -75,7 +75,7 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # the model's thousand-sample acquisition record at tt and fs_hot, outside CI
-longrun:
+longrun: gds
 	$(PYTHON) benches/longrun.py
 
 netlist:

@@ -172,7 +172,7 @@ Verilog-A model has no en pin.
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench at the typical corner and prints the table of results |
+| `make` | draws the four leaves, runs every bench at the typical corner and prints the table of results |
 | `make test` | draws the four leaves, runs the Python tests and runs `signoff run` on every configuration in signoff/ |
 | `make gds` | draws the reference, the bias, stage 1 and stage 2 into build/gds |
 | `make pictures` | renders the drawn cells into doc/ (needs KLayout's Python module, $PYTHON_EXE) |
