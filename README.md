@@ -86,6 +86,12 @@ verdicts, so the aim is met only with little margin and not on every run. signof
 schematic"; the decks of that run hold the extracted stage 1 and stage 2, with their parasitic
 capacitances, in each run folder's cells.spice.
 
+With all four blocks drawn and extracted, the CI run of 2026-12-27 at commit 300d06e, in a clean
+clone with an empty HOME, took 15 min 38 s of wall time on 8 cores with nothing else running
+(`make test` 936 s, of which the spec check of signoff/batrim.toml took 660 s and its five planted
+faults 243 s), and ended in the same two verdicts, with model_settle at 19.56 % at ss_hot. The
+figures in the table above are not from that run.
+
 `signoff run --release` was run on both configurations in the CI clone at commit b28a99e, after
 that CI run (2026-12-26). signoff/core.toml ended in `SIGNOFF PASS core: 6 passed; not applicable:
 lef, rebuilt, goals`. signoff/batrim.toml ended in `SIGNOFF OPEN batrim (not signed off): 2 passed;
